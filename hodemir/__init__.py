@@ -1,0 +1,3 @@
+# hodemir
+
+__version__ = "0.1.0"

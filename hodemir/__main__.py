@@ -1,0 +1,7 @@
+# Entry point for python -m hodemir
+
+import sys
+
+from hodemir.cli import main
+
+sys.exit(main())

@@ -1,0 +1,131 @@
+# Design files
+
+import dataclasses
+import pathlib
+import tomllib
+
+from hodemir import kits
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    fingers: int
+    length_um: float
+    finger_width_um: float
+    id_ua: float
+    gm_id: float
+
+    @property
+    def width_um(self):
+        return self.fingers * self.finger_width_um
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    name: str
+    rows: int
+    columns: int
+    unit_um: float
+
+    @property
+    def units(self):
+        return self.rows * self.columns
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    kit: object
+    devices: dict
+    capacitors: dict
+    dummy_fingers: int
+
+
+def load(path, kit_name=None):
+    """Read and check a design file. Every problem ends in DesignError."""
+    path = pathlib.Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not a readable TOML file ({error})") from None
+
+    # Kit
+    name = data.get("kit")
+    if not isinstance(name, str):
+        raise DesignError(f"{path}: 'kit' is missing")
+    if kit_name is not None and name != kit_name:
+        raise DesignError(f"{path}: the file is for kit '{name}', not '{kit_name}'")
+    try:
+        kit = kits.load(name)
+    except kits.UnknownKit as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    # Transistors
+    devices = {}
+    for device_name, entry in _table(path, data, "device").items():
+        kind = _field(path, device_name, entry, "type", str)
+        if kind not in kit.FINGER_WIDTH_UM:
+            raise DesignError(f"{path}: {device_name} has type '{kind}'; the kit has {', '.join(kit.FINGER_WIDTH_UM)}")
+        fingers = _field(path, device_name, entry, "fingers", int)
+        length = _number(path, device_name, entry, "length_um")
+        if fingers < 1:
+            raise DesignError(f"{path}: {device_name} needs at least one finger")
+        if length < kit.MIN_LENGTH_UM[kind]:
+            raise DesignError(f"{path}: {device_name} length {length} um is below the primitives' {kit.MIN_LENGTH_UM[kind]} um")
+        if not _on_grid(length, kit.GRID_UM):
+            raise DesignError(f"{path}: {device_name} length {length} um is off the {kit.GRID_UM} um grid")
+        devices[device_name] = Device(device_name, kind, fingers, length, kit.FINGER_WIDTH_UM[kind],
+                                      _number(path, device_name, entry, "id_ua"), _number(path, device_name, entry, "gm_id"))
+
+    # Capacitors
+    capacitors = {}
+    for cap_name, entry in _table(path, data, "capacitor").items():
+        rows, columns = (_field(path, cap_name, entry, key, int) for key in ("rows", "columns"))
+        unit = _number(path, cap_name, entry, "unit_um")
+        if rows < 1 or columns < 1 or unit < kit.RULES["capm.width"] or not _on_grid(unit, kit.GRID_UM):
+            raise DesignError(f"{path}: {cap_name} needs rows and columns of at least 1 and a unit on grid of at least {kit.RULES['capm.width']} um")
+        capacitors[cap_name] = Capacitor(cap_name, rows, columns, unit)
+
+    dummy = _field(path, "dummy", data.get("dummy", {}), "fingers", int)
+    return Design(kit, devices, capacitors, dummy)
+
+
+def require(design, names, what="device"):
+    """Return the named entries, or end with the first one missing."""
+    table = design.devices if what == "device" else design.capacitors
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise DesignError(f"the design has no {what} {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def _table(path, data, key):
+    table = data.get(key)
+    if not isinstance(table, dict) or not table:
+        raise DesignError(f"{path}: no [{key}.NAME] tables")
+    return table
+
+
+def _field(path, name, entry, key, kind):
+    value = entry.get(key) if isinstance(entry, dict) else None
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise DesignError(f"{path}: {name}.{key} is missing or not a {kind.__name__}")
+    return value
+
+
+def _number(path, name, entry, key):
+    value = entry.get(key) if isinstance(entry, dict) else None
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise DesignError(f"{path}: {name}.{key} is missing or not a positive number")
+    return float(value)
+
+
+def _on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6

@@ -1,0 +1,143 @@
+# SKY130 1.8 V kit
+
+NAME = "sky130"
+SIGNOFF_KIT = "sky130"
+VDD = 1.8
+
+# Models
+MODEL_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+PROCESS_SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
+
+# Devices
+DEVICES = {
+    "nmos": "sky130_fd_pr__nfet_01v8",
+    "pmos": "sky130_fd_pr__pfet_01v8",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+# Every device is a whole number of fingers of this width (um), because the
+# current per width is not constant across widths on this kit.
+FINGER_WIDTH_UM = {"nmos": 5.0, "pmos": 5.0}
+MIN_LENGTH_UM = {"nmos": 0.35, "pmos": 0.35}
+
+# Drawing grid (um) and database unit
+GRID_UM = 0.005
+DBU_UM = 0.001
+
+# GDS layers: name -> (layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "pwell_label": (64, 59),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "text": (83, 44),
+}
+
+# Implant that marks each device and tap type
+IMPLANT = {"nmos": "nsdm", "pmos": "psdm", "ptap": "psdm", "ntap": "nsdm"}
+
+# Metal stack from first metal up: (metal, via to the next metal)
+METALS = ["li", "met1", "met2", "met3", "met4"]
+VIAS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+# Rules that the primitives need (um). Names follow the generic layer names.
+RULES = {
+    # diffusion and tap
+    "diff.width": 0.15,
+    "diff.space": 0.27,
+    "tap.width": 0.15,
+    "diff.tap_space": 0.27,
+    # well
+    "nwell.width": 0.84,
+    "nwell.space": 1.27,
+    "nwell.enclose_pdiff": 0.18,
+    "nwell.enclose_ntap": 0.18,
+    "nwell.space_ndiff": 0.34,
+    "nwell.space_ptap": 0.13,
+    # implants
+    "implant.width": 0.38,
+    "implant.space": 0.38,
+    "implant.enclose_diff": 0.125,
+    # poly
+    "poly.width": 0.15,
+    "poly.space": 0.21,
+    "poly.endcap": 0.13,
+    "poly.space_diff": 0.075,
+    # local interconnect contact
+    "licon.size": 0.17,
+    "licon.space": 0.17,
+    "licon.diff_enclose": 0.06,
+    "licon.tap_enclose": 0.12,
+    "licon.poly_enclose": 0.08,
+    "licon.gate_space": 0.055,
+    "licon.poly_diff_space": 0.19,
+    "npc.enclose_licon": 0.1,
+    "npc.width": 0.27,
+    # local interconnect
+    "li.width": 0.17,
+    "li.space": 0.17,
+    "li.enclose_licon": 0.08,
+    "li.area": 0.0561,
+    # first metal and its contact
+    "mcon.size": 0.17,
+    "mcon.space": 0.19,
+    "met1.enclose_mcon": 0.06,
+    "met1.width": 0.14,
+    "met1.space": 0.14,
+    "met1.area": 0.083,
+    # via1 and second metal
+    "via1.size": 0.15,
+    "via1.space": 0.17,
+    "met1.enclose_via1": 0.085,
+    "met2.enclose_via1": 0.085,
+    "met2.width": 0.14,
+    "met2.space": 0.14,
+    "met2.area": 0.0676,
+    # via2 and third metal
+    "via2.size": 0.2,
+    "via2.space": 0.2,
+    "met2.enclose_via2": 0.085,
+    "met3.enclose_via2": 0.085,
+    "met3.width": 0.3,
+    "met3.space": 0.3,
+    "met3.area": 0.24,
+    # via3 and fourth metal
+    "via3.size": 0.2,
+    "via3.space": 0.2,
+    "met3.enclose_via3": 0.09,
+    "met4.enclose_via3": 0.065,
+    "met4.width": 0.3,
+    "met4.space": 0.3,
+    # MIM capacitor
+    "capm.width": 1.0,
+    "capm.space": 0.84,
+    "met3.enclose_capm": 0.14,
+    "capm.enclose_via3": 0.14,
+    "capm.space_via3": 0.14,
+    "capm.space_met3": 0.5,
+    "mim.bottom_space_met3": 1.2,
+}
