@@ -2,6 +2,8 @@
 
 import pathlib
 
+import klayout.db as db
+
 from hodemir import design as designs
 from hodemir.layout import primitives as prim
 from hodemir.layout.canvas import Canvas, new_layout
@@ -35,7 +37,10 @@ def build(design, cell):
 def write(design, cell, folder):
     path = pathlib.Path(folder) / f"{cell}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    build(design, cell).write(str(path))
+    # Leave out the time stamps, so that a rebuild gives the same file
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    build(design, cell).write(str(path), options)
     return path
 
 
