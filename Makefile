@@ -29,7 +29,7 @@ check-rings: $(STAMP)
 
 # Tests, then every sign-off configuration as CI runs it
 test: all
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # Copy the locked limits beside the configurations (never run in CI)

@@ -43,20 +43,21 @@ def _design(arguments):
 def _layout(arguments):
     from hodemir.layout import cells
 
-    design = _design(arguments)
-    folder = pathlib.Path(arguments.out or f"build/{arguments.kit}/gds")
-    for cell in arguments.cell or CELLS:
-        print(f"layout: {cell} -> {cells.write(design, cell, folder)}")
-    return 0
+    return _write_views(arguments, "layout", "gds", cells.write)
 
 
 def _netlist(arguments):
     from hodemir import netlist
 
+    return _write_views(arguments, "netlist", "netlist", netlist.write)
+
+
+def _write_views(arguments, command, folder, writer):
+    """Write one view of every asked cell, printing each file."""
     design = _design(arguments)
-    folder = pathlib.Path(arguments.out or f"build/{arguments.kit}/netlist")
+    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/{folder}")
     for cell in arguments.cell or CELLS:
-        print(f"netlist: {cell} -> {netlist.write(design, cell, folder)}")
+        print(f"{command}: {cell} -> {writer(design, cell, out)}")
     return 0
 
 

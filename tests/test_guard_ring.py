@@ -9,8 +9,8 @@ from tests.cases import rings
 KIT = kits.load("sky130")
 
 
-def run(tmp_path, plant=None):
-    path = rings.write(tmp_path / "case.gds", plant)
+def run(tmp_path, plant=None, **options):
+    path = rings.write(tmp_path / "case.gds", plant, **options)
     return guard_ring.check(KIT, path, rings.CELL, rings.RINGS)
 
 
@@ -38,6 +38,17 @@ def test_unlabelled_ring_fails(tmp_path):
 
 def test_ring_beside_the_device_fails(tmp_path):
     assert run(tmp_path, "outside") == ["ring case_ptap (ptap on vss) is missing"]
+
+
+@pytest.mark.parametrize("second_first", [False, True])
+def test_innermost_ring_is_judged_when_nested(tmp_path, second_first):
+    assert run(tmp_path, second_net="vdd", second_first=second_first) == []
+
+
+@pytest.mark.parametrize("second_first", [False, True])
+def test_innermost_ring_on_another_net_fails_when_nested(tmp_path, second_first):
+    failures = run(tmp_path, "wrong_net", second_net="vss", second_first=second_first)
+    assert failures == ["ring case_ptap (ptap on vss) is on net vdd"]
 
 
 def test_ring_without_metal_over_a_part_fails(tmp_path):

@@ -8,7 +8,7 @@ from hodemir import design as designs
 from hodemir.layout import primitives as prim
 from hodemir.layout.canvas import Canvas, new_layout
 
-CLEARANCE = 0.6  # content to the inner edge of a guard ring
+CLEARANCE = 0.3  # content, implants included, to the inner edge of a guard ring
 WELL_TO_RING = 0.4  # n-well edge to the inner edge of the substrate ring
 END = 0.16  # track end past the centre of its last via, for 0.085 of met2 along the track
 

@@ -15,8 +15,12 @@ RINGS = [("case_ptap", "ptap", "vss", "nmos")]
 GRID = 5  # nm, one grid step of the kit
 
 
-def layout(plant=None):
-    """Return a layout of the case, with the named change planted."""
+def layout(plant=None, second_net=None, second_first=False):
+    """Return a layout of the case, with the named change planted.
+
+    With second_net, a second p-tap ring labelled with that net is drawn 2 um
+    outside the first, before it when second_first is set.
+    """
     kit = kits.load("sky130")
     canvas = Canvas(kit, new_layout(kit), CELL)
     segment = prim.Segment("nmos", 0.5, ["vss", "d", "vss"], ["g", "g"])
@@ -24,9 +28,13 @@ def layout(plant=None):
     inner = (row.box[0] - 0.6, row.box[1] - 0.6, row.box[2] + 0.6, row.box[3] + 0.6)
     if plant == "outside":
         inner = (row.box[2] + 2.0, row.box[1], row.box[2] + 6.0, row.box[3])
+    if second_net and second_first:
+        _second_ring(canvas, inner, second_net)
     outer = inner
     if plant != "missing":
         outer = prim.guard_ring(canvas, "ptap", inner)
+    if second_net and not second_first:
+        _second_ring(canvas, inner, second_net)
     prim.track(canvas, "met2", 2.0, outer[0], row.strips[-1][0] + 0.16)
     prim.ring_tie(canvas, outer, 2.0, "left")
     canvas.label("met1", "vdd" if plant == "wrong_net" else "vss", outer[0] + prim.RING_WIDTH / 2, (outer[1] + outer[3]) / 2)
@@ -37,14 +45,21 @@ def layout(plant=None):
         _cut(canvas, layers, db.Box(round((outer[2] - prim.RING_WIDTH) * 1000) - 10, round(inner[1] * 1000) + 1000,
                                     round(outer[2] * 1000) + 10, round(inner[1] * 1000) + 1000 + GRID))
     if plant == "no_metal":
-        _cut(canvas, ["met1"], db.Box(round(outer[0] * 1000) - 10, round(inner[3] * 1000),
-                                      round(outer[0] * 1000) + 2000, round(outer[3] * 1000) + 10))
+        _cut(canvas, ["met1"], db.Box(round(outer[0] * 1000) - 10, round(inner[1] * 1000) + 1000,
+                                      round(outer[0] * 1000) + round(prim.RING_WIDTH * 1000) + 10, round(inner[1] * 1000) + 1000 + GRID))
     return canvas.layout
 
 
-def write(path, plant=None):
-    layout(plant).write(str(path))
+def write(path, plant=None, second_net=None, second_first=False):
+    layout(plant, second_net, second_first).write(str(path))
     return path
+
+
+def _second_ring(canvas, inner, net):
+    """A p-tap ring 2 um outside the first, labelled on its left side."""
+    box = (inner[0] - prim.RING_WIDTH - 2.0, inner[1] - prim.RING_WIDTH - 2.0, inner[2] + prim.RING_WIDTH + 2.0, inner[3] + prim.RING_WIDTH + 2.0)
+    outer = prim.guard_ring(canvas, "ptap", box)
+    canvas.label("met1", net, outer[0] + prim.RING_WIDTH / 2, (outer[1] + outer[3]) / 2)
 
 
 def _cut(canvas, layers, box):
