@@ -1,12 +1,10 @@
 # SKY130 1.8 V kit
 
 NAME = "sky130"
-SIGNOFF_KIT = "sky130"
 VDD = 1.8
 
-# Models
+# Models, one library with a section for each process corner
 MODEL_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-PROCESS_SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 
 # Devices
 DEVICES = {
@@ -60,10 +58,6 @@ LAYERS = {
 # Implant that marks each device and tap type
 IMPLANT = {"nmos": "nsdm", "pmos": "psdm", "ptap": "psdm", "ntap": "nsdm"}
 
-# Metal stack from first metal up: (metal, via to the next metal)
-METALS = ["li", "met1", "met2", "met3", "met4"]
-VIAS = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
-
 # Rules that the primitives need (um). Names follow the generic layer names.
 RULES = {
     # diffusion and tap
@@ -113,7 +107,9 @@ RULES = {
     "via1.size": 0.15,
     "via1.space": 0.17,
     "met1.enclose_via1": 0.085,
+    "met1.enclose_via1_side": 0.055,
     "met2.enclose_via1": 0.085,
+    "met2.enclose_via1_side": 0.055,
     "met2.width": 0.14,
     "met2.space": 0.14,
     "met2.area": 0.0676,

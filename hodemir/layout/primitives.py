@@ -8,6 +8,7 @@ HEAD_GAP = 0.30  # diffusion edge to the gate-contact licon
 STRAP = 0.26  # met1 strap and met2 track width, for a 0.15 via with 0.055 each side
 TRACK_PITCH = 0.5
 RING_WIDTH = 0.41  # tap, li and met1 of a guard ring, licon centred with 0.12 each side
+STRAP_INSET = 0.04  # met1 strap end inside the diffusion edge
 
 
 @dataclasses.dataclass
@@ -65,6 +66,8 @@ def device_row(canvas, segments, x0, y0, width, strip_tracks, gate_tracks, gap=1
     top = y0 + width
     head = top + HEAD_GAP
     licon = rule("licon.size")
+    pad = rule("li.enclose_licon") + 2 * canvas.kit.GRID_UM  # two grid steps over the rule, for li.area
+    stub = rule("via1.size") / 2 + rule("met1.enclose_via1")
 
     for segment in segments:
         fingers = len(segment.gates)
@@ -80,8 +83,8 @@ def device_row(canvas, segments, x0, y0, width, strip_tracks, gate_tracks, gap=1
             heads = canvas.cuts("licon", left + rule("licon.poly_enclose"), head, left + length - rule("licon.poly_enclose"), head + licon,
                                 licon, rule("licon.space"))
             span = heads * licon + (heads - 1) * rule("licon.space")
-            pad = canvas.snap(centre - span / 2)
-            canvas.rect("li", pad, head - 0.09, round(pad + span, 6), head + licon + 0.09)
+            left_edge = canvas.snap(centre - span / 2)
+            canvas.rect("li", left_edge, head - pad, round(left_edge + span, 6), head + licon + pad)
             canvas.rect("mcon", centre - licon / 2, head, centre + licon / 2, head + licon)
             gates.append((centre, net))
 
@@ -97,8 +100,9 @@ def device_row(canvas, segments, x0, y0, width, strip_tracks, gate_tracks, gap=1
                         licon, rule("licon.space"))
             canvas.rect("li", centre - licon / 2, y0 + rule("licon.diff_enclose") - rule("li.enclose_licon"),
                         centre + licon / 2, top - rule("licon.diff_enclose") + rule("li.enclose_licon"))
-            canvas.cuts("mcon", centre - licon / 2, y0 + 0.1, centre + licon / 2, top - 0.1, rule("mcon.size"), rule("mcon.space"))
-            canvas.rect("met1", centre - STRAP / 2, y0 + 0.04, centre + STRAP / 2, top - 0.04)
+            inset = STRAP_INSET + rule("met1.enclose_mcon")
+            canvas.cuts("mcon", centre - licon / 2, y0 + inset, centre + licon / 2, top - inset, rule("mcon.size"), rule("mcon.space"))
+            canvas.rect("met1", centre - STRAP / 2, y0 + STRAP_INSET, centre + STRAP / 2, top - STRAP_INSET)
             strips.append((centre, net))
         x = round(right + gap, 6)
 
@@ -115,10 +119,10 @@ def device_row(canvas, segments, x0, y0, width, strip_tracks, gate_tracks, gap=1
         if net not in gate_tracks:
             raise ValueError(f"gate net {net} has no track")
         track = gate_tracks[net]
-        canvas.rect("met1", centre - STRAP / 2, head - 0.06, centre + STRAP / 2, track + STRAP / 2 + 0.03)
+        canvas.rect("met1", centre - STRAP / 2, head - rule("met1.enclose_mcon"), centre + STRAP / 2, track + stub)
         via(canvas, "via1", centre, track)
 
-    ceiling = max([*gate_tracks.values(), head + licon]) + STRAP / 2 + 0.03
+    ceiling = max([*gate_tracks.values(), head + licon]) + stub
     box = (x0 - enclose, y0 - rule("poly.endcap"), right + enclose, ceiling)
     return Row(box, strips, gates, (y0, top))
 
@@ -136,7 +140,8 @@ def track(canvas, layer, y, x0, x1, width=STRAP):
 def riser(canvas, x, y0, y1):
     """A vertical met1 wire with a via1 at each end, joining two met2 tracks."""
     low, high = sorted((y0, y1))
-    canvas.rect("met1", x - STRAP / 2, low - STRAP / 2 - 0.03, x + STRAP / 2, high + STRAP / 2 + 0.03)
+    stub = canvas.rule("via1.size") / 2 + canvas.rule("met1.enclose_via1")
+    canvas.rect("met1", x - STRAP / 2, low - stub, x + STRAP / 2, high + stub)
     via(canvas, "via1", x, y0)
     via(canvas, "via1", x, y1)
 
