@@ -1,7 +1,6 @@
 # SKY130 1.8 V kit
 
 NAME = "sky130"
-VDD = 1.8
 
 # Models, one library with a section for each process corner
 MODEL_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"

@@ -30,7 +30,6 @@ class Row:
     box: tuple
     strips: list  # (x, net) of each source or drain strap
     gates: list  # (x, net) of each gate stub
-    diffusion: tuple  # (bottom, top)
 
 
 def mosfet(device, source, drain, gate):
@@ -124,7 +123,7 @@ def device_row(canvas, segments, x0, y0, width, strip_tracks, gate_tracks, gap=1
 
     ceiling = max([*gate_tracks.values(), head + licon]) + stub
     box = (x0 - enclose, y0 - rule("poly.endcap"), right + enclose, ceiling)
-    return Row(box, strips, gates, (y0, top))
+    return Row(box, strips, gates)
 
 
 def via(canvas, layer, x, y):
