@@ -8,7 +8,14 @@ KIT := sky130
 CELLS := input_pair load_mirror
 CONFIGS := signoff/opamp_sky130.toml
 
-.PHONY: all layout netlist check-rings test lock clean
+LIMITS := signoff/opamp_$(KIT).limits.toml
+TABLES := build/lut/$(KIT)/tt.npz
+SIZING := build/$(KIT)/sizing.json
+REPORT := build/$(KIT)/sizing_$(KIT).md
+SCHEMATICS := build/$(KIT)/xschem/emi_opamp.sch
+NETLISTS := build/$(KIT)/netlist/emi_opamp.spice
+
+.PHONY: all tables sizing schematic netlist layout views check-rings test lock clean
 
 all: layout netlist
 
@@ -18,11 +25,34 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $(STAMP)
 
-layout: $(STAMP)
+# Lookup tables, one ngspice process a corner
+tables: $(TABLES)
+$(TABLES): $(STAMP) $(LIMITS) hodemir/lut.py hodemir/corners.py hodemir/kits/$(KIT).py
+	$(PY) -m hodemir lut --kit $(KIT)
+
+# Sizing of the amplifier and its reference, and the report
+sizing: $(SIZING)
+$(SIZING): $(TABLES) designs/opamp_$(KIT).toml $(wildcard hodemir/sizing/*.py)
+	$(PY) -m hodemir size --kit $(KIT) --report $(REPORT)
+
+# xschem schematics, and the netlists that xschem writes from them
+schematic: $(SCHEMATICS)
+$(SCHEMATICS): $(SIZING) hodemir/schematic.py
+	$(PY) -m hodemir schematic --kit $(KIT)
+
+netlist: $(NETLISTS)
+$(NETLISTS): $(SCHEMATICS)
+	$(PY) -m hodemir netlist --kit $(KIT)
+
+# Layouts are redrawn on every call, so that a fault's patch always reaches them
+layout: $(SIZING)
 	$(PY) -m hodemir layout --kit $(KIT)
 
-netlist: $(STAMP)
-	$(PY) -m hodemir netlist --kit $(KIT)
+# Copy the generated views that are committed
+views: $(SCHEMATICS)
+	mkdir -p xschem/$(KIT) doc
+	cp build/$(KIT)/xschem/*.sch build/$(KIT)/xschem/*.sym xschem/$(KIT)/
+	cp $(REPORT) doc/sizing_$(KIT).md
 
 check-rings: $(STAMP)
 	set -e; for cell in $(CELLS); do $(PY) -m hodemir check-rings --kit $(KIT) --cell $$cell build/$(KIT)/gds/$$cell.gds; done

@@ -2,23 +2,22 @@ Design review
 =============
 
 The plan was reviewed once before design work started, by reviewers who had no
-part in it and who read only the requirements and the plan. Each row of the
-first table is a case that they showed, given by its failing case, with the fix
-that the plan took and the test or run that covers it. The figures in that
-table come from their trial sizings on the installed kit models. A second set of
-cases was found by reading the plan and the specification, without simulation,
-and is listed in the second table.
+part in it and who read only the requirements and the plan. A second review
+read the plan after the first cells were drawn, checked its cases with trial
+simulations, and a third reader looked at the fixed plan for failures at
+limits, under errors and at mode changes. Each row below is a case that they
+showed, given by its failing case, with the fix that the plan took and the
+test or run that covers it. The figures in the failing cases come from their
+trial sizings on the installed kit models.
 
-Only the first two SKY130 cells are built so far. The input_pair cell holds MP1
-and MP2 interdigitated with dummies in a small n-well on the tail net, inside an
-n-tap ring on tail and a p-tap ring on vss. The load_mirror cell holds MN1 to
-MN4 of the 4-transistor load with the C1 and C2 MIM arrays, inside a p-tap ring
-on vss. Both are drawn by the project's klayout.db primitives and are clean in
-DRC, LVS and extraction in ``signoff run``. Their sizes in the SKY130 design file
-are first sizes from a hand calculation. The lookup tables, the sizing, the
-benches and the predictor come in later issues, and every covering test that is
-not built yet stands in the pending list (``signoff/pending``) under the key
-given.
+On SKY130 the lookup tables, the sizing of the amplifier and its reference
+(steps 1 to 7 of the plan), the xschem schematics and the first two cells are
+built. The cells input_pair and load_mirror take their sizes from the sizing
+and are clean in DRC, LVS (against xschem's netlists) and extraction in
+``signoff run``. Figures quoted from the sizing come from the report that
+``hodemir size --kit sky130`` writes in every CI run (``doc/sizing_sky130.md``).
+Every covering test that is not built yet stands in the pending list
+(``signoff/pending``) under the key given.
 
 Findings of the design review
 -----------------------------
@@ -38,42 +37,42 @@ Findings of the design review
      - serious
      - The load runs in weak inversion and the pair's gm/ID places the window
        around vcm. The sizing checks the window at every corner and at ss,
-       -40 C and 1.62 V. MN1 and MN4 are sized now at gm/ID near 24
-       (16 fingers, L = 1 um). The plan also takes the tail's RF swing off
-       the window, which case 4 of the second table revisits.
-     - A DC bench that sweeps the follower's input and reports the window at
-       each corner, a test that the window contains vcm with margin, and a
-       sizing-report line with the edges. Later issue, held in the pending
-       list as brief:window_bench.
+       -40 C and 1.62 V (step 4). MN1 and MN4 run at gm/ID 22, MN2 at 24.
+     - The sizing report's window edges at every corner and the crossing,
+       and the sizing tests of a window edge just past its target. The DC
+       bench that sweeps the follower's input is a later issue, held in the
+       pending list as brief:window_bench.
    * - 2
      - The unequal drain voltages of MN1 and MN4 give -7.0 to -7.7 mV of
        systematic offset on SKY130, and 10.4 mV of \|mean\| + 3 sigma against
        the specification's 8 mV.
      - serious
-     - Step 5 budgets the systematic term at every corner, cancels its nominal
-       part with the finger ratio of MN4 to MN1, and sets the first-stage
-       lengths from the residual. Matched cascodes on MN1 and MN4 are the
-       fallback above 1.5 mV of residual.
-     - The offset row's mean at every corner on the schematic and after
-       extraction, and a test that the predicted systematic offset agrees with
-       the simulated mean within 1 mV at tt. Later issue, held in the pending
-       list as brief:systematic_offset.
+     - Step 5 budgets the systematic term at every corner. On SKY130 the
+       finger ratio alone could not cancel it, so the plan's fallback is
+       built: matched cascodes MN1C and MN4C on the cascode bias node. The
+       sizing report gives the offset that the same sizing has without them.
+     - The sizing report's systematic and random offset at every corner, and
+       a test that the tables' operating point at tt (node voltages,
+       systematic offset and supply current) agrees with ngspice on xschem's
+       netlist (offset within 0.5 mV). The offset bench's mean at every corner
+       against the prediction is a later issue, held in the pending list as
+       brief:systematic_offset.
    * - 3
      - Device current does not scale with width unless the finger width is
-       fixed (on SG13G2 one sg13_lv_pmos at w = 64u carries 0.13 uA with one finger and
-       22.6 uA with eight).
+       fixed (on SG13G2 one sg13_lv_pmos at w = 64u carries 0.13 uA with one
+       finger and 22.6 uA with eight).
      - serious
-     - One finger width per device type and kit, with the same finger count in
-       the schematic and the layout. This is in place on SKY130, where the
-       schematic writes w = fingers x 5 um with nf = fingers for nmos and pmos.
-     - The LVS check of ``signoff run`` compares the device sizes of the layout
-       against the schematic, and both views draw the finger count of the
-       design file. Because LVS merges parallel devices, a test of the project
-       counts the drawn gates of each cell against the schematic's nf by
-       length. A test that one multi-finger device
-       at its sized bias matches the table within 5 % in ID and gm on both
-       kits is a later issue, held in the pending list as
-       brief:lut_finger_test.
+     - One finger width per device type and kit (5 um on SKY130). The tables
+       sweep one finger, every device is a whole number of fingers, and the
+       schematic writes W = fingers x 5 um with nf = fingers, as the layout
+       draws.
+     - A test that one nfet_01v8 of 16 fingers and one pfet_01v8 of 8 fingers,
+       simulated at their bias, match the table within 5 % in ID and gm at
+       tt; a test that xschem's netlist holds the devices, sizes and finger
+       counts of the sizing device by device; and a test that counts the
+       drawn gates of each device in the GDS against that netlist, because
+       LVS merges parallel devices. SG13G2 is a later issue, held in the
+       pending list as brief:lut_sg13g2.
    * - 4
      - A 2 V search ceiling caps the printable margin at 3.9 dB over a
        reference that first fails near 1.28 V, so every margin row fails.
@@ -81,8 +80,8 @@ Findings of the design review
      - The reference is searched first and the amplifier up to four times the
        reference's threshold, where a threshold not reached is printed as that
        bound (a margin of at least 12 dB). Bisection replaces log-log
-       interpolation across a sign change. The step rule is taken up again in
-       case 1 of the second table.
+       interpolation across a sign change. Findings 9 and 15 replace the
+       step rule.
      - Tests of the search on synthetic shift curves (monotonic, changing sign
        below the threshold, never reaching shift_v, above shift_v at the
        start). Later issue, held in the pending list as brief:emi_search.
@@ -132,56 +131,120 @@ Findings of the design review
        which a transient shows MP1 leaving saturation. Later issue, held in the
        pending list as brief:validity_label.
 
-Cases from a second review
---------------------------
+Findings of the second review
+-----------------------------
 
-These cases were found by reading the plan and the specification. Their figures
-come from that reading. None of the four has been simulated or run, and nothing
-that they concern is built yet.
-
-.. list-table:: Cases from a second review
+.. list-table:: Findings of the second review
    :header-rows: 1
-   :widths: 4 36 12 48
+   :widths: 4 26 8 31 31
 
    * - No.
-     - Case
-     - State
-     - What is done
-   * - 1
-     - Steps by factors of two can step over a hump in the shift above
-       shift_v, so a search can report a 6.3 dB margin where the real margin
-       is -2.7 dB.
-     - not built yet
-     - The threshold search does not exist yet. The plan for it is to scan the
-       amplifier upwards in steps of at most 2 dB to at least twice the
-       reference's threshold and to refine the first crossing. Its tests are to
-       include a synthetic curve with a hump above shift_v. Held in the pending
-       list as brief:emi_search.
-   * - 2
-     - Strong RF slows the loop (the time constant grows from 27 ns to about
-       250 ns), so the average can be taken before the output settles and read
-       74 % of the final shift at 100 MHz.
-     - not built yet
-     - The plan is to extend each run until the averages of two successive
-       windows, spaced by at least the slowed time constant, agree within
-       2 mV, and to fail the bench otherwise. Held in the pending list as
-       brief:emi_settle.
-   * - 3
-     - Nothing makes the envelope detector deliver the op-amp's vcm (0.45 V on
-       SKY130, 0.40 V on SG13G2), and a detector at mid-supply would collapse
-       the op-amp's tail at 1.62 V.
-     - not built yet
-     - The plan is that the detector's quiescent output must be vcm within a
-       tolerance, with a stated polarity and largest shift, checked in a bench
-       of both blocks connected. Held in the pending list as
-       brief:envdet_interface.
-   * - 4
-     - The input-window check with the tail's RF swing taken off has no
-       solution at the required threshold, because it needs a window over
-       1.04 V wide where the trial slow and cold window was 0.12 V.
-     - not built yet
-     - The plan is that step 4 checks the quiescent window with a stated DC
-       allowance for offset and signal, that operation under RF is judged by
-       the transient threshold search, and that the swing calculation stays
-       only in the validity label of the predictor. Held in the pending list
-       as brief:window_rf_allowance.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A search that samples by factors of two steps over a hump and prints
+       6.3 dB where the follower fails 2.7 dB below the reference.
+     - serious
+     - The search scans upward in 2 dB steps from an amplitude-squared start,
+       bisects the first crossing to 0.5 dB and interpolates inside it.
+     - Tests of the search on synthetic curves, and the run count of every
+       EMI bench. Later issue, held in the pending list as brief:emi_search.
+   * - 10
+     - Strong RF slows the loop, so a fixed settle reads about 74 % of the
+       final shift at 100 MHz.
+     - serious
+     - Two windows of whole cycles must agree within 2 mV, or the run is
+       repeated at twice the stop, at most twice.
+     - A test of the window check on a slowly settling output. Later issue,
+       held in the pending list as brief:emi_settle.
+   * - 11
+     - Nothing makes the envelope detector deliver the input level that the
+       amplifier needs.
+     - serious
+     - The detector's quiescent output must lie within 20 mV of vcm, as a row
+       of the project's own, and a bench runs both blocks connected.
+     - Later issue, held in the pending list as brief:envdet_interface.
+   * - 12
+     - The window check with the tail's RF swing has no solution at the
+       required threshold.
+     - serious
+     - Step 4 holds the DC window from vcm - 70 mV to vcm + 170 mV at every
+       corner and at the slow and cold crossing. Operation under RF is left
+       to the EMI benches.
+     - The sizing report's window at every corner and the crossing, and the
+       sizing tests of an edge 1 mV past each end of the target. The sizing
+       reaches the target at tt, ss_hot and ff_cold. At ss, -40 C and 1.62 V
+       the tables give a window of 0.276 to 0.484 V, narrower than the
+       target range itself, which is listed as sizing:slow_cold_window.
+   * - 13
+     - On SG13G2 the tail-node capacitor fault may not break the 6 dB row.
+     - serious
+     - Step 8 checks both faults in transient and moves the split at most
+       three times.
+     - Later issue, held in the pending list as brief:emi_faults.
+   * - 14
+     - A trial SG13G2 sizing reaches only 51 to 54 dB of DC gain.
+     - serious
+     - The second stage is cascoded on both kits (MN6C, biased by MPC into
+       MNC over MND). The sizing prints the saturation margins of MN6 and
+       MN6C at every corner with the input at the low end of the window
+       target.
+     - On SKY130 the sizing report's gain and cascode margins at every
+       corner. The gain row measured by the loop bench and the SG13G2 sizing
+       are later issues, held in the pending list as brief:loop_bench and
+       brief:sg13g2_kit.
+   * - 15
+     - The 2 dB scan can step over a hump narrower than 2 dB.
+     - serious
+     - A golden-section search locates each falling peak above shift_v / 2.
+     - Later issue, held in the pending list as brief:emi_search.
+   * - 16
+     - The sizing's EMI transients run without the pair's well capacitance.
+     - serious
+     - The sizing adds the predictor's tail capacitance as an include that
+       the LVS netlist never contains.
+     - Later issue, held in the pending list as brief:predictor_ct.
+   * - 17
+     - The interdigitated primitive cannot draw the MN4 to MN1 finger ratio.
+     - serious
+     - The primitive draws unequal even counts, with the larger device's
+       extra two-finger groups placed symmetrically about the row's centre.
+       The pair and MN1 are rounded to multiples of four fingers.
+     - Tests that draw MN1 against MN4 in both orders and count the drawn
+       gates of each device in the GDS against xschem's netlist, and a test
+       that the extra groups mirror about the centre within the grid.
+   * - 18
+     - The window allowance and the detector's output rules contradict each
+       other at their limits.
+     - serious
+     - The window target is vcm - 70 mV to vcm + 170 mV, which holds the
+       detector's tolerance and largest shift with 50 mV on both sides.
+     - The sizing's window target. The connected bench is a later issue, held
+       in the pending list as brief:envdet_interface.
+   * - 19
+     - Sizing steps 4 and 9 have no exit when a row is out of reach.
+     - serious
+     - Every loop of the sizing stops after its count from the design file
+       (eight rounds, six of them for the window), keeps the best sizing and
+       prints each shortfall, which stays in the pending list.
+     - A sizing test with a gain target that cannot be met, which must stop
+       within two rounds and print the shortfall on the command line and in
+       the report.
+   * - 20
+     - The loop-gain probe cannot see the 4-transistor load's own loop.
+     - serious
+     - The load's natural frequency and damping are held at every corner
+       (damping 0.7 to 1.4, natural frequency at least six times the
+       unity-gain frequency).
+     - The sizing report's predicted load figures and the sizing tests of a
+       value just past each limit. The load and step benches are a later
+       issue, held in the pending list as brief:load_bench.
+   * - 21
+     - Above its range the detector drives the amplifier's input out of the
+       window.
+     - moderate
+     - The connected bench applies a 1 V carrier for 10 us and requires the
+       follower to recover within 20 us.
+     - Later issue, held in the pending list as brief:envdet_interface.

@@ -4,6 +4,7 @@ import argparse
 import pathlib
 import sys
 
+from hodemir import corners as corner_files
 from hodemir import design as designs
 from hodemir import kits
 
@@ -14,14 +15,39 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hodemir", description="Size and draw EMI-hardened baseband op-amps.")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    # Lookup tables
+    lut = commands.add_parser("lut", help="sweep one finger of each device type into gm/ID lookup tables")
+    lut.add_argument("--kit", required=True)
+    lut.add_argument("--limits", help="limits file with the corners (default signoff/opamp_KIT.limits.toml)")
+    lut.add_argument("--out", default="build/lut", help="table folder (default build/lut)")
+    lut.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default 2)")
+
+    # Sizing
+    size = commands.add_parser("size", help="size the amplifier and its reference from the lookup tables")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--design", help="design choices (default designs/opamp_KIT.toml)")
+    size.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
+    size.add_argument("--tables", default="build/lut", help="table folder (default build/lut)")
+    size.add_argument("--out", help="sizing result (default build/KIT/sizing.json)")
+    size.add_argument("--report", help="sizing report (default doc/sizing_KIT.md)")
+
+    # Schematics
+    schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols from the sizing")
+    schematic.add_argument("--kit", required=True)
+    schematic.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
+    schematic.add_argument("--out", help="schematic folder (default build/KIT/xschem)")
+
+    # Views of the cells
     layout = commands.add_parser("layout", help="draw the cells with klayout.db")
-    netlist = commands.add_parser("netlist", help="write the cells' SPICE schematics")
+    netlist = commands.add_parser("netlist", help="netlist the xschem schematics into SPICE")
     for sub in (layout, netlist):
         sub.add_argument("--kit", required=True)
-        sub.add_argument("--design", help="design file (default designs/opamp_KIT.toml)")
-        sub.add_argument("--cell", action="append", choices=CELLS, help="one cell (default: all)")
+        sub.add_argument("--cell", action="append", help="one cell (default: all)")
         sub.add_argument("--out", help="output folder (default build/KIT/gds or build/KIT/netlist)")
+    layout.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
+    netlist.add_argument("--schematics", help="schematic folder (default build/KIT/xschem)")
 
+    # Guard rings
     rings = commands.add_parser("check-rings", help="check the guard rings of a drawn cell")
     rings.add_argument("--kit", required=True)
     rings.add_argument("--cell", required=True, choices=CELLS)
@@ -30,34 +56,78 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return COMMANDS[arguments.command](arguments)
-    except (kits.UnknownKit, designs.DesignError) as error:
+    except (kits.UnknownKit, designs.DesignError, corner_files.CornerError) as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
 
 
-def _design(arguments):
+def _limits(arguments):
+    return pathlib.Path(arguments.limits or f"signoff/opamp_{arguments.kit}.limits.toml")
+
+
+def _lut(arguments):
+    from hodemir import lut
+
+    kit = kits.load(arguments.kit)
+    corners = corner_files.with_crossing(corner_files.load(_limits(arguments)))
+    try:
+        lut.build(kit, corners, pathlib.Path(arguments.out), jobs=arguments.jobs)
+    except lut.TableError as error:
+        print(f"hodemir: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _size(arguments):
+    from hodemir import lut
+    from hodemir.sizing import opamp, report
+
+    kit = kits.load(arguments.kit)
+    choices = arguments.design or f"designs/opamp_{arguments.kit}.toml"
+    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/sizing.json")
+    document = pathlib.Path(arguments.report or f"doc/sizing_{arguments.kit}.md")
+    try:
+        result = opamp.size(kit, choices, _limits(arguments), pathlib.Path(arguments.tables))
+    except lut.TableError as error:
+        print(f"hodemir: {error}", file=sys.stderr)
+        return 2
+    report.write(result, out, document)
+    print(f"size: {out}, {document}")
+    for line in result["shortfalls"]:
+        print(f"size: SHORT {line}")
+    return 0
+
+
+def _schematic(arguments):
+    from hodemir import schematic
+
     kits.load(arguments.kit)
-    return designs.load(arguments.design or f"designs/opamp_{arguments.kit}.toml", arguments.kit)
+    sizing = designs.read_sizing(arguments.sizing or f"build/{arguments.kit}/sizing.json", arguments.kit)
+    for path in schematic.write(sizing, pathlib.Path(arguments.out or f"build/{arguments.kit}/xschem")):
+        print(f"schematic: {path}")
+    return 0
+
+
+def _netlist(arguments):
+    from hodemir import schematic
+
+    kit = kits.load(arguments.kit)
+    folder = pathlib.Path(arguments.schematics or f"build/{arguments.kit}/xschem")
+    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/netlist")
+    for path in schematic.netlist(kit, folder, out, arguments.cell):
+        print(f"netlist: {path}")
+    return 0
 
 
 def _layout(arguments):
     from hodemir.layout import cells
 
-    return _write_views(arguments, "layout", "gds", cells.write)
-
-
-def _netlist(arguments):
-    from hodemir import netlist
-
-    return _write_views(arguments, "netlist", "netlist", netlist.write)
-
-
-def _write_views(arguments, command, folder, writer):
-    """Write one view of every asked cell, printing each file."""
-    design = _design(arguments)
-    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/{folder}")
+    kits.load(arguments.kit)
+    sizing = designs.read_sizing(arguments.sizing or f"build/{arguments.kit}/sizing.json", arguments.kit)
+    design = designs.from_sizing(sizing)
+    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/gds")
     for cell in arguments.cell or CELLS:
-        print(f"{command}: {cell} -> {writer(design, cell, out)}")
+        print(f"layout: {cell} -> {cells.write(design, cell, out)}")
     return 0
 
 
@@ -74,4 +144,5 @@ def _check_rings(arguments):
     return 0
 
 
-COMMANDS = {"layout": _layout, "netlist": _netlist, "check-rings": _check_rings}
+COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout,
+            "check-rings": _check_rings}

@@ -1,8 +1,8 @@
 # Design files
 
 import dataclasses
+import json
 import pathlib
-import tomllib
 
 from hodemir import kits
 
@@ -46,30 +46,37 @@ class Design:
     dummy_fingers: int
 
 
-def load(path, kit_name=None):
-    """Read and check a design file. Every problem ends in DesignError."""
+def read_sizing(path, kit_name=None):
+    """Read a sizing result (JSON). A missing or garbled file ends in DesignError."""
     path = pathlib.Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        sizing = json.loads(path.read_text())
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: not a readable TOML file ({error})") from None
-
-    # Kit
-    name = data.get("kit")
-    if not isinstance(name, str):
+        raise DesignError(f"{path}: no such sizing result; run 'hodemir size --kit {kit_name or 'KIT'}' first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not a readable sizing result ({error})") from None
+    if not isinstance(sizing, dict) or not isinstance(sizing.get("kit"), str):
         raise DesignError(f"{path}: 'kit' is missing")
-    if kit_name is not None and name != kit_name:
-        raise DesignError(f"{path}: the file is for kit '{name}', not '{kit_name}'")
+    if kit_name is not None and sizing["kit"] != kit_name:
+        raise DesignError(f"{path}: the sizing is for kit '{sizing['kit']}', not '{kit_name}'")
+    for block in ("amplifier", "reference"):
+        from_sizing(sizing, block, path)
+    return sizing
+
+
+def from_sizing(sizing, block="amplifier", path="sizing"):
+    """Return the Design of one block of a sizing result, with every entry checked."""
     try:
-        kit = kits.load(name)
+        kit = kits.load(sizing["kit"])
     except kits.UnknownKit as error:
         raise DesignError(f"{path}: {error}") from None
+    data = sizing.get(block)
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: no block '{block}'")
 
     # Transistors
     devices = {}
-    for device_name, entry in _table(path, data, "device").items():
+    for device_name, entry in _table(path, data, "devices").items():
         kind = _field(path, device_name, entry, "type", str)
         if kind not in kit.FINGER_WIDTH_UM:
             raise DesignError(f"{path}: {device_name} has type '{kind}'; the kit has {', '.join(kit.FINGER_WIDTH_UM)}")
@@ -81,19 +88,23 @@ def load(path, kit_name=None):
             raise DesignError(f"{path}: {device_name} length {length} um is below the primitives' {kit.MIN_LENGTH_UM[kind]} um")
         if not _on_grid(length, kit.GRID_UM):
             raise DesignError(f"{path}: {device_name} length {length} um is off the {kit.GRID_UM} um grid")
+        if _number(path, device_name, entry, "finger_width_um") != kit.FINGER_WIDTH_UM[kind]:
+            raise DesignError(f"{path}: {device_name} has another finger width than the kit's {kit.FINGER_WIDTH_UM[kind]} um")
         devices[device_name] = Device(device_name, kind, fingers, length, kit.FINGER_WIDTH_UM[kind],
                                       _number(path, device_name, entry, "id_ua"), _number(path, device_name, entry, "gm_id"))
 
     # Capacitors
     capacitors = {}
-    for cap_name, entry in _table(path, data, "capacitor").items():
+    for cap_name, entry in _table(path, data, "capacitors").items():
         rows, columns = (_field(path, cap_name, entry, key, int) for key in ("rows", "columns"))
         unit = _number(path, cap_name, entry, "unit_um")
         if rows < 1 or columns < 1 or unit < kit.RULES["capm.width"] or not _on_grid(unit, kit.GRID_UM):
             raise DesignError(f"{path}: {cap_name} needs rows and columns of at least 1 and a unit on grid of at least {kit.RULES['capm.width']} um")
         capacitors[cap_name] = Capacitor(cap_name, rows, columns, unit)
 
-    dummy = _field(path, "dummy", data.get("dummy", {}), "fingers", int)
+    dummy = sizing.get("dummy_fingers")
+    if not isinstance(dummy, int) or isinstance(dummy, bool) or dummy < 1:
+        raise DesignError(f"{path}: dummy_fingers is missing or below 1")
     return Design(kit, devices, capacitors, dummy)
 
 

@@ -2,11 +2,14 @@
 
 import pytest
 
-from hodemir import kits
+from hodemir import design, kits
 from hodemir.layout import cells
 from hodemir.layout import primitives as prim
+from hodemir.layout.canvas import Canvas, new_layout
 
-RULES = kits.load("sky130").RULES
+KIT = kits.load("sky130")
+RULES = KIT.RULES
+NETS = {"common": "s", "drain_first": "da", "drain_second": "db", "gate_first": "ga", "gate_second": "gb", "dummy_gate": "gd"}
 
 
 def at_least(value, bound):
@@ -46,3 +49,84 @@ def test_ring_holds_its_contacts():
 def test_ring_clearance_keeps_diffusion_off_the_tap():
     assert at_least(cells.CLEARANCE + RULES["implant.enclose_diff"], RULES["diff.tap_space"])
     assert at_least(cells.WELL_TO_RING, RULES["nwell.space_ptap"])
+
+
+def device(name, fingers, length_um=1.0, kind="nmos"):
+    return design.Device(name, kind, fingers, length_um, 5.0, 1.0, 20.0)
+
+
+def pair(first, second, dummies=1):
+    return prim.interdigitated_pair(device("A", first), device("B", second), dummies=dummies, **NETS)
+
+
+# Unequal counts
+@pytest.mark.parametrize("dummies", [1, 2])
+@pytest.mark.parametrize("first, second", [(8, 8), (16, 18), (18, 16), (16, 20), (20, 16), (14, 16), (16, 14), (2, 8), (8, 2)])
+def test_pair_draws_each_count_with_its_own_strips(first, second, dummies):
+    segments = pair(first, second, dummies)
+    counts = {"ga": 0, "gb": 0, "gd": 0}
+    for segment in segments:
+        for index, gate in enumerate(segment.gates):
+            counts[gate] += 1
+            sides = {segment.strips[index], segment.strips[index + 1]}
+            allowed = {"ga": [{"s", "da"}], "gb": [{"s", "db"}], "gd": [{"s", "da"}, {"s"}]}[gate]
+            assert sides in allowed, f"{gate} between {sides}"
+    print(f"primitives: A {first}, B {second}, {dummies} dummies -> {len(segments)} segments, {counts}")
+    assert counts == {"ga": first, "gb": second, "gd": 2 * dummies}
+    assert segments[0].gates[:dummies] == ["gd"] * dummies and segments[-1].gates[-dummies:] == ["gd"] * dummies
+
+
+@pytest.mark.parametrize("first, second", [(8, 8), (16, 18), (18, 16), (16, 20), (14, 16), (16, 14), (2, 8)])
+def test_pair_reads_the_same_from_both_ends(first, second):
+    segments = pair(first, second)
+    forward = [(segment.strips, segment.gates) for segment in segments]
+    backward = [(segment.strips[::-1], segment.gates[::-1]) for segment in reversed(segments)]
+    assert forward == backward
+
+    # Gate centres of each device mirror about the middle of the row
+    canvas = Canvas(KIT, new_layout(KIT), "row")
+    row = prim.device_row(canvas, segments, 0.0, 0.0, 5.0, {"s": 1.0, "da": 2.0, "db": 3.0}, {"ga": 6.0, "gb": 6.5, "gd": 7.0})
+    centre = (row.gates[0][0] + row.gates[-1][0]) / 2
+    for net in ("ga", "gb"):
+        xs = sorted(x for x, name in row.gates if name == net)
+        assert max(abs(a + b - 2 * centre) for a, b in zip(xs, reversed(xs))) <= KIT.GRID_UM
+    print(f"primitives: A {first}, B {second} mirrors about x = {centre:.3f} um")
+
+
+def test_pair_refuses_odd_counts_and_mixed_devices():
+    with pytest.raises(ValueError, match=r"A \(16\) and B \(17\) need even finger counts"):
+        pair(16, 17)
+    with pytest.raises(ValueError, match=r"A \(7\) and B \(8\) need even"):
+        pair(7, 8)
+    with pytest.raises(ValueError, match="A and B need one length and one type"):
+        prim.interdigitated_pair(device("A", 8, 1.0), device("B", 8, 1.05), **NETS)
+    with pytest.raises(ValueError, match="A and B need one length and one type"):
+        prim.interdigitated_pair(device("A", 8, kind="nmos"), device("B", 8, kind="pmos"), **NETS)
+    print("primitives: odd counts, unequal lengths and mixed types are refused")
+
+
+# Separate matched devices
+def test_matched_pair_draws_two_segments_of_their_own():
+    segments = prim.matched_pair(device("A", 4, 0.5), device("B", 4, 0.5), "sa", "sb", "da", "db", "g")
+    print(f"primitives: matched pair strips {[segment.strips for segment in segments]}")
+    assert [segment.strips for segment in segments] == [["sa", "da", "sa", "da", "sa"], ["sb", "db", "sb", "db", "sb"]]
+    assert all(segment.gates == ["g"] * 4 and segment.length == 0.5 for segment in segments)
+
+
+@pytest.mark.parametrize("first, second, length_first, length_second, message", [
+    (4, 6, 0.5, 0.5, r"A \(4\) and B \(6\) need equal, even"),
+    (6, 4, 0.5, 0.5, r"A \(6\) and B \(4\) need equal, even"),
+    (3, 3, 0.5, 0.5, r"A \(3\) and B \(3\) need equal, even"),
+    (4, 4, 0.5, 0.55, "A and B need one length"),
+    (4, 4, 0.55, 0.5, "A and B need one length"),
+])
+def test_matched_pair_refuses_unequal_devices(first, second, length_first, length_second, message):
+    with pytest.raises(ValueError, match=message):
+        prim.matched_pair(device("A", first, length_first), device("B", second, length_second), "sa", "sb", "da", "db", "g")
+    print(f"primitives: matched pair of {first} x {length_first} and {second} x {length_second} refused")
+
+
+def test_matched_pair_refuses_mixed_types():
+    with pytest.raises(ValueError, match="A and B need one length and one type"):
+        prim.matched_pair(device("A", 4, kind="nmos"), device("B", 4, kind="pmos"), "sa", "sb", "da", "db", "g")
+    print("primitives: matched pair of an nmos and a pmos refused")

@@ -12,6 +12,42 @@ DEVICES = {
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
+# Resistor of the filter and the nulling resistor
+RESISTOR = "sky130_fd_pr__res_high_po"
+RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# Passive models as the kit writes them: the MIM's area capacitance and edge
+# growth, and res_high_po's body sheet, head and width loss, for each passive
+# corner (typ, high, low)
+MIM_AREA_F_UM2 = {"typ": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
+MIM_GROWTH_UM = {"typ": 0.15, "high": 0.245, "low": 0.055}
+RES_SHEET_OHM = {"typ": 325.0, "high": 370.0, "low": 277.0}
+RES_HEAD_OHM_UM = {"typ": 345.8312, "high": 389.06, "low": 302.60}
+RES_TC1 = 0.514e-3
+RES_TC2 = 0.122e-5
+RES_TNOM = 30.0
+
+# Mismatch of the threshold voltage (V um), sigma = value / sqrt(W L), read
+# from the kit's global model parameters
+MISMATCH_FILE = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+MISMATCH_PARAMETERS = {"nmos": "sw_mm_vth0_sky130_fd_pr__nfet_01v8", "pmos": "sw_mm_vth0_sky130_fd_pr__pfet_01v8"}
+
+
+def mim_farad(unit_um, corner="typ"):
+    """One square MIM unit."""
+    side = unit_um + MIM_GROWTH_UM[corner]
+    return MIM_AREA_F_UM2[corner] * side * side
+
+
+def resistor_ohm(width_um, length_um, corner="typ", temp=27.0):
+    """One res_high_po segment: the lumped heads and the body."""
+    weff = width_um - 0.001 - 0.0672 * max(0.69 - width_um, 0.0)
+    head = RES_HEAD_OHM_UM[corner] / (weff + 0.1558)
+    delta = temp - RES_TNOM
+    body = RES_SHEET_OHM[corner] * (length_um + 0.247) / weff * (1 + RES_TC1 * delta + RES_TC2 * delta * delta)
+    return head + body
+
+
 # Every device is a whole number of fingers of this width (um), because the
 # current per width is not constant across widths on this kit.
 FINGER_WIDTH_UM = {"nmos": 5.0, "pmos": 5.0}
@@ -136,3 +172,15 @@ RULES = {
     "capm.space_met3": 0.5,
     "mim.bottom_space_met3": 1.2,
 }
+
+# Lookup tables
+# One finger of each type is swept at every length (um). Bias grids are
+# (start, stop, step) in V, except the body bias, which is a list.
+LUT_LENGTHS_UM = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+LUT_VGS_V = (0.0, 2.0, 0.025)
+LUT_VDS_V = (0.0, 2.0, 0.05)
+LUT_VSB_V = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+
+# Drain and source strip of the swept finger (um from the gate edge). The
+# tables hold the junction capacitances of an unshared finger.
+LUT_DIFFUSION_UM = 0.29

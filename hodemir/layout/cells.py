@@ -20,7 +20,7 @@ RINGS = {
 
 PORTS = {
     "input_pair": ["inp", "inn", "tail", "da", "db", "vss"],
-    "load_mirror": ["a", "c", "vdd", "vss"],
+    "load_mirror": ["a", "c", "casc", "vdd", "vss"],
 }
 
 
@@ -45,15 +45,15 @@ def write(design, cell, folder):
 
 
 def input_pair(canvas, design):
-    """MP1 and MP2 interdigitated in their own n-well on the tail net, inside an n-tap and a p-tap ring."""
+    """MP1 (gate inn) and MP2 (gate inp) interdigitated in their own n-well on tail, inside an n-tap and a p-tap ring."""
     first, second = designs.require(design, ["MP1", "MP2"])
     width = first.finger_width_um
-    segment = prim.interdigitated_pair(first, second, "tail", "da", "db", "inp", "inn", "tail", design.dummy_fingers)
+    segments = prim.interdigitated_pair(first, second, "tail", "da", "db", "inn", "inp", "tail", design.dummy_fingers)
 
     # Tracks over the diffusion and above the gate heads
     strip_tracks = _tracks(["da", "tail", "db"], width / 2)
     gate_tracks = _tracks(["inp", "inn", "tail"], width + 1.1, centred=False)
-    row = prim.device_row(canvas, [segment], 0.0, 0.0, width, strip_tracks, gate_tracks)
+    row = prim.device_row(canvas, segments, 0.0, 0.0, width, strip_tracks, gate_tracks)
 
     # Well-tap ring on tail and the well as small as its rules allow
     inner = _grow(row.box, CLEARANCE)
@@ -85,19 +85,22 @@ def input_pair(canvas, design):
 
 
 def load_mirror(canvas, design):
-    """The 4-transistor load MN1 to MN4 with C1 (node A) and C2 (node B), inside a p-tap ring."""
-    mn1, mn2, mn3, mn4 = designs.require(design, ["MN1", "MN2", "MN3", "MN4"])
+    """The cascoded load MN1 to MN4 with MN1C and MN4C, C1 (node A) and C2 (node B), inside a p-tap ring."""
+    mn1, mn2, mn3, mn4, mn1c, mn4c = designs.require(design, ["MN1", "MN2", "MN3", "MN4", "MN1C", "MN4C"])
     c1, c2 = designs.require(design, ["C1", "C2"], "capacitor")
     width = mn1.finger_width_um
+
+    # MN4C ahead of MN1C, so that the tracks of a and c share no stretch of the row
     segments = [
-        prim.interdigitated_pair(mn1, mn4, "vss", "a", "c", "b", "b", "vss", design.dummy_fingers),
+        *prim.interdigitated_pair(mn1, mn4, "vss", "na", "nc", "b", "b", "vss", design.dummy_fingers),
+        *prim.matched_pair(mn4c, mn1c, "nc", "na", "c", "a", "casc"),
         prim.mosfet(mn3, "vss", "b", "b"),
         prim.mosfet(mn2, "b", "vdd", "a"),
     ]
 
     # Tracks over the diffusion and above the gate heads
-    strip_tracks = _tracks(["vdd", "c", "vss", "a", "b"], width / 2)
-    gate_tracks = _tracks(["vss", "b", "a"], width + 1.1, centred=False)
+    strip_tracks = _tracks(["vdd", "c", "nc", "vss", "na", "a", "b"], width / 2)
+    gate_tracks = _tracks(["casc", "vss", "b", "a"], width + 1.1, centred=False)
     row = prim.device_row(canvas, segments, 0.0, 0.0, width, strip_tracks, gate_tracks)
     ends = _extents(row)
 
@@ -138,9 +141,10 @@ def load_mirror(canvas, design):
             prim.ring_tie(canvas, ring, tracks[net], "left")
         prim.track(canvas, "met2", tracks[net], x0, x1)
 
-    # Port labels, and node b for the benches
-    for net in ("a", "c", "vdd", "b"):
+    # Port labels, node b for the benches, na and nc to name the cascode sources in extracted netlists
+    for net in ("a", "c", "vdd", "b", "na", "nc"):
         canvas.label("met2", net, ends[("strip", net)][0] + 0.2, strip_tracks[net])
+    canvas.label("met2", "casc", ends[("gate", "casc")][0] + 0.2, gate_tracks["casc"])
     canvas.label("met1", "vss", ring[0] + prim.RING_WIDTH / 2, (ring[1] + ring[3]) / 2)
 
 

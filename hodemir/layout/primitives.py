@@ -39,16 +39,49 @@ def mosfet(device, source, drain, gate):
 
 
 def interdigitated_pair(first, second, common, drain_first, drain_second, gate_first, gate_second, dummy_gate, dummies=1):
-    """Two devices in ABBA order with a tied-off dummy finger at each end (D ABBA ... ABBA D)."""
-    if first.fingers != second.fingers or first.fingers % 2 or first.length_um != second.length_um:
-        raise ValueError(f"{first.name} and {second.name} need equal, even finger counts and one length")
-    strips, gates = [common] * dummies, [dummy_gate] * dummies
-    for _ in range(first.fingers // 2):
-        strips += [drain_first, common, drain_second, common]
-        gates += [gate_first, gate_second, gate_second, gate_first]
-    strips += [drain_first] + [common] * dummies
-    gates += [dummy_gate] * dummies
-    return Segment(first.type, first.length_um, strips, gates)
+    """Two devices in ABBA order with tied-off dummy fingers at the ends (D ABBA ... ABBA D). Return its segments.
+
+    The larger device's extra fingers are added as groups of two around a drain
+    strip of their own, placed about the centre of the row so that the row reads
+    the same from both ends. The dummies sit next to a drain strip of the first device.
+    """
+    if first.fingers % 2 or second.fingers % 2:
+        raise ValueError(f"{first.name} ({first.fingers}) and {second.name} ({second.fingers}) need even finger counts")
+    if first.length_um != second.length_um or first.type != second.type:
+        raise ValueError(f"{first.name} and {second.name} need one length and one type to share a row")
+
+    # Common part, a mirror image about its centre drain strip
+    shared = min(first.fingers, second.fingers)
+    tokens = [common, dummy_gate] * dummies
+    for _ in range(shared // 2):
+        tokens += [drain_first, gate_first, common, gate_second, drain_second, gate_second, common, gate_first]
+    tokens += [drain_first] + [dummy_gate, common] * dummies
+    middle = len(tokens) // 2
+    half, centre = tokens[:middle], tokens[middle]
+
+    # Extra groups of the larger device, in mirrored pairs beside the centre
+    larger, drain, gate = (first, drain_first, gate_first) if first.fingers > second.fingers else (second, drain_second, gate_second)
+    groups = abs(first.fingers - second.fingers) // 2
+    half = half[:-1] + [gate, drain, gate, common] * (groups // 2) + half[-1:]
+
+    # An odd group at the centre itself
+    if groups % 2 == 0:
+        rows = [half + [centre] + half[::-1]]
+    elif centre == drain:
+        rows = [half + [drain, gate, common, gate, drain] + half[::-1]]
+    else:
+        # Break the diffusion on both sides of the odd group, because the centre strip is the other device's drain
+        rows = [half + [centre], [common, gate, drain, gate, common], [centre] + half[::-1]]
+    return [Segment(larger.type, larger.length_um, row[0::2], row[1::2]) for row in rows]
+
+
+def matched_pair(first, second, source_first, source_second, drain_first, drain_second, gate):
+    """Two matched devices on one gate net that share no diffusion, each its own segment. Return the segments."""
+    if first.fingers != second.fingers or first.fingers % 2:
+        raise ValueError(f"{first.name} ({first.fingers}) and {second.name} ({second.fingers}) need equal, even finger counts")
+    if first.length_um != second.length_um or first.type != second.type:
+        raise ValueError(f"{first.name} and {second.name} need one length and one type to match")
+    return [mosfet(first, source_first, drain_first, gate), mosfet(second, source_second, drain_second, gate)]
 
 
 def device_row(canvas, segments, x0, y0, width, strip_tracks, gate_tracks, gap=1.0):

@@ -1,0 +1,418 @@
+# xschem schematics
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tempfile
+
+from hodemir import design as designs
+
+
+class SchematicError(designs.DesignError):
+    pass
+
+
+CELLS = ("input_pair", "load_mirror", "emi_opamp", "reference")
+
+# Ports of each cell in netlist order, with their pin direction
+PORTS = {
+    "input_pair": [("inp", "in"), ("inn", "in"), ("tail", "inout"), ("da", "out"), ("db", "out"), ("vss", "inout")],
+    "load_mirror": [("a", "inout"), ("c", "inout"), ("casc", "in"), ("vdd", "inout"), ("vss", "inout")],
+    "emi_opamp": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
+    "reference": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
+}
+
+# Kit setup for xschem: rc file, PDK variant and the resistor model
+XSCHEM = {
+    "sky130": {"rcfile": "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc", "pdk": "sky130A",
+               "resistor": "sky130_fd_pr__res_high_po"},
+}
+
+VERSION = "xschem version=3.4.7 file_version=1.2"
+PROBLEM = re.compile(r"error|warning|not found|missing|cannot|can't|fail", re.IGNORECASE)
+AUTO_NET = re.compile(r"\snet\d+(\s|$)")
+HEADER = "* {cell}, written by 'hodemir schematic --kit {kit}' from the sizing result"
+PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
+
+# Pin positions of the kit symbols, unrotated
+PINS = {
+    "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+    "mim": {"c0": (0, -30), "c1": (0, 30)},
+    "resistor": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+}
+
+# The bulk label sits at the end of a short wire, clear of the size texts beside the MOS symbols
+BULK_LABEL = {"nmos": (100, 0), "pmos": (100, 0)}
+
+# Drawing grid
+PORT_PITCH = 40
+DEVICE_X = 300
+COLUMN_PITCH = 240
+ROW_PITCH = 200
+COLUMNS = 8
+CELL_PIN_PITCH = 20
+CELL_HALF_WIDTH = 80
+
+
+def write(sizing, folder="build/sky130/xschem"):
+    """Write the schematics and symbols of every cell; return their paths."""
+    kit_name = sizing.get("kit")
+    if kit_name not in XSCHEM:
+        raise designs.DesignError(f"no xschem setup for kit '{kit_name}'")
+
+    # Build every file before writing any
+    amplifier, reference = _block(sizing, "amplifier"), _block(sizing, "reference")
+    instances = {
+        "input_pair": _input_pair(amplifier),
+        "load_mirror": _load_mirror(amplifier),
+        "emi_opamp": _emi_opamp(amplifier),
+        "reference": _reference(reference),
+    }
+
+    # Refuse sizing entries that no cell places
+    for name, (design, resistors, placed) in (("amplifier", amplifier), ("reference", reference)):
+        unplaced = sorted((set(design.devices) | set(design.capacitors) | set(resistors)) - placed)
+        if unplaced:
+            raise designs.DesignError(f"sizing: the {name} holds {', '.join(unplaced)}, which no schematic places")
+
+    # Schematic and symbol texts
+    files = {}
+    for cell in CELLS:
+        files[f"{cell}.sch"] = _schematic_text(kit_name, cell, instances[cell])
+        files[f"{cell}.sym"] = _symbol_text(kit_name, cell)
+
+    # Write the files
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in files.items():
+        path = folder / name
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def netlist(kit, folder="build/sky130/xschem", out="build/sky130/netlist", cells=None):
+    """Netlist each schematic with xschem in batch into out/CELL.spice; return their paths."""
+    shown, out = pathlib.Path(folder), pathlib.Path(out)
+    folder = shown.resolve()
+
+    # Check the cells and the tools
+    cells = list(cells or CELLS)
+    unknown = [cell for cell in cells if cell not in CELLS]
+    if unknown:
+        raise SchematicError(f"no cell {', '.join(unknown)}; cells are {', '.join(CELLS)}")
+    command = xschem_command(kit, folder)
+
+    # Netlist every cell under a scratch HOME before writing any
+    texts = {}
+    with tempfile.TemporaryDirectory(prefix="hodemir_xschem_") as scratch:
+        scratch = pathlib.Path(scratch)
+        (scratch / "home" / ".xschem").mkdir(parents=True)
+        environment = dict(os.environ, HOME=str(scratch / "home"), PDK=XSCHEM[kit.NAME]["pdk"])
+        for cell in cells:
+            texts[cell] = _run_xschem(command, folder, cell, scratch, environment)
+
+    # Write the netlists below their own title line
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell, text in texts.items():
+        path = out / f"{cell}.spice"
+        path.write_text(f"* {cell}, written by 'hodemir netlist --kit {kit.NAME}' with xschem from {shown / cell}.sch\n"
+                        + text)
+        paths.append(path)
+    return paths
+
+
+def xschem_command(kit, folder):
+    """Return the xschem command line that netlists a schematic of the given folder, without the file."""
+    if kit.NAME not in XSCHEM:
+        raise SchematicError(f"no xschem setup for kit '{kit.NAME}'")
+    if shutil.which("xschem") is None:
+        raise SchematicError("xschem is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise SchematicError("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
+    rcfile = pathlib.Path(os.path.expandvars(XSCHEM[kit.NAME]["rcfile"]))
+    if not rcfile.is_file():
+        raise SchematicError(f"no xschemrc at {rcfile}")
+    if re.search(r"[{}\s\\]", str(folder)):
+        raise SchematicError(f"{folder}: the schematic folder must not hold spaces, braces or backslashes")
+
+    # Take the LVS format of the kit symbols (W, L, nf and m only) and make the top a subcircuit.
+    # The kit's xschemrc opens TCP port 2022 for bespice, which is cleared to let runs overlap.
+    settings = ("set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1; "
+                f"append XSCHEM_LIBRARY_PATH :{folder}")
+    return ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", settings]
+
+
+def _run_xschem(command, folder, cell, scratch, environment):
+    schematic = folder / f"{cell}.sch"
+    if not schematic.is_file():
+        raise SchematicError(f"{schematic}: no such schematic; run 'hodemir schematic' first")
+
+    # Netlist into the scratch folder
+    target = scratch / "netlist"
+    target.mkdir(exist_ok=True)
+    path = target / f"{cell}.spice"
+    path.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(command + ["-o", str(target), "--netlist_filename", path.name, str(schematic)],
+                                cwd=scratch, env=environment, capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise SchematicError(f"xschem did not finish {schematic} within 120 s") from None
+    output = (result.stdout + result.stderr).strip()
+    text = path.read_text() if path.is_file() else ""
+
+    # Fail on any complaint, a missing symbol, an unlabelled pin or other ports than the cell's
+    problems = [line for line in output.splitlines() if PROBLEM.search(line)]
+    problems += [line for line in text.splitlines() if "IS MISSING" in line]
+    problems += [line for line in text.splitlines() if AUTO_NET.search(line) and not line.startswith("*")]
+    if result.returncode != 0 or not text.strip():
+        problems.append(f"exit {result.returncode}, {len(text.splitlines())} netlist lines")
+    if not problems:
+        head = re.search(rf"^\.subckt {cell} (.*)$", text, re.MULTILINE | re.IGNORECASE)
+        ports = [name for name, _ in PORTS[cell]]
+        if head is None or head.group(1).split() != ports:
+            problems.append(f"the netlist does not begin with .subckt {cell} {' '.join(ports)}")
+    if problems:
+        listing = "\n".join(problems)
+        raise SchematicError(f"xschem failed on {schematic}:\n{listing}\n--- xschem output ---\n{output}")
+    return text
+
+
+# Sizing tables
+
+
+def _block(sizing, block):
+    """Return the checked Design of one block, its resistors (width_um, length_um, segments) and an empty set
+    that collects the names placed."""
+    design = designs.from_sizing(sizing, block)
+
+    # Check the resistors, which the Design leaves out
+    resistors = {}
+    table = sizing[block].get("resistors")
+    if not isinstance(table, dict) or not table:
+        raise designs.DesignError(f"sizing: no [resistors.NAME] tables in '{block}'")
+    for name, entry in table.items():
+        segments = entry.get("segments") if isinstance(entry, dict) else None
+        if not isinstance(segments, int) or isinstance(segments, bool) or segments < 1:
+            raise designs.DesignError(f"sizing: {block} {name}.segments is missing or below 1")
+        sizes = [entry.get(key) for key in ("width_um", "segment_length_um")]
+        if not all(isinstance(size, (int, float)) and not isinstance(size, bool) and size > 0 for size in sizes):
+            raise designs.DesignError(f"sizing: {block} {name} needs a positive width_um and segment_length_um")
+        resistors[name] = (float(sizes[0]), float(sizes[1]), segments)
+    return design, resistors, set()
+
+
+def _mos(block, name, drain, gate, source, bulk):
+    design, _, placed = block
+    (device,) = designs.require(design, [name])
+    placed.add(name)
+    return _transistor(design, name, device.type, device.width_um, device.length_um, device.fingers,
+                       {"d": drain, "g": gate, "s": source, "b": bulk})
+
+
+def _transistor(design, name, kind, width_um, length_um, fingers, nets):
+    model = design.kit.DEVICES[kind].split("__", 1)[1]
+    properties = [("name", name), ("L", _size(length_um)), ("W", _size(width_um)), ("nf", str(fingers)),
+                  ("mult", "1"), ("model", model), ("spiceprefix", "X")]
+    return (_kit_symbol(design.kit.DEVICES[kind]), kind, properties, nets)
+
+
+def _dummies(block, prefix, like, drain, gate, source):
+    """Single-finger dummies at both ends of the row, bulk tied to the source."""
+    design, _, _ = block
+    (device,) = designs.require(design, [like])
+    return [_transistor(design, f"{prefix}{index + 1}", device.type, device.finger_width_um, device.length_um, 1,
+                        {"d": drain, "g": gate, "s": source, "b": source})
+            for index in range(2 * design.dummy_fingers)]
+
+
+def _mim(block, name, top, bottom):
+    """One instance for each unit, top plate on c0."""
+    design, _, placed = block
+    (capacitor,) = designs.require(design, [name], "capacitor")
+    placed.add(name)
+    model = design.kit.DEVICES["mim"]
+    size = _size(capacitor.unit_um)
+    return [(_kit_symbol(model), "mim",
+             [("name", f"{name}_{index + 1}"), ("model", model.split("__", 1)[1]), ("W", size), ("L", size),
+              ("MF", "1"), ("spiceprefix", "X")],
+             {"c0": top, "c1": bottom})
+            for index in range(capacitor.units)]
+
+
+def _resistor(block, name, start, end, body="vss"):
+    """Segments in series from start to end, each its own instance. The symbol lists pin M first."""
+    design, resistors, placed = block
+    if name not in resistors:
+        raise designs.DesignError(f"the design has no resistor {name}")
+    placed.add(name)
+    width_um, length_um, segments = resistors[name]
+    model = XSCHEM[design.kit.NAME]["resistor"]
+    nodes = [start] + [f"{name.lower()}_{index + 1}" for index in range(segments - 1)] + [end]
+    return [(_kit_symbol(model), "resistor",
+             [("name", f"{name}_{index + 1}"), ("W", _size(width_um)), ("L", _size(length_um)),
+              ("model", model.split("__", 1)[1]), ("spiceprefix", "X"), ("mult", "1")],
+             {"M": nodes[index], "P": nodes[index + 1], "B": body})
+            for index in range(segments)]
+
+
+def _subcell(cell, name, nets):
+    return (f"{cell}.sym", cell, [("name", name)], nets)
+
+
+def _kit_symbol(model):
+    library, symbol = model.split("__", 1)
+    return f"{library}/{symbol}.sym"
+
+
+def _size(value_um):
+    """Print a size on the 1 nm grid without trailing zeros."""
+    return f"{round(value_um, 3):.3f}".rstrip("0").rstrip(".")
+
+
+# Cells
+
+
+def _input_pair(block):
+    return [
+        [_mos(block, "MP1", "da", "inn", "tail", "tail"), _mos(block, "MP2", "db", "inp", "tail", "tail")],
+        _dummies(block, "DP", "MP1", "da", "tail", "tail"),
+    ]
+
+
+def _load_mirror(block):
+    return [
+        [_mos(block, "MN1", "na", "b", "vss", "vss"), _mos(block, "MN4", "nc", "b", "vss", "vss"),
+         _mos(block, "MN1C", "a", "casc", "na", "vss"), _mos(block, "MN4C", "c", "casc", "nc", "vss"),
+         _mos(block, "MN2", "vdd", "a", "b", "vss"), _mos(block, "MN3", "b", "b", "vss", "vss")],
+        _dummies(block, "DN", "MN1", "na", "vss", "vss"),
+        _mim(block, "C1", "a", "vss"),
+        _mim(block, "C2", "b", "vss"),
+    ]
+
+
+def _bias_and_output(block):
+    """Bias, second stage and compensation, shared by emi_opamp and reference."""
+    return [
+        [_mos(block, "MPB", "ibias", "ibias", "vdd", "vdd"), _mos(block, "MPT", "tail", "ibias", "vdd", "vdd"),
+         _mos(block, "MPC", "casc", "ibias", "vdd", "vdd"), _mos(block, "MNC", "casc", "casc", "nd", "vss"),
+         _mos(block, "MND", "nd", "casc", "vss", "vss")],
+        [_mos(block, "MN6", "x", "c", "vss", "vss"), _mos(block, "MN6C", "out", "casc", "x", "vss"),
+         _mos(block, "MP7", "out", "ibias", "vdd", "vdd")],
+        _resistor(block, "RZ", "c", "cz"),
+        _mim(block, "CC", "cz", "out"),
+    ]
+
+
+def _emi_opamp(block):
+    return [
+        _resistor(block, "RF1", "inp", "inp_f") + _resistor(block, "RF2", "inn", "inn_f"),
+        [_subcell("input_pair", "xpair", {"inp": "inp_f", "inn": "inn_f", "tail": "tail", "da": "a", "db": "c",
+                                           "vss": "vss"})],
+        [_subcell("load_mirror", "xload", {"a": "a", "c": "c", "casc": "casc", "vdd": "vdd", "vss": "vss"})],
+    ] + _bias_and_output(block) + [
+        _mim(block, "CF1", "inp_f", "vss"),
+        _mim(block, "CF2", "inn_f", "vss"),
+        _mim(block, "CT1", "inp_f", "tail"),
+        _mim(block, "CT2", "inn_f", "tail"),
+    ]
+
+
+def _reference(block):
+    return [
+        [_mos(block, "MP1", "a", "inn", "tail", "tail"), _mos(block, "MP2", "c", "inp", "tail", "tail"),
+         _mos(block, "MN1", "a", "a", "vss", "vss"), _mos(block, "MN4", "c", "a", "vss", "vss")],
+    ] + _bias_and_output(block)
+
+
+# xschem files
+
+
+def _cell_pins(cell):
+    """Pin positions of a cell symbol: inputs down the left edge, the rest down the right."""
+    left = [name for name, direction in PORTS[cell] if direction == "in"]
+    right = [name for name, direction in PORTS[cell] if direction != "in"]
+    pins = {}
+    for side, names in ((-1, left), (1, right)):
+        for index, name in enumerate(names):
+            pins[name] = (side * (CELL_HALF_WIDTH + 20), (index + 1) * CELL_PIN_PITCH)
+    return pins
+
+
+def _symbol_text(kit_name, cell):
+    pins = _cell_pins(cell)
+    bottom = max(y for _, y in pins.values()) + CELL_PIN_PITCH
+    half = CELL_HALF_WIDTH
+
+    # Title, subcircuit format and the box
+    lines = [
+        "v {" + VERSION,
+        HEADER.format(cell=cell, kit=kit_name),
+        "}",
+        "G {}",
+        "K {type=subcircuit",
+        'format="@name @pinlist @symname"',
+        'template="name=x1"',
+        "}",
+        "V {}",
+        "S {}",
+        "E {}",
+        f"L 4 -{half} 0 {half} 0 {{}}",
+        f"L 4 -{half} {bottom} {half} {bottom} {{}}",
+        f"L 4 -{half} 0 -{half} {bottom} {{}}",
+        f"L 4 {half} 0 {half} {bottom} {{}}",
+    ]
+
+    # Pins in port order, which sets the order of the subcircuit's nodes
+    for name, direction in PORTS[cell]:
+        x, y = pins[name]
+        edge = half if x > 0 else -half
+        lines.append(f"L 4 {edge} {y} {x} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={name} dir={direction}}}")
+        text_x = edge - 5 if x > 0 else edge + 5
+        lines.append(f"T {{{name}}} {text_x} {y - 6} 0 {1 if x > 0 else 0} 0.2 0.2 {{}}")
+
+    # Cell and instance names
+    lines.append(f"T {{@symname}} -{half} -30 0 0 0.3 0.3 {{}}")
+    lines.append(f"T {{@name}} -{half} {bottom + 5} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def _schematic_text(kit_name, cell, rows):
+    # Title lines and the cell name
+    lines = ["v {" + VERSION, HEADER.format(cell=cell, kit=kit_name), "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append(f"T {{{cell}}} 0 -120 0 0 0.6 0.6 {{}}")
+
+    # Port pins in port order
+    for index, (name, direction) in enumerate(PORTS[cell]):
+        lines.append(f"C {{{PIN_SYMBOLS[direction]}}} 0 {index * PORT_PITCH} 0 0 {{name=p{index + 1} lab={name}}}")
+
+    # Instances on a grid, each pin with a net label
+    labels = 0
+    y = 0
+    for group in rows:
+        for start in range(0, len(group), COLUMNS):
+            row = group[start:start + COLUMNS]
+            for column, (symbol, kind, properties, nets) in enumerate(row):
+                x = DEVICE_X + column * COLUMN_PITCH
+                lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{_properties(properties)}}}")
+                pins = PINS[kind] if kind in PINS else _cell_pins(kind)
+                for pin, net in nets.items():
+                    pin_x, pin_y = pins[pin]
+                    label_x, label_y = BULK_LABEL[kind] if pin == "b" and kind in BULK_LABEL else (pin_x, pin_y)
+                    if (label_x, label_y) != (pin_x, pin_y):
+                        lines.append(f"N {x + pin_x} {y + pin_y} {x + label_x} {y + label_y} {{lab={net}}}")
+                    labels += 1
+                    lines.append(f"C {{devices/lab_pin.sym}} {x + label_x} {y + label_y} 0 {1 if label_x > 0 else 0} "
+                                 f"{{name=l{labels} lab={net}}}")
+            y += ROW_PITCH
+    return "\n".join(lines) + "\n"
+
+
+def _properties(properties):
+    return " ".join(f"{key}={value}" for key, value in properties)

@@ -1,0 +1,170 @@
+# Sizing result and report
+
+import json
+import pathlib
+
+ORDER = ("MP1", "MP2", "MPT", "MPB", "MPC", "MP7", "MN1", "MN4", "MN1C", "MN4C", "MN2", "MN3", "MN6", "MN6C", "MNC", "MND")
+ROLES = {
+    "MP1": "pair, inverting input (node A)",
+    "MP2": "pair, non-inverting input (node C)",
+    "MPT": "tail source",
+    "MPB": "bias diode",
+    "MPC": "cascode-bias mirror",
+    "MP7": "second-stage load",
+    "MN1": "load input",
+    "MN4": "load output",
+    "MN1C": "cascode of MN1",
+    "MN4C": "cascode of MN4",
+    "MN2": "load follower",
+    "MN3": "load diode on node B",
+    "MN6": "second stage",
+    "MN6C": "second-stage cascode",
+    "MNC": "cascode-bias diode",
+    "MND": "cascode-bias lower device",
+}
+
+
+def write(result, json_path, report_path):
+    """Write the sizing result and its report. Nothing is written when either cannot be formed."""
+    text = render(result)
+    data = json.dumps(result, indent=1, sort_keys=True) + "\n"
+    for path, content in ((pathlib.Path(json_path), data), (pathlib.Path(report_path), text)):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(content)
+
+
+def render(result):
+    kit = result["kit"]
+    targets = result["targets"]
+    lines = [
+        f"<!-- Written by 'hodemir size --kit {kit}' from designs/opamp_{kit}.toml, the limits file and the lookup tables."
+        " Do not edit. -->",
+        "",
+        f"# Sizing of the {kit.upper()} amplifier",
+        "",
+        "This report gives the sizing that the lookup tables predict. The figures per corner come from the tables at"
+        f" each corner, with the currents that the mirrors set from the {result['ibias_ua']:g} uA reference. They are"
+        " predictions, not simulations of the schematic. The filter and tail-node capacitors keep the values of the"
+        " design file, because the immunity sizing does not exist yet.",
+        "",
+        "MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a"
+        " few millivolts of each other at every corner. " + bare_load(result["without_load_cascodes"], result["amplifier"]),
+        "",
+        "The window is the input range in which the follower's output error stays within 10 mV of its value at vcm,"
+        " as a DC sweep of the follower reads it. The saturation window in the tables below is the narrower range in"
+        " which every device of the signal path keeps its drain-source voltage above its saturation voltage (at"
+        " least 4 UT).",
+        "",
+        "## Targets",
+        "",
+        "Each target is the specification's limit with its guard band at the worst corner.",
+        "",
+        "| figure | target |",
+        "| --- | --- |",
+        f"| DC gain | at least {targets['gain_db']:g} dB |",
+        f"| unity-gain frequency | at least {targets['ugf_mhz']:g} MHz |",
+        f"| phase margin | at least {targets['pm_deg']:g} deg |",
+        f"| supply current | at most {targets['idd_ua']:g} uA |",
+        f"| input offset, \\|systematic\\| + 3 sigma | at most {targets['offset_mv']:g} mV |",
+        f"| input window | {targets['window_low_v']:.3f} V to {targets['window_high_v']:.3f} V |",
+        f"| load natural frequency | at least {targets['wn_over_ugf']:g} times the unity-gain frequency |",
+        f"| load damping | {targets['damping'][0]:g} to {targets['damping'][1]:g} |",
+        "",
+    ]
+
+    # Shortfalls
+    lines += ["## Shortfalls", ""]
+    if result["shortfalls"]:
+        lines += ["These targets are missed by the best sizing that the rounds reached:", ""]
+        lines += [f"- {text}" for text in result["shortfalls"]]
+    else:
+        lines += ["Every target holds at every sign-off corner, and the window target holds at the slow and cold crossing too."]
+    lines.append("")
+
+    # Devices and passives
+    for block, title in (("amplifier", "Amplifier"), ("reference", "Reference")):
+        lines += devices_table(result[block], title)
+    lines += corner_table(result["corners"], "Predicted figures of the amplifier")
+    lines += corner_table(result["reference_corners"], "Predicted figures of the reference")
+
+    # Rounds and notes
+    lines += ["## Rounds", ""]
+    lines += [f"- {line}" for line in result["rounds"]]
+    lines.append("")
+    if result["notes"]:
+        lines += ["## Notes", ""]
+        lines += [f"- {line}" for line in result["notes"]]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def bare_load(bare, amplifier):
+    """One sentence on the systematic offset that the same sizing has without the load's cascodes."""
+    values = [value for value in bare["offset_systematic_mv"].values() if value is not None]
+    if not values:
+        return "Without them the follower has no operating point in the tables."
+    spread = max(values) - min(values)
+    listed = ", ".join(f"{value:.1f}" for value in values)
+    load_fingers = amplifier["devices"]["MN1"]["fingers"]
+    return (f"Without them, and with the MN4 count that serves it best ({bare['mn4_fingers']} against MN1's "
+            f"{load_fingers}), the tables give {listed} mV of systematic offset at the four corners of the table below,"
+            f" a spread of {spread:.1f} mV. One step of MN4 (two fingers) moves the ratio by {200 / load_fingers:.0f} %.")
+
+
+def devices_table(block, title):
+    lines = [f"## {title}", "", "| device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for name in ORDER:
+        if name not in block["devices"]:
+            continue
+        device = block["devices"][name]
+        lines.append(f"| {name} | {ROLES[name]} | {device['fingers']} | {device['width_um']:g} | {device['length_um']:g} "
+                     f"| {device['gm_id']:g} | {device['id_ua']:.2f} | {device['region']} |")
+    lines += ["", "| passive | value | made of |", "| --- | --- | --- |"]
+    for name, capacitor in sorted(block["capacitors"].items()):
+        lines.append(f"| {name} | {capacitor['value_ff']:.0f} fF | {capacitor['units']} MIM units of "
+                     f"{capacitor['unit_um']:g} x {capacitor['unit_um']:g} um ({capacitor['rows']} x {capacitor['columns']}) |")
+    for name, resistor in sorted(block["resistors"].items()):
+        lines.append(f"| {name} | {resistor['ohm'] / 1e3:.2f} kOhm | {resistor['segments']} res_high_po segments of "
+                     f"{resistor['width_um']:g} x {resistor['segment_length_um']:g} um |")
+    return lines + [""]
+
+
+def corner_table(figures, title):
+    rows = [
+        ("DC gain (dB)", "gain_db", "{:.1f}"),
+        ("unity-gain frequency (MHz)", "ugf_mhz", "{:.2f}"),
+        ("phase margin (deg)", "pm_deg", "{:.1f}"),
+        ("supply current (uA)", "idd_ua", "{:.1f}"),
+        ("window low edge (V)", ("window_v", 0), "{:.3f}"),
+        ("window high edge (V)", ("window_v", 1), "{:.3f}"),
+        ("saturation window low edge (V)", ("saturated_v", 0), "{:.3f}"),
+        ("saturation window high edge (V)", ("saturated_v", 1), "{:.3f}"),
+        ("MN6 saturation margin at the window target's low end (mV)", "sat_margin_mn6_mv", "{:.0f}"),
+        ("MN6C saturation margin at the window target's low end (mV)", "sat_margin_mn6c_mv", "{:.0f}"),
+        ("load natural frequency, or mirror pole of a plain load (MHz)", "load_fn_mhz", "{:.1f}"),
+        ("load damping", "load_zeta", "{:.2f}"),
+        ("systematic offset (mV)", "offset_systematic_mv", "{:.2f}"),
+        ("random offset, 1 sigma (mV)", "offset_sigma_mv", "{:.2f}"),
+        ("\\|systematic\\| + 3 sigma (mV)", "offset_3sigma_mv", "{:.2f}"),
+        ("second pole (MHz)", "p2_mhz", "{:.1f}"),
+        ("zero of RZ and CC (MHz)", "zero_mhz", "{:.1f}"),
+        ("filter pole in the loop (MHz)", "filter_mhz", "{:.1f}"),
+    ]
+    names = list(figures)
+    lines = [f"## {title}", "", "| figure | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
+    for label, key, form in rows:
+        cells = []
+        for name in names:
+            figure = figures[name]
+            if "error" in figure:
+                cells.append("no operating point")
+                continue
+            value = figure[key[0]][key[1]] if isinstance(key, tuple) and figure[key[0]] else figure.get(key if isinstance(key, str) else "")
+            cells.append("n/a" if value is None else form.format(value))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    errors = [f"- {name}: {figures[name]['error']}" for name in names if "error" in figures[name]]
+    lines += [""] + (errors + [""] if errors else [])
+    lines.append("The crossing slow_cold is ss at the lowest temperature and supply of the limits file. Only the window"
+                 " is a target there.")
+    return lines + [""]

@@ -1,40 +1,66 @@
 # hodemir
 
-hodemir sizes and draws the baseband op-amp of a wake-up receiver so that it resists RF that couples onto its inputs. The amplifier is a two-stage Miller op-amp with a PMOS input pair, an on-chip RC input filter, capacitors from the filtered inputs to the tail node, and the EMI-resisting 4-transistor mirror load of "EMC of Analog Integrated Circuits" (chapter 3, section 5.4). The tool targets SKY130 (1.8 V) and SG13G2 (1.2 V) from one topology.
+hodemir sizes and draws the baseband op-amp of a wake-up receiver so that it resists RF that couples onto its inputs. The amplifier is a two-stage Miller op-amp with a PMOS input pair, an on-chip RC input filter, capacitors from the filtered inputs to the tail node, the EMI-resisting 4-transistor mirror load of "EMC of Analog Integrated Circuits" (chapter 3, section 5.4) and a cascoded second stage. The tool targets SKY130 (1.8 V) and SG13G2 (1.2 V) from one topology.
 
-The layout is drawn with klayout.db by the project's own primitives. No kit PCell or kit cell is used. The SPICE schematic of each cell is written from the same design file by separate code, so LVS compares two independent views.
+The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. Its result drives two separate views: xschem schematics, which xschem netlists for simulation and LVS, and layouts drawn with klayout.db by the project's own primitives. No kit PCell or kit cell is used, so LVS compares two independent views.
 
 ## What is built today
 
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference, their schematics and the first two cells are built.
+
 | cell | contents | ports |
 | --- | --- | --- |
-| `input_pair` | MP1 and MP2 interdigitated (D ABBA ABBA D) in an n-well on the tail net, an n-tap ring on tail and a p-tap ring on vss | inp, inn, tail, da, db, vss |
-| `load_mirror` | the 4-transistor load MN1 to MN4, with C1 on node A and C2 on node B as MIM arrays, inside a p-tap ring on vss | a, c, vdd, vss |
+| `input_pair` | MP1 (inn, drain da) and MP2 (inp, drain db) interdigitated with dummies in an n-well on the tail net, an n-tap ring on tail and a p-tap ring on vss | inp, inn, tail, da, db, vss |
+| `load_mirror` | the 4-transistor load MN1 to MN4 with the matched cascodes MN1C and MN4C, C1 on node a and C2 on node b as MIM arrays, inside a p-tap ring on vss | a, c, casc, vdd, vss |
+| `emi_opamp` | schematic only: filter, tail-node capacitors, the two cells above, bias, cascoded second stage and Miller compensation | inp, inn, out, ibias, vdd, vss |
+| `reference` | schematic only: the unhardened reference of equal supply current | inp, inn, out, ibias, vdd, vss |
 
-Node b of the load is labelled in its cell, so a bench can probe it. The sizes in `designs/opamp_sky130.toml` are hand-calculated first sizes, and the file says so. Every device is a whole number of 5 um fingers, and the schematic gives the same finger count (`nf`) as the layout draws.
+Node b of the load is labelled in its cell, so a bench can probe it. Every device is a whole number of 5 um fingers, and the schematic gives the same finger count (`nf`) as the layout draws. MN4 may differ from MN1, and its extra fingers are placed symmetrically about the row's centre.
 
 Everything that the specification asks for and that is not built yet is listed in `signoff/pending`. Read it to see what is open.
 
 ## Set-up
 
-You need Python 3.11 or newer, the kits under `$PDK_ROOT` (sky130A today), and the `signoff` command, which runs the kit's DRC, LVS, extraction and the benches. These two commands do all the rest:
+You need Python 3.11 or newer, ngspice, xschem, the kits under `$PDK_ROOT` (sky130A today), and the `signoff` command, which runs the kit's DRC, LVS, extraction and the benches. These two commands do all the rest:
 
 ```
-make        # creates .venv, installs hodemir with the KLayout module, builds every view
+make        # creates .venv, builds the tables, sizes the amplifier and builds every view
 make test   # runs the tests and every sign-off configuration, as CI does
 ```
 
-`make` installs from PyPI only what the package imports (`klayout`) and, for the tests, `pytest`. The views land in `build/sky130/gds/` (layouts) and `build/sky130/netlist/` (schematics). Neither folder is committed.
+`make` installs from PyPI only what the package imports (`klayout` and `numpy`) and, for the tests, `pytest`. Built files land in `build/`, which is never committed.
+
+| path | contents |
+| --- | --- |
+| `build/lut/sky130/CORNER.npz` | lookup tables, one file a corner |
+| `build/sky130/sizing.json` | the sizing result that both views read |
+| `build/sky130/sizing_sky130.md` | the sizing report |
+| `build/sky130/xschem/` | schematics and symbols |
+| `build/sky130/netlist/` | the netlists that xschem writes from them |
+| `build/sky130/gds/` | layouts |
+
+The schematics and the sizing report are also committed, in `xschem/sky130/` and `doc/sizing_sky130.md`. After a change that moves them, run `make views` and commit the copies. Sign-off checks that the committed views equal the ones just built.
 
 ## Command line
 
 | command | what it does |
 | --- | --- |
-| `hodemir layout --kit sky130` | draws every cell into `build/sky130/gds/` |
-| `hodemir netlist --kit sky130` | writes every cell's SPICE schematic into `build/sky130/netlist/` |
+| `hodemir lut --kit sky130` | sweeps one finger of each device type at every corner of the limits file and at the slow and cold crossing, one ngspice process a corner |
+| `hodemir size --kit sky130` | sizes the amplifier and its reference, and writes the sizing result and its report |
+| `hodemir schematic --kit sky130` | writes the xschem schematics and symbols from the sizing result |
+| `hodemir netlist --kit sky130` | runs xschem on the schematics and writes their SPICE netlists |
+| `hodemir layout --kit sky130` | draws every cell from the sizing result |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 
-Give `--cell` to build one cell and `--design` to use another design file. An unknown kit ends with an error that lists the known kits.
+Each command names its inputs and outputs with options (`--design`, `--limits`, `--tables`, `--sizing`, `--out`, `--report`), and `--cell` builds one cell. An unknown kit ends with an error that lists the known kits. A missing or stale table ends with an error that names the command that builds it, and a missing or garbled design or limits file ends with an error and writes nothing.
+
+## Sizing
+
+You choose the design in `designs/opamp_sky130.toml`: the gm/ID and length of each device that sets the others, the compensation and load ratios, the guard bands, the loop counts and, until the immunity sizing exists, the filter and tail-node capacitors. The targets come from the limits file in `signoff/`, so the tool and sign-off share one specification. Each target is the specification's limit tightened by its guard band, and the input window must hold vcm - 70 mV to vcm + 170 mV at every corner and at the slow and cold crossing (ss, -40 C, the lowest supply).
+
+The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, keeps the best round and prints every shortfall as `size: SHORT ...`. The report lists the rounds, and each shortfall stands in `signoff/pending`.
+
+The reference has no filter, no tail-node capacitors and a plain two-transistor load. Its tail also takes the current of the load's follower branch, so that both amplifiers draw the same supply current within 2 %.
 
 ## Sign-off
 
@@ -56,10 +82,12 @@ R-C extraction cannot see a missing guard ring, so the project checks its rings 
 
 | folder | contents |
 | --- | --- |
-| `hodemir/kits/` | one module a kit: devices, models, layers, rules, grid and finger widths |
-| `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, guard ring, MIM array, via stack) and the cells |
+| `hodemir/kits/` | one module a kit: devices, models, passives, layers, rules, grid, finger widths and table grids |
+| `hodemir/sizing/` | design choices and targets, the operating point and small-signal figures from the tables, the procedure and its report |
+| `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, matched pair, guard ring, MIM array, via stack) and the cells |
 | `hodemir/checks/` | the guard-ring check |
 | `designs/` | design choices per block and kit |
 | `signoff/` | sign-off configurations, locked limits copies and the pending list |
-| `doc/` | the design-review table |
+| `xschem/` | committed schematics and symbols |
+| `doc/` | the sizing report and the design-review table |
 | `tests/` | pytest, planted cases in `cases/`, fault patches in `faults/` |
