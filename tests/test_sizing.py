@@ -85,6 +85,12 @@ def test_gm_id_at_the_bounds_passes(tmp_path):
         assert choices.load(edited(tmp_path, DESIGN, "gm_id = 15.0", f"gm_id = {value}"), "sky130").devices["MP1"].gm_id == float(value)
 
 
+def test_a_gm_id_for_the_second_stage_load_is_refused(tmp_path):
+    path = edited(tmp_path, DESIGN, "[device.MP7]", "[device.MP7]\ngm_id = 10.0")
+    with pytest.raises(DesignError, match="MP7 mirrors MPB"):
+        choices.load(path, "sky130")
+
+
 def test_a_device_the_sizing_sets_is_refused(tmp_path):
     path = edited(tmp_path, DESIGN, "[device.MN2]", "[device.MN4]\ngm_id = 20.0\nlength_um = 0.5\n\n[device.MN2]")
     with pytest.raises(DesignError, match="device MN4 is not chosen by the designer"):

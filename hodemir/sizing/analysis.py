@@ -169,6 +169,35 @@ def margins(circuit, nodes, currents, vdd=None):
     }
 
 
+def device_bias(circuit, nodes, currents):
+    """(|vgs|, |vds|, |vsb|) of every device of the block at an operating point."""
+    vdd = circuit.corner.vdd
+    tail, out, a, b, c, x = (nodes[key] for key in ("tail", "out", "a", "b", "c", "x"))
+    casc, nd, bias = nodes["casc"], nodes["nd"], vdd - nodes["ibias"]
+    drain_a, drain_c = (nodes["na"], nodes["nc"]) if circuit.cascoded else (a, c)
+    biases = {
+        "MP1": (currents["vsg_one"], tail - a, 0.0),
+        "MP2": (currents["vsg_two"], tail - c, 0.0),
+        "MPT": (bias, vdd - tail, 0.0),
+        "MPB": (bias, bias, 0.0),
+        "MPC": (bias, vdd - casc, 0.0),
+        "MP7": (bias, vdd - out, 0.0),
+        "MN1": (b, drain_a, 0.0),
+        "MN4": (b, drain_c, 0.0),
+        "MN6": (c, x, 0.0),
+        "MN6C": (casc - x, out - x, x),
+        "MNC": (casc - nd, casc - nd, nd),
+        "MND": (casc, nd, 0.0),
+    }
+    if circuit.cascoded:
+        biases["MN1C"] = (casc - drain_a, a - drain_a, drain_a)
+        biases["MN4C"] = (casc - drain_c, c - drain_c, drain_c)
+    if circuit.load == "4t":
+        biases["MN2"] = (a - b, vdd - b, b)
+        biases["MN3"] = (b, b, 0.0)
+    return {name: biases[name] for name in circuit.block["devices"]}
+
+
 def _load_margins(circuit, nodes):
     """Saturation margins of MN1, MN4 and their cascodes, where the load has cascodes."""
     if not circuit.cascoded:

@@ -14,6 +14,9 @@ from hodemir.design import DesignError
 # for the cascode bias.
 CHOSEN = ("MP1", "MPT", "MN1", "MN1C", "MN2", "MN6", "MN6C", "MP7", "MNC")
 
+# MP7 mirrors MPB, so its density follows the bias and only its length is chosen
+LENGTH_ONLY = ("MP7",)
+
 SPEC_ROWS = {
     "dc_gain": ("loop.gain_db", "min"),
     "unity_gain_frequency": ("loop.ugf_mhz", "min"),
@@ -73,9 +76,14 @@ def load(path, kit_name):
         entry = table.get(name)
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: no [device.{name}] table")
-        gm_id = _number(path, f"device.{name}", entry, "gm_id")
-        if not 3.0 <= gm_id <= 30.0:
-            raise DesignError(f"{path}: device.{name}.gm_id {gm_id} lies outside 3 to 30 /V")
+        if name in LENGTH_ONLY:
+            if "gm_id" in entry:
+                raise DesignError(f"{path}: device.{name} mirrors MPB, so its gm/ID follows the bias and cannot be chosen")
+            gm_id = None
+        else:
+            gm_id = _number(path, f"device.{name}", entry, "gm_id")
+            if not 3.0 <= gm_id <= 30.0:
+                raise DesignError(f"{path}: device.{name}.gm_id {gm_id} lies outside 3 to 30 /V")
         if "lengths_um" in entry:
             lengths = entry["lengths_um"]
             if not isinstance(lengths, list) or not lengths or not all(_positive(value) for value in lengths):

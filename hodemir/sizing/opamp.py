@@ -8,8 +8,8 @@ from hodemir import corners as corner_files
 from hodemir import lut
 from hodemir.design import DesignError
 from hodemir.sizing import choices as choice_files
-from hodemir.sizing.analysis import (Circuit, NoOperatingPoint, cascode_bias, load_loop, margins, operating_point,
-                                     random_offset, saturation_window, small_signal, window)
+from hodemir.sizing.analysis import (Circuit, NoOperatingPoint, cascode_bias, device_bias, load_loop, margins,
+                                     operating_point, random_offset, saturation_window, small_signal, window)
 
 MATCHED = ("MP1", "MN1")  # rounded to multiples of four fingers for the ABBA rows
 
@@ -51,6 +51,8 @@ def size(kit, design_path, limits_path, tables_folder, log=print):
 
     _, state, amplifier, figures, shortfalls, sizer.notes = best
     reference = sizer.reference(state, amplifier)
+    sizer.operate(amplifier, "4t")
+    sizer.operate(reference, "plain")
     reference_figures = sizer.predict(reference, signoff_corners, "plain")
     shortfalls = shortfalls + supply_match(figures, reference_figures)
     return {
@@ -306,7 +308,7 @@ class Sizer:
 
         def mirror(name, current, vsd, mirror_length):
             fingers = self.fingers(current, self.table.look("pmos", mirror_length, "id", vsg_bias, vsd))
-            return self.device("pmos", fingers, mirror_length, current, gm_id.get(name, gm_id["MPT"]))
+            return self.device("pmos", fingers, mirror_length, current, gm_id["MPT"])
 
         tail_vsd = vdd - vcm - 0.9
         devices["MPT"] = mirror("MPT", 2 * pair_current, max(tail_vsd, 0.2), length["MPT"])
@@ -491,6 +493,23 @@ class Sizer:
         devices["MND"]["region"] = "triode"
         return {"devices": devices, "capacitors": {"CC": self._array(units)},
                 "resistors": {"RZ": dict(amplifier["resistors"]["RZ"])}}
+
+    def operate(self, block, load):
+        """Replace each device's chosen gm/ID and current by those of the typical operating point, and name its region."""
+        circuit = Circuit(block, self.table, self.typical, self.kit, load)
+        try:
+            nodes, currents = operating_point(circuit, self.vcm, self.ibias)
+        except NoOperatingPoint as error:
+            self.note(f"the {load} block has no operating point at the typical corner, so its devices show the chosen gm/ID ({error})")
+            return
+        for name, (vgs, vds, vsb) in device_bias(circuit, nodes, currents).items():
+            device = block["devices"][name]
+            current = circuit.look(name, "id", vgs, vds, vsb)
+            gm_id = circuit.look(name, "gm", vgs, vds, vsb) / current
+            device["id_ua"] = round(current * 1e6, 4)
+            device["gm_id"] = round(gm_id, 2)
+            triode = vds < circuit.saturation(name, vgs, vds, vsb)
+            device["region"] = "triode" if triode else region(gm_id)
 
     # Predictions at every corner
     def predict(self, block, every_corner, load):

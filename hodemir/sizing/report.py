@@ -112,7 +112,8 @@ def bare_load(bare, amplifier):
 
 
 def devices_table(block, title):
-    lines = [f"## {title}", "", "| device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |",
+    lines = [f"## {title}", "", "Each device's gm/ID, current and region are those of the follower at vcm at the typical corner.", "",
+             "| device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for name in ORDER:
         if name not in block["devices"]:

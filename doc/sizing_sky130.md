@@ -31,24 +31,26 @@ These targets are missed by the best sizing that the rounds reached:
 
 ## Amplifier
 
+Each device's gm/ID, current and region are those of the follower at vcm at the typical corner.
+
 | device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| MP1 | pair, inverting input (node A) | 16 | 80 | 2 | 15 | 10.74 | moderate |
-| MP2 | pair, non-inverting input (node C) | 16 | 80 | 2 | 15 | 10.74 | moderate |
-| MPT | tail source | 13 | 65 | 1 | 14 | 21.47 | moderate |
-| MPB | bias diode | 3 | 15 | 1 | 14 | 5.00 | moderate |
-| MPC | cascode-bias mirror | 6 | 30 | 1 | 14 | 9.93 | moderate |
-| MP7 | second-stage load | 46 | 230 | 1 | 10 | 76.74 | moderate |
-| MN1 | load input | 8 | 40 | 0.5 | 22 | 10.74 | weak |
-| MN4 | load output | 8 | 40 | 0.5 | 22 | 10.74 | weak |
-| MN1C | cascode of MN1 | 4 | 20 | 0.5 | 20 | 10.74 | weak |
-| MN4C | cascode of MN4 | 4 | 20 | 0.5 | 20 | 10.74 | weak |
-| MN2 | load follower | 25 | 125 | 0.5 | 24 | 10.74 | weak |
-| MN3 | load diode on node B | 8 | 40 | 0.5 | 22 | 10.74 | weak |
-| MN6 | second stage | 7 | 35 | 0.5 | 16 | 76.74 | moderate |
-| MN6C | second-stage cascode | 4 | 20 | 0.5 | 14 | 76.74 | moderate |
-| MNC | cascode-bias diode | 2 | 10 | 2 | 14 | 9.93 | moderate |
-| MND | cascode-bias lower device | 1 | 5 | 8 | 3.47 | 9.93 | triode |
+| MP1 | pair, inverting input (node A) | 16 | 80 | 2 | 15.25 | 10.46 | moderate |
+| MP2 | pair, non-inverting input (node C) | 16 | 80 | 2 | 15.31 | 10.45 | moderate |
+| MPT | tail source | 13 | 65 | 1 | 14.44 | 20.90 | moderate |
+| MPB | bias diode | 3 | 15 | 1 | 14.46 | 5.00 | moderate |
+| MPC | cascode-bias mirror | 6 | 30 | 1 | 14.46 | 9.94 | moderate |
+| MP7 | second-stage load | 46 | 230 | 1 | 14.45 | 77.16 | moderate |
+| MN1 | load input | 8 | 40 | 0.5 | 21.84 | 10.46 | weak |
+| MN4 | load output | 8 | 40 | 0.5 | 21.85 | 10.45 | weak |
+| MN1C | cascode of MN1 | 4 | 20 | 0.5 | 20.74 | 10.46 | weak |
+| MN4C | cascode of MN4 | 4 | 20 | 0.5 | 20.77 | 10.45 | weak |
+| MN2 | load follower | 25 | 125 | 0.5 | 24.17 | 11.23 | weak |
+| MN3 | load diode on node B | 8 | 40 | 0.5 | 21.74 | 11.23 | weak |
+| MN6 | second stage | 7 | 35 | 0.5 | 15.64 | 77.16 | moderate |
+| MN6C | second-stage cascode | 4 | 20 | 0.5 | 13.45 | 77.16 | moderate |
+| MNC | cascode-bias diode | 2 | 10 | 2 | 14.53 | 9.94 | moderate |
+| MND | cascode-bias lower device | 1 | 5 | 8 | 3.47 | 9.94 | triode |
 
 | passive | value | made of |
 | --- | --- | --- |
@@ -65,20 +67,22 @@ These targets are missed by the best sizing that the rounds reached:
 
 ## Reference
 
+Each device's gm/ID, current and region are those of the follower at vcm at the typical corner.
+
 | device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| MP1 | pair, inverting input (node A) | 24 | 120 | 2 | 15 | 16.10 | moderate |
-| MP2 | pair, non-inverting input (node C) | 24 | 120 | 2 | 15 | 16.10 | moderate |
-| MPT | tail source | 19 | 95 | 1 | 14 | 32.21 | moderate |
-| MPB | bias diode | 3 | 15 | 1 | 14 | 5.00 | moderate |
-| MPC | cascode-bias mirror | 6 | 30 | 1 | 14 | 9.93 | moderate |
-| MP7 | second-stage load | 46 | 230 | 1 | 10 | 76.74 | moderate |
-| MN1 | load input | 14 | 70 | 0.5 | 22 | 16.10 | weak |
-| MN4 | load output | 14 | 70 | 0.5 | 22 | 16.10 | weak |
-| MN6 | second stage | 7 | 35 | 0.5 | 16 | 76.74 | moderate |
-| MN6C | second-stage cascode | 4 | 20 | 0.5 | 14 | 76.74 | moderate |
-| MNC | cascode-bias diode | 2 | 10 | 2 | 14 | 9.93 | moderate |
-| MND | cascode-bias lower device | 1 | 5 | 8 | 3.47 | 9.93 | triode |
+| MP1 | pair, inverting input (node A) | 24 | 120 | 2 | 15.42 | 15.09 | moderate |
+| MP2 | pair, non-inverting input (node C) | 24 | 120 | 2 | 15.35 | 15.46 | moderate |
+| MPT | tail source | 19 | 95 | 1 | 14.44 | 30.56 | moderate |
+| MPB | bias diode | 3 | 15 | 1 | 14.46 | 5.00 | moderate |
+| MPC | cascode-bias mirror | 6 | 30 | 1 | 14.46 | 9.94 | moderate |
+| MP7 | second-stage load | 46 | 230 | 1 | 14.45 | 77.16 | moderate |
+| MN1 | load input | 14 | 70 | 0.5 | 22.09 | 15.09 | weak |
+| MN4 | load output | 14 | 70 | 0.5 | 22.05 | 15.46 | weak |
+| MN6 | second stage | 7 | 35 | 0.5 | 15.64 | 77.16 | moderate |
+| MN6C | second-stage cascode | 4 | 20 | 0.5 | 13.46 | 77.16 | moderate |
+| MNC | cascode-bias diode | 2 | 10 | 2 | 14.53 | 9.94 | moderate |
+| MND | cascode-bias lower device | 1 | 5 | 8 | 3.47 | 9.94 | triode |
 
 | passive | value | made of |
 | --- | --- | --- |
