@@ -418,7 +418,8 @@ def _build_corner(kit, corner, out):
     print(f"lut: {kit.NAME} {corner.name} started", flush=True)
     settings = _settings(kit)
     folder = out / f"run_{corner.name}"
-    shutil.rmtree(folder, ignore_errors=True)
+    if folder.exists():
+        shutil.rmtree(folder)
     text = deck(kit, corner)
     stamp = fingerprint(kit, corner)
     run(text, folder, "sweep")

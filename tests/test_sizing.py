@@ -213,3 +213,22 @@ def test_missing_or_garbled_inputs_write_nothing(tmp_path, table_folder, capsys,
         print(error)
         assert code == 2 and "hodemir:" in error
         assert not out.exists() and not report.exists()
+
+
+def test_the_mn4_count_with_the_least_worst_offset_is_kept_in_either_order(loaded, targets, every_corner, monkeypatch):
+    """Offsets per MN4 count and corner, where the least worst count differs from the least typical one."""
+    tables = {corner.name: type("Table", (), {"corner": corner})() for corner in every_corner[:2]}
+    sizer = opamp.Sizer(KIT, loaded, targets, every_corner[0], tables, {}, print)
+    amplifier = {"devices": {"MN1": {"fingers": 8, "length_um": 0.5, "type": "nmos"}}}
+    for first, second in (("tt", "ss_hot"), ("ss_hot", "tt")):
+        offsets = {(6, first): 0.004, (6, second): -0.004, (8, first): 0.0005, (8, second): 0.0031,
+                   (10, first): -0.003, (10, second): 0.0029}
+
+        def fake(circuit, vin, ibias):
+            fingers = circuit.block["devices"]["MN4"]["fingers"]
+            return {"out": vin + offsets[(fingers, circuit.corner.name)]}, {}
+
+        monkeypatch.setattr(opamp, "operating_point", fake)
+        chosen = sizer.ratio(amplifier)
+        print(f"sizing: offsets {offsets} keep MN4 = {chosen}")
+        assert chosen == 10
