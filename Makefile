@@ -30,9 +30,10 @@ tables: $(TABLES)
 $(TABLES): $(STAMP) $(LIMITS) hodemir/lut.py hodemir/corners.py hodemir/kits/$(KIT).py
 	$(PY) -m hodemir lut --kit $(KIT)
 
-# Sizing of the amplifier and its reference, and the report
+# Sizing of the amplifier and its reference, with the simulation round of
+# its schematic, and the report
 sizing: $(SIZING)
-$(SIZING): $(TABLES) designs/opamp_$(KIT).toml $(wildcard hodemir/sizing/*.py)
+$(SIZING): $(TABLES) designs/opamp_$(KIT).toml $(wildcard hodemir/sizing/*.py) hodemir/schematic.py hodemir/benches.py $(wildcard benches/*.sp)
 	$(PY) -m hodemir size --kit $(KIT) --report $(REPORT)
 
 # xschem schematics, and the netlists that xschem writes from them

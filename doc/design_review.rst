@@ -11,8 +11,8 @@ test or run that covers it. The figures in the failing cases come from their
 trial sizings on the installed kit models.
 
 On SKY130 the lookup tables, the sizing of the amplifier and its reference
-(steps 1 to 7 of the plan), the xschem schematics and the first two cells are
-built. The cells input_pair and load_mirror take their sizes from the sizing
+(steps 1 to 7 and 9 of the plan), the xschem schematics, the benches other
+than the EMI benches and the first two cells are built. The cells input_pair and load_mirror take their sizes from the sizing
 and are clean in DRC, LVS (against xschem's netlists) and extraction in
 ``signoff run``. Figures quoted from the sizing come from the report that
 ``hodemir size --kit sky130`` writes in every CI run (``doc/sizing_sky130.md``).
@@ -38,10 +38,14 @@ Findings of the design review
      - The load runs in weak inversion and the pair's gm/ID places the window
        around vcm. The sizing checks the window at every corner and at ss,
        -40 C and 1.62 V (step 4). MN1 and MN4 run at gm/ID 22, MN2 at 24.
-     - The sizing report's window edges at every corner and the crossing,
-       and the sizing tests of a window edge just past its target. The DC
-       bench that sweeps the follower's input is a later issue, held in the
-       pending list as brief:window_bench.
+     - The window bench (a DC sweep of the follower, edges at 10 mV of output
+       error) at every corner in sign-off and in step 9 of the sizing, with
+       the rows window_low and window_high; the sizing report's predicted and
+       simulated edges; the bench's tests with a clamped stand-in follower
+       whose edge lies just outside the target. The bench's criterion does not
+       see the tail source leave saturation, which the tables show inside the
+       target at ss_hot and at vcm at the crossing, listed as
+       sizing:tail_saturation.
    * - 2
      - The unequal drain voltages of MN1 and MN4 give -7.0 to -7.7 mV of
        systematic offset on SKY130, and 10.4 mV of \|mean\| + 3 sigma against
@@ -51,12 +55,12 @@ Findings of the design review
        finger ratio alone could not cancel it, so the plan's fallback is
        built: matched cascodes MN1C and MN4C on the cascode bias node. The
        sizing report gives the offset that the same sizing has without them.
-     - The sizing report's systematic and random offset at every corner, and
-       a test that the tables' operating point at tt (node voltages,
-       systematic offset and supply current) agrees with ngspice on xschem's
-       netlist (offset within 0.5 mV). The offset bench's mean at every corner
-       against the prediction is a later issue, held in the pending list as
-       brief:systematic_offset.
+     - The offset bench (30 fixed-seed mismatch samples at every sign-off
+       corner in sign-off, the input_offset row), the offset bench without
+       mismatch at every corner in step 9, and tests at tt that the tables'
+       systematic offset agrees with the operating point within 0.5 mV and
+       with the mean of 30 samples within 1 mV, and that the tables' sigma
+       agrees with the samples within 30 %.
    * - 3
      - Device current does not scale with width unless the finger width is
        fixed (on SG13G2 one sg13_lv_pmos at w = 64u carries 0.13 uA with one
@@ -173,11 +177,11 @@ Findings of the second review
      - Step 4 holds the DC window from vcm - 70 mV to vcm + 170 mV at every
        corner and at the slow and cold crossing. Operation under RF is left
        to the EMI benches.
-     - The sizing report's window at every corner and the crossing, and the
-       sizing tests of an edge 1 mV past each end of the target. The sizing
-       reaches the target at tt, ss_hot and ff_cold. At ss, -40 C and 1.62 V
-       the tables give a window of 0.276 to 0.484 V, narrower than the
-       target range itself, which is listed as sizing:slow_cold_window.
+     - The window bench at every corner (rows window_low and window_high) and
+       in step 9 at the crossing too, and the sizing tests of an edge 1 mV
+       past each end of the target. The tables' saturation window is printed
+       beside it, and where it does not hold the target the case is listed
+       as sizing:tail_saturation.
    * - 13
      - On SG13G2 the tail-node capacitor fault may not break the 6 dB row.
      - serious
@@ -192,9 +196,9 @@ Findings of the second review
        MN6C at every corner with the input at the low end of the window
        target.
      - On SKY130 the sizing report's gain and cascode margins at every
-       corner. The gain row measured by the loop bench and the SG13G2 sizing
-       are later issues, held in the pending list as brief:loop_bench and
-       brief:sg13g2_kit.
+       corner, and the dc_gain row by the loop bench at every corner in
+       sign-off and in step 9. The SG13G2 sizing is a later issue, held in the
+       pending list as brief:sizing_sg13g2.
    * - 15
      - The 2 dB scan can step over a hump narrower than 2 dB.
      - serious
@@ -227,20 +231,23 @@ Findings of the second review
      - Sizing steps 4 and 9 have no exit when a row is out of reach.
      - serious
      - Every loop of the sizing stops after its count from the design file
-       (eight rounds, six of them for the window), keeps the best sizing and
-       prints each shortfall, which stays in the pending list.
-     - A sizing test with a gain target that cannot be met, which must stop
-       within two rounds and print the shortfall on the command line and in
-       the report.
+       (eight rounds on the tables, six window moves among them, and eight
+       simulation rounds of the schematic), keeps the best sizing and prints
+       each shortfall, which stays in the pending list.
+     - Sizing tests with a gain target that cannot be met, which must stop
+       within two rounds on the tables and within one simulation round, and
+       print the shortfall on the command line and in the report.
    * - 20
      - The loop-gain probe cannot see the 4-transistor load's own loop.
      - serious
      - The load's natural frequency and damping are held at every corner
        (damping 0.7 to 1.4, natural frequency at least six times the
-       unity-gain frequency).
-     - The sizing report's predicted load figures and the sizing tests of a
-       value just past each limit. The load and step benches are a later
-       issue, held in the pending list as brief:load_bench.
+       unity-gain frequency), and the step bench looks for ringing.
+     - The load bench (AC current into node a, second-order fit on node b)
+       and the step bench (10 mV step, ringing of node a and out over the
+       last 1 us) at every corner, with the rows load_damping and
+       step_ringing; tests of the fit on known second-order sections and
+       against the formula of step 7 from an operating point within 20 %.
    * - 21
      - Above its range the detector drives the amplifier's input out of the
        window.

@@ -30,6 +30,8 @@ def main(argv=None):
     size.add_argument("--tables", default="build/lut", help="table folder (default build/lut)")
     size.add_argument("--out", help="sizing result (default build/KIT/sizing.json)")
     size.add_argument("--report", help="sizing report (default doc/sizing_KIT.md)")
+    size.add_argument("--runs", help="folder of the simulation round's runs (default build/KIT/sizing_runs)")
+    size.add_argument("--predict-only", action="store_true", help="skip step 9, the simulation of the schematic")
 
     # Schematics
     schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols from the sizing")
@@ -79,7 +81,7 @@ def _lut(arguments):
 
 
 def _size(arguments):
-    from hodemir import lut
+    from hodemir import benches, lut
     from hodemir.sizing import opamp, report
 
     kit = kits.load(arguments.kit)
@@ -87,8 +89,9 @@ def _size(arguments):
     out = pathlib.Path(arguments.out or f"build/{arguments.kit}/sizing.json")
     document = pathlib.Path(arguments.report or f"doc/sizing_{arguments.kit}.md")
     try:
-        result = opamp.size(kit, choices, _limits(arguments), pathlib.Path(arguments.tables))
-    except lut.TableError as error:
+        runs = None if arguments.predict_only else pathlib.Path(arguments.runs or f"build/{arguments.kit}/sizing_runs")
+        result = opamp.size(kit, choices, _limits(arguments), pathlib.Path(arguments.tables), runs)
+    except (lut.TableError, benches.BenchError) as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
     report.write(result, out, document)

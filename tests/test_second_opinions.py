@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from hodemir import corners, kits, lut
+from hodemir import benches, corners, kits, lut
 
 from tests.conftest import LIMITS, ROOT
 
@@ -90,3 +90,41 @@ def test_sized_operating_point_matches_the_schematic():
           f"supply {simulated['-i(vdd)'] * 1e6:.2f} uA, tables {predicted['idd_ua']:.2f} uA")
     assert offset_mv == pytest.approx(predicted["offset_systematic_mv"], abs=0.5)
     assert simulated["-i(vdd)"] * 1e6 == pytest.approx(predicted["idd_ua"], rel=0.02)
+
+
+def sized():
+    assert SIZING.exists() and NETLIST.exists(), "run make first: the sized netlist is missing"
+    return json.loads(SIZING.read_text())
+
+
+@pytest.mark.parametrize("key, tolerance, kind", [
+    ("gain_db", 3.0, "absolute"),
+    ("ugf_mhz", 0.20, "relative"),
+    ("pm_deg", 8.0, "absolute"),
+    ("offset_systematic_mv", 1.0, "absolute"),
+])
+def test_predictions_hold_against_the_schematic_at_tt(key, tolerance, kind):
+    """The tables' figures against step 9's benches on the schematic, within the plan's tolerances."""
+    sizing = sized()
+    predicted, simulated = sizing["corners"]["tt"][key], sizing["simulated"]["tt"][key]
+    allowed = tolerance * abs(simulated) if kind == "relative" else tolerance
+    print(f"second opinion: {key} predicted {predicted:g}, simulated {simulated:g}, allowed {allowed:g}")
+    assert abs(predicted - simulated) <= allowed
+
+
+def test_offset_sigma_against_monte_carlo_at_tt(tmp_path):
+    """The sizing's offset against 30 fixed-seed mismatch samples of the offset bench: sigma within 30 %, mean within 1 mV."""
+    sizing = sized()
+    corner = next(corner for corner in corners.load(LIMITS) if corner.name == "tt")
+    offsets = []
+    for seed in range(1, 31):
+        found = benches.run(KIT, corner, ROOT / "benches" / "offset.sp", [NETLIST], tmp_path / f"seed_{seed}", ("offset_mv",), seed)
+        offsets.append(found["offset_mv"][0])
+    mean = sum(offsets) / len(offsets)
+    sigma = (sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) ** 0.5
+    predicted = sizing["corners"]["tt"]["offset_sigma_mv"]
+    systematic = sizing["corners"]["tt"]["offset_systematic_mv"]
+    print(f"second opinion: offset over 30 samples, mean {mean:.3f} mV, sigma {sigma:.3f} mV; "
+          f"tables' systematic {systematic:.3f} mV and sigma {predicted:.3f} mV")
+    assert abs(predicted - sigma) <= 0.30 * sigma
+    assert abs(systematic - mean) <= 1.0

@@ -72,6 +72,7 @@ def test_missing_and_garbled_design_files_fail(tmp_path):
     ("gm_id = 15.0", "gm_id = 2.9", "lies outside 3 to 30"),
     ("lengths_um = [1.0, 1.5, 2.0]", "lengths_um = []", "not a list of positive numbers"),
     ("bandwidth = 8", "bandwidth = 8.5", "not a whole number"),
+    ("simulation = 8", "simulation = 0", "rounds.simulation is missing or not a positive number"),
     ("resistor_width_um = 1.41", "resistor_width_um = 1.4", "not one of the kit's"),
     ("[filter]", "[filters]", "no \\[filter\\] table"),
 ])
@@ -173,10 +174,11 @@ def test_mismatch_is_read_from_the_kit():
 
 
 # The command, end to end
-def run_size(tmp_path, table_folder, design=DESIGN, limits=LIMITS, capsys=None):
+def run_size(tmp_path, table_folder, design=DESIGN, limits=LIMITS, simulate=False):
     out, report = tmp_path / "sizing.json", tmp_path / "sizing.md"
-    code = cli.main(["size", "--kit", "sky130", "--design", str(design), "--limits", str(limits), "--tables", str(table_folder),
-                     "--out", str(out), "--report", str(report)])
+    arguments = ["size", "--kit", "sky130", "--design", str(design), "--limits", str(limits), "--tables", str(table_folder),
+                 "--out", str(out), "--report", str(report), "--runs", str(tmp_path / "runs")]
+    code = cli.main(arguments + ([] if simulate else ["--predict-only"]))
     return code, out, report
 
 
@@ -191,6 +193,20 @@ def test_an_unreachable_target_stops_within_its_count(tmp_path, table_folder, ca
     assert len([line for line in result["rounds"] if line.startswith("round")]) <= 2
     assert re.search(r"size: SHORT tt: gain \S+ dB misses 203.00 dB", printed)
     assert "misses 203.00 dB" in report.read_text()
+
+
+def test_an_unreachable_target_stops_the_simulation_rounds_within_their_count(tmp_path, table_folder, capsys):
+    design = edited(tmp_path, DESIGN, "bandwidth = 8", "bandwidth = 1", "first.toml")
+    design = edited(tmp_path, design, "simulation = 8", "simulation = 1", "design.toml")
+    limits = edited(tmp_path, LIMITS, "min = 65", "min = 200", "limits.toml")
+    code, out, report = run_size(tmp_path, table_folder, design, limits, simulate=True)
+    printed = capsys.readouterr().out
+    print(printed)
+    result = json.loads(out.read_text())
+    assert code == 0
+    assert [line for line in result["simulation_rounds"] if line.startswith("simulation round")] == [result["simulation_rounds"][0]]
+    assert re.search(r"size: SHORT tt: gain \S+ dB misses 203.00 dB", printed)
+    assert "Simulated figures of the amplifier's schematic" in report.read_text()
 
 
 def test_missing_tables_name_the_command(tmp_path, capsys):

@@ -306,18 +306,29 @@ def small_signal(circuit, nodes, currents, filtered=True):
     # The load's own loop, which half of the signal passes
     load = load_loop(circuit, nodes, currents)
 
-    # The filter on inn sits inside the follower's loop
-    filter_pole = None
+    # Both filters sit inside the follower's loop: RF2 and CF2 on inn, and through the tail-node capacitors and the
+    # gate-source capacitances, which tie each filtered input to the tail, RF1 and CF1 on inp. The tail follows the
+    # mean of the two filtered inputs.
+    network = None
     if filtered:
-        cap_filter = capacitor("CF2") + capacitor("CT2") / 2 + look("MP1", "cgs", currents["vsg_one"], tail - a) / 2
-        filter_pole = 1 / (circuit.resistor("RF2") * cap_filter)
+        coupling = (capacitor("CT1") + look("MP2", "cgs", currents["vsg_two"], tail - c),
+                    capacitor("CT2") + look("MP1", "cgs", currents["vsg_one"], tail - a))
+        resistors = (circuit.resistor("RF1"), circuit.resistor("RF2"))
+        grounded = (capacitor("CF1"), capacitor("CF2"))
+
+        def network(s):
+            plus = 1 / resistors[0] + s * grounded[0] + s * coupling[0] / 2
+            minus = 1 / resistors[1] + s * grounded[1] + s * coupling[1] / 2
+            inn_f = (1 / resistors[1]) / (minus - (s * coupling[1] / 2) * (s * coupling[0] / 2) / plus)
+            inp_f = inn_f * (s * coupling[0] / 2) / plus
+            return inn_f - inp_f
 
     def loop(frequency):
         s = 2j * math.pi * frequency
         value = gain * (1 + s / zero) / ((1 + s / dominant) * (1 + s / second) * (1 + s / third) * (1 + s / cascode_pole))
         value *= (1 + load["transfer"](s)) / 2
-        if filter_pole:
-            value /= 1 + s / filter_pole
+        if network:
+            value *= network(s)
         return value
 
     ugf = _crossing(loop)
@@ -333,8 +344,19 @@ def small_signal(circuit, nodes, currents, filtered=True):
         "cap_c_ff": cap_c * 1e15,
         "load_fn_mhz": load["fn_mhz"],
         "load_zeta": load["zeta"],
-        "filter_mhz": filter_pole / (2 * math.pi * 1e6) if filter_pole else None,
+        "filter_mhz": _corner_frequency(network) / 1e6 if network else None,
     }
+
+
+def _corner_frequency(network, low=1e4, high=1e11):
+    """The frequency at which the filters' feedback factor falls to 1 / sqrt(2) of its value at DC."""
+    target = abs(network(2j * math.pi * low)) / math.sqrt(2)
+    if abs(network(2j * math.pi * high)) > target:
+        return high
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(network(2j * math.pi * middle)) > target else (low, middle)
+    return math.sqrt(low * high)
 
 
 def load_loop(circuit, nodes, currents):
@@ -361,7 +383,7 @@ def load_loop(circuit, nodes, currents):
     gm_two = look("MN2", "gm", a - b, vdd - b, b)
     gmb_two = look("MN2", "gmbs", a - b, vdd - b, b)
     gm_three = look("MN3", "gm", b, b)
-    cap_a += look("MN2", "cgd", a - b, vdd - b, b) + circuit.capacitor("C1")
+    cap_a += look("MN2", "cgg", a - b, vdd - b, b) + circuit.capacitor("C1")
     cap_b = (look("MN1", "cgg", b, drain_a) + look("MN4", "cgg", b, drain_c) + look("MN3", "cgg", b, b) + look("MN3", "cdd", b, b)
              + look("MN2", "csb", a - b, vdd - b, b) + circuit.capacitor("C2"))
     natural = math.sqrt(gm_one * gm_two / (cap_a * cap_b))

@@ -57,6 +57,7 @@ class Targets:
     window_high_v: float
     wn_over_ugf: float
     damping: tuple
+    limits: dict
 
 
 def load(path, kit_name):
@@ -102,7 +103,7 @@ def load(path, kit_name):
         "bias": ("ibias_ua", "cascode_ua"),
         "compensation": ("cc_over_cload", "p2_over_ugf", "zero_over_ugf"),
         "load": ("follower_share", "wn_over_ugf"),
-        "rounds": ("bandwidth", "window"),
+        "rounds": ("bandwidth", "window", "simulation"),
         "cascode": ("margin_v",),
         "filter": ("rf_ohm", "cf_units", "ct_units"),
         "units": ("mim_um", "resistor_width_um", "resistor_segment_max_um", "dummy_fingers"),
@@ -112,7 +113,7 @@ def load(path, kit_name):
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: no [{section}] table")
         sections[section] = {key: _number(path, section, entry, key) for key in keys}
-    for key in ("bandwidth", "window"):
+    for key in ("bandwidth", "window", "simulation"):
         if sections["rounds"][key] != int(sections["rounds"][key]):
             raise DesignError(f"{path}: rounds.{key} is not a whole number")
     if sections["units"]["resistor_width_um"] not in kit.RESISTOR_WIDTHS_UM:
@@ -148,6 +149,8 @@ def targets(limits_path, choices):
         window_high_v=round(vcm + 0.170, 6),
         wn_over_ugf=choices.load["wn_over_ugf"],
         damping=(0.7, 1.4),
+        limits={"gain_db": bounds["dc_gain"], "ugf_mhz": bounds["unity_gain_frequency"], "pm_deg": bounds["phase_margin"],
+                "idd_ua": bounds["supply_current"], "offset_mv": bounds["input_offset"]},
     )
 
 

@@ -2,20 +2,26 @@
 
 import math
 import os
+import pathlib
 import re
 
 from hodemir import corners as corner_files
 from hodemir import lut
 from hodemir.design import DesignError
 from hodemir.sizing import choices as choice_files
+from hodemir.sizing.simulate import simulate
 from hodemir.sizing.analysis import (Circuit, NoOperatingPoint, cascode_bias, device_bias, load_loop, margins,
                                      operating_point, random_offset, saturation_window, small_signal, window)
 
 MATCHED = ("MP1", "MN1")  # rounded to multiples of four fingers for the ABBA rows
 
 
-def size(kit, design_path, limits_path, tables_folder, log=print):
-    """Size the amplifier and its reference. Return the sizing result as a dictionary."""
+def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, log=print):
+    """Size the amplifier and its reference. Return the sizing result as a dictionary.
+
+    With a simulation folder, step 9 simulates each round's schematic with the benches and repeats until the
+    simulated figures hold too.
+    """
     choices = choice_files.load(design_path, kit.NAME)
     targets = choice_files.targets(limits_path, choices)
     signoff_corners = corner_files.load(limits_path)
@@ -26,35 +32,100 @@ def size(kit, design_path, limits_path, tables_folder, log=print):
         raise DesignError(f"{limits_path}: no tt corner to size at")
     avt = mismatch(kit)
     sizer = Sizer(kit, choices, targets, typical, tables, avt, log)
+    best = predicted_rounds(sizer, sizer.start(), every_corner, signoff_corners, log)
+    rounds, simulation_rounds = list(best["rounds"]), []
 
-    # Steps 1 to 7, repeated with adjusted choices
-    best, log_lines = None, []
-    state = sizer.start()
-    bandwidth_rounds = int(choices.rounds["bandwidth"])
-    for round_number in range(1, bandwidth_rounds + 1):
+    # Step 9: simulate the best predicted sizing, and size again from the simulated shortfalls
+    if simulation_folder is not None:
+        count = int(choices.rounds["simulation"])
+        chosen = None
+        for round_number in range(1, count + 1):
+            result = assemble(sizer, kit, choices, targets, best, signoff_corners)
+            simulated = simulate(kit, result, every_corner, pathlib.Path(simulation_folder) / f"round_{round_number}", log=log)
+            for name, figure in simulated.items():
+                if "error" not in figure and "error" not in best["figures"].get(name, {"error": ""}):
+                    sigma = best["figures"][name]["offset_sigma_mv"]
+                    figure["offset_sigma_mv"] = sigma
+                    figure["offset_3sigma_mv"] = round(abs(figure["offset_systematic_mv"]) + 3 * sigma, 3)
+            shortfalls = judge(simulated, targets, signoff_corners) + ringing(simulated, signoff_corners)
+            score = sum(short for _, short in shortfalls)
+            log(f"size: simulation round {round_number} of {count}, {len(shortfalls)} shortfalls")
+            simulation_rounds.append(f"simulation round {round_number}: {sizer.describe(best['state'])}; "
+                                     + ("every target holds" if not shortfalls else
+                                        "; ".join(text for text, _ in shortfalls)))
+            if chosen is None or score < chosen[0]:
+                chosen = (score, best, result, simulated, shortfalls)
+            if not shortfalls:
+                break
+            state = sizer.adjust(best["state"], simulated, shortfalls)
+            if state is None:
+                simulation_rounds.append("no adjustment is left for the remaining simulated shortfalls")
+                break
+            best = predicted_rounds(sizer, state, every_corner, signoff_corners, log, count=1)
+            rounds += best["rounds"]
+        _, best, result, simulated, shortfalls = chosen
+        result["simulated"] = simulated
+        result["shortfalls"] = [text for text, _ in shortfalls] + result["supply_match"]
+        result["crossing_misses"] = crossing_misses(simulated, targets, signoff_corners)
+    else:
+        result = assemble(sizer, kit, choices, targets, best, signoff_corners)
+        result["crossing_misses"] = crossing_misses(best["figures"], targets, signoff_corners)
+    result["rounds"] = rounds
+    result["simulation_rounds"] = simulation_rounds
+    result["saturation_misses"] = saturation_misses(result["corners"], targets)
+    return result
+
+
+def saturation_misses(figures, targets):
+    """Corners at which the tables' saturation window does not hold the window target."""
+    misses = []
+    for corner, figure in figures.items():
+        if "error" in figure:
+            continue
+        edges = figure["saturated_v"]
+        if edges is None:
+            misses.append(f"{corner}: a device of the signal path is out of saturation at vcm")
+        elif edges[0] > targets.window_low_v or edges[1] < targets.window_high_v:
+            misses.append(f"{corner}: the devices stay saturated from {edges[0]:.3f} V to {edges[1]:.3f} V only")
+    return misses
+
+
+def predicted_rounds(sizer, state, every_corner, signoff_corners, log, count=None):
+    """Steps 1 to 7, repeated with adjusted choices on the tables' predictions. Return the best round."""
+    best, lines = None, []
+    rounds = count or int(sizer.choices.rounds["bandwidth"])
+    for round_number in range(1, rounds + 1):
         sizer.notes = []
         amplifier = sizer.amplifier(state)
         figures = sizer.predict(amplifier, every_corner, "4t")
-        shortfalls = judge(figures, targets, signoff_corners)
+        shortfalls = judge(figures, sizer.targets, signoff_corners)
         score = sum(short for _, short in shortfalls)
-        log(f"size: round {round_number} of {bandwidth_rounds}, {len(shortfalls)} shortfalls")
-        log_lines.append(f"round {round_number}: {sizer.describe(state)}; "
-                         + ("every target holds" if not shortfalls else "; ".join(text for text, _ in shortfalls)))
-        if best is None or score < best[0]:
-            best = (score, state, amplifier, figures, shortfalls, list(sizer.notes))
+        log(f"size: round {round_number} of {rounds}, {len(shortfalls)} shortfalls")
+        lines.append(f"round {round_number}: {sizer.describe(state)}; "
+                     + ("every target holds" if not shortfalls else "; ".join(text for text, _ in shortfalls)))
+        if best is None or score < best["score"]:
+            best = {"score": score, "state": state, "amplifier": amplifier, "figures": figures, "shortfalls": shortfalls,
+                    "notes": list(sizer.notes)}
         if not shortfalls:
             break
         state = sizer.adjust(state, figures, shortfalls)
         if state is None:
-            log_lines.append("no adjustment is left for the remaining shortfalls")
+            lines.append("no adjustment is left for the remaining shortfalls")
             break
+    best["rounds"] = lines
+    return best
 
-    _, state, amplifier, figures, shortfalls, sizer.notes = best
-    reference = sizer.reference(state, amplifier)
+
+def assemble(sizer, kit, choices, targets, best, signoff_corners):
+    """The sizing result of one round: both blocks, at their typical operating points, with the predictions."""
+    sizer.notes = list(best["notes"])
+    amplifier = {key: (dict(value) if isinstance(value, dict) else value) for key, value in best["amplifier"].items()}
+    amplifier["devices"] = {name: dict(entry) for name, entry in best["amplifier"]["devices"].items()}
+    reference = sizer.reference(best["state"], amplifier)
     sizer.operate(amplifier, "4t")
     sizer.operate(reference, "plain")
     reference_figures = sizer.predict(reference, signoff_corners, "plain")
-    shortfalls = shortfalls + supply_match(figures, reference_figures)
+    supply = [text for text, _ in supply_match(best["figures"], reference_figures)]
     return {
         "without_load_cascodes": sizer.without_cascodes(amplifier),
         "generator": f"hodemir size --kit {kit.NAME}",
@@ -64,12 +135,41 @@ def size(kit, design_path, limits_path, tables_folder, log=print):
         "targets": vars(targets),
         "amplifier": amplifier,
         "reference": reference,
-        "corners": figures,
+        "corners": best["figures"],
         "reference_corners": reference_figures,
-        "rounds": log_lines,
         "notes": sizer.notes,
-        "shortfalls": [text for text, _ in shortfalls],
+        "supply_match": supply,
+        "shortfalls": [text for text, _ in best["shortfalls"]] + supply,
     }
+
+
+def crossing_misses(figures, targets, signoff_corners):
+    """Rows of the specification that a crossing outside the sign-off corners misses. They are listed, not sized for."""
+    names = {corner.name for corner in signoff_corners}
+    limits = targets.limits
+    misses = []
+    for corner, figure in figures.items():
+        if corner in names:
+            continue
+        if "error" in figure:
+            misses.append(f"{corner}: {figure['error']}")
+            continue
+        for label, key, unit, low in (("gain", "gain_db", "dB", True), ("unity-gain frequency", "ugf_mhz", "MHz", True),
+                                      ("phase margin", "pm_deg", "deg", True), ("supply current", "idd_ua", "uA", False)):
+            value = figure.get(key)
+            if value is not None and (value < limits[key] if low else value > limits[key]):
+                misses.append(f"{corner}: {label} {value:g} {unit} misses the specification's {limits[key]:g} {unit}")
+        if figure.get("window_v") is None:
+            misses.append(f"{corner}: vcm lies outside the input window")
+    return misses
+
+
+def ringing(figures, signoff_corners, limit_mv=1.0):
+    """Corners whose follower rings by more than limit_mv after a step, a row of the project's own."""
+    names = {corner.name for corner in signoff_corners}
+    return [(f"{name}: step ringing {figure['ringing_mv']:.3f} mV exceeds {limit_mv:g} mV", figure["ringing_mv"])
+            for name, figure in figures.items()
+            if name in names and "error" not in figure and figure["ringing_mv"] > limit_mv]
 
 
 def mismatch(kit):
@@ -194,7 +294,7 @@ class Sizer:
             moved = True
         natural = [figure["load_fn_mhz"] / (self.targets.wn_over_ugf * figure["ugf_mhz"]) for figure in sign_off]
         if "load natural frequency" in texts and natural:
-            new["wn_scale"] *= min(1.3, 1.02 / min(natural))
+            new["wn_scale"] = min(1.5, new["wn_scale"] * min(1.3, 1.02 / min(natural)))
             moved = True
         if "gain" in texts.replace("unity-gain", ""):
             moved = self._longer(new, ("MP7", "MN6")) or moved

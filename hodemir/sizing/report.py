@@ -42,10 +42,11 @@ def render(result):
         "",
         f"# Sizing of the {kit.upper()} amplifier",
         "",
-        "This report gives the sizing that the lookup tables predict. The figures per corner come from the tables at"
-        f" each corner, with the currents that the mirrors set from the {result['ibias_ua']:g} uA reference. They are"
-        " predictions, not simulations of the schematic. The filter and tail-node capacitors keep the values of the"
-        " design file, because the immunity sizing does not exist yet.",
+        "This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from"
+        f" the lookup tables at each corner, with the currents that the mirrors set from the {result['ibias_ua']:g} uA"
+        " reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that"
+        " xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. The filter and"
+        " tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.",
         "",
         "MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a"
         " few millivolts of each other at every corner. " + bare_load(result["without_load_cascodes"], result["amplifier"]),
@@ -53,7 +54,8 @@ def render(result):
         "The window is the input range in which the follower's output error stays within 10 mV of its value at vcm,"
         " as a DC sweep of the follower reads it. The saturation window in the tables below is the narrower range in"
         " which every device of the signal path keeps its drain-source voltage above its saturation voltage (at"
-        " least 4 UT).",
+        " least 4 UT). The tables' window high edge ends where their operating point stops converging, as the tail"
+        " source goes deep into triode, so it reads lower than the bench's.",
         "",
         "## Targets",
         "",
@@ -81,15 +83,40 @@ def render(result):
         lines += ["Every target holds at every sign-off corner, and the window target holds at the slow and cold crossing too."]
     lines.append("")
 
+    # The saturation window
+    if result.get("saturation_misses"):
+        lines += ["## Saturation window", "",
+                  "The window target is held by the follower's output error, as the window bench measures it. The"
+                  " tables show that a device of the signal path (MP1, MP2, MPT, MN6, MN6C or MP7, or the load's"
+                  " cascodes) leaves saturation inside the target at these corners, where the DC error stays small"
+                  " because the loop gain is still large but the tail current and the bandwidth fall:", ""]
+        lines += [f"- {text}" for text in result["saturation_misses"]]
+        lines.append("")
+
+    # The crossing
+    lines += ["## Slow and cold crossing", ""]
+    if result.get("crossing_misses"):
+        lines += ["At the crossing of the slow process, the lowest temperature and the lowest supply, these rows of the"
+                  " specification are missed. The crossing is not a sign-off corner, so the sizing lists them and does"
+                  " not size for them:", ""]
+        lines += [f"- {text}" for text in result["crossing_misses"]]
+    else:
+        lines += ["Every row of the specification holds at the crossing of the slow process, the lowest temperature"
+                  " and the lowest supply."]
+    lines.append("")
+
     # Devices and passives
     for block, title in (("amplifier", "Amplifier"), ("reference", "Reference")):
         lines += devices_table(result[block], title)
     lines += corner_table(result["corners"], "Predicted figures of the amplifier")
+    if "simulated" in result:
+        lines += corner_table(result["simulated"], "Simulated figures of the amplifier's schematic", SIMULATED_ROWS)
+        lines += comparison(result["corners"], result["simulated"])
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference")
 
     # Rounds and notes
     lines += ["## Rounds", ""]
-    lines += [f"- {line}" for line in result["rounds"]]
+    lines += [f"- {line}" for line in result["rounds"] + result.get("simulation_rounds", [])]
     lines.append("")
     if result["notes"]:
         lines += ["## Notes", ""]
@@ -131,8 +158,54 @@ def devices_table(block, title):
     return lines + [""]
 
 
-def corner_table(figures, title):
-    rows = [
+SIMULATED_ROWS = [
+    ("DC gain (dB)", "gain_db", "{:.1f}"),
+    ("unity-gain frequency (MHz)", "ugf_mhz", "{:.2f}"),
+    ("phase margin (deg)", "pm_deg", "{:.1f}"),
+    ("supply current (uA)", "idd_ua", "{:.1f}"),
+    ("window low edge (V)", ("window_v", 0), "{:.3f}"),
+    ("window high edge (V)", ("window_v", 1), "{:.3f}"),
+    ("load natural frequency (MHz)", "load_fn_mhz", "{:.1f}"),
+    ("load damping", "load_zeta", "{:.2f}"),
+    ("systematic offset (mV)", "offset_systematic_mv", "{:.2f}"),
+    ("\\|systematic\\| + 3 sigma of the tables (mV)", "offset_3sigma_mv", "{:.2f}"),
+    ("step overshoot (%)", "overshoot_pct", "{:.1f}"),
+    ("step ringing (mV)", "ringing_mv", "{:.3f}"),
+]
+
+# Predicted against simulated at the typical corner: figure, key, tolerance, kind
+TOLERANCES = [
+    ("DC gain", "gain_db", 3.0, "dB"),
+    ("unity-gain frequency", "ugf_mhz", 0.20, "share"),
+    ("phase margin", "pm_deg", 8.0, "deg"),
+    ("systematic offset", "offset_systematic_mv", 1.0, "mV"),
+    ("supply current", "idd_ua", 0.02, "share"),
+    ("load natural frequency", "load_fn_mhz", 0.20, "share"),
+    ("load damping", "load_zeta", 0.20, "share"),
+]
+
+
+def comparison(predicted, simulated, corner="tt"):
+    """Rows of the tables' prediction against the schematic's simulation at one corner, each within its tolerance or not."""
+    lines = [f"## Predicted against simulated at {corner}", "",
+             "| figure | predicted | simulated | tolerance | within |", "| --- | --- | --- | --- | --- |"]
+    for label, key, tolerance, kind in TOLERANCES:
+        if "error" in predicted.get(corner, {"error": ""}) or "error" in simulated.get(corner, {"error": ""}):
+            lines.append(f"| {label} | n/a | n/a | | no |")
+            continue
+        guess, found = predicted[corner][key], simulated[corner][key]
+        if kind == "share":
+            within = abs(guess - found) <= tolerance * abs(found)
+            allowed = f"{100 * tolerance:g} %"
+        else:
+            within = abs(guess - found) <= tolerance
+            allowed = f"{tolerance:g} {kind}"
+        lines.append(f"| {label} | {guess:g} | {found:g} | {allowed} | {'yes' if within else 'no'} |")
+    return lines + [""]
+
+
+def corner_table(figures, title, rows=None):
+    rows = rows or [
         ("DC gain (dB)", "gain_db", "{:.1f}"),
         ("unity-gain frequency (MHz)", "ugf_mhz", "{:.2f}"),
         ("phase margin (deg)", "pm_deg", "{:.1f}"),
@@ -150,7 +223,7 @@ def corner_table(figures, title):
         ("\\|systematic\\| + 3 sigma (mV)", "offset_3sigma_mv", "{:.2f}"),
         ("second pole (MHz)", "p2_mhz", "{:.1f}"),
         ("zero of RZ and CC (MHz)", "zero_mhz", "{:.1f}"),
-        ("filter pole in the loop (MHz)", "filter_mhz", "{:.1f}"),
+        ("3 dB corner of the filters in the loop (MHz)", "filter_mhz", "{:.1f}"),
     ]
     names = list(figures)
     lines = [f"## {title}", "", "| figure | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
@@ -166,6 +239,7 @@ def corner_table(figures, title):
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     errors = [f"- {name}: {figures[name]['error']}" for name in names if "error" in figures[name]]
     lines += [""] + (errors + [""] if errors else [])
-    lines.append("The crossing slow_cold is ss at the lowest temperature and supply of the limits file. Only the window"
-                 " is a target there.")
+    if "slow_cold" in figures:
+        lines.append("The crossing slow_cold is ss at the lowest temperature and supply of the limits file. The sizing"
+                     " holds only the window there and lists the rows that it misses.")
     return lines + [""]

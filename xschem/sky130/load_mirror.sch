@@ -24,19 +24,19 @@ C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l7 lab=vss}
 N 560 0 640 0 {lab=vss}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1C L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l10 lab=casc}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l11 lab=na}
 N 800 0 880 0 {lab=vss}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4C L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=c}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l14 lab=casc}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l15 lab=nc}
 N 1040 0 1120 0 {lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.5 W=125 nf=25 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l18 lab=a}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l19 lab=b}
@@ -84,39 +84,27 @@ C {devices/lab_pin.sym} 1740 430 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 400 0 0 {name=C1_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 370 0 0 {name=l47 lab=a}
 C {devices/lab_pin.sym} 1980 430 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C1_9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l49 lab=a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C2_1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l49 lab=b}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 600 0 0 {name=C1_10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 540 570 0 0 {name=l51 lab=a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 600 0 0 {name=C2_2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 570 0 0 {name=l51 lab=b}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=C1_11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 570 0 0 {name=l53 lab=a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=C2_3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 570 0 0 {name=l53 lab=b}
 C {devices/lab_pin.sym} 780 630 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 600 0 0 {name=C1_12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 0 {name=l55 lab=a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 600 0 0 {name=C2_4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=l55 lab=b}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C2_1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 770 0 0 {name=l57 lab=b}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 800 0 0 {name=C2_2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 540 770 0 0 {name=l59 lab=b}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 800 0 0 {name=C2_3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 770 0 0 {name=l61 lab=b}
-C {devices/lab_pin.sym} 780 830 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 800 0 0 {name=C2_4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 770 0 0 {name=l63 lab=b}
-C {devices/lab_pin.sym} 1020 830 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 800 0 0 {name=C2_5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 770 0 0 {name=l65 lab=b}
-C {devices/lab_pin.sym} 1260 830 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C2_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 770 0 0 {name=l67 lab=b}
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 800 0 0 {name=C2_7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 770 0 0 {name=l69 lab=b}
-C {devices/lab_pin.sym} 1740 830 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 800 0 0 {name=C2_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 770 0 0 {name=l71 lab=b}
-C {devices/lab_pin.sym} 1980 830 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 600 0 0 {name=C2_5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 570 0 0 {name=l57 lab=b}
+C {devices/lab_pin.sym} 1260 630 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C2_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 570 0 0 {name=l59 lab=b}
+C {devices/lab_pin.sym} 1500 630 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 600 0 0 {name=C2_7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 570 0 0 {name=l61 lab=b}
+C {devices/lab_pin.sym} 1740 630 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 600 0 0 {name=C2_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 570 0 0 {name=l63 lab=b}
+C {devices/lab_pin.sym} 1980 630 0 0 {name=l64 lab=vss}

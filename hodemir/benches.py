@@ -1,0 +1,90 @@
+# Bench runs of the sizing
+
+import os
+import pathlib
+import re
+
+from hodemir import lut
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header(kit, corner, seed=None):
+    """Models at the corner's process and passive corner, its temperature, vdd and parameters, and a mismatch seed."""
+    section = corner.process + ("_mm" if seed is not None else "")
+    library = pathlib.Path(os.path.expandvars(kit.MODEL_LIBRARY))
+    lines = list(_section(library, section))
+
+    # The kit pairs its passive corners with typical transistors only, so they are swapped in here
+    if corner.res != "typ" or corner.cap != "typ":
+        text = "\n".join(lines)
+        if "res_nom" not in text or "cap_nom" not in text:
+            raise BenchError(f"section {section} of {library} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+        lines = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}").split("\n")
+
+    lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in corner.params]
+    return "\n".join(lines) + "\n"
+
+
+def run(kit, corner, deck, netlists, folder, expect, seed=None):
+    """Run a bench deck on the given cell netlists at a corner; return {figure: [values]} of what it printed.
+
+    Every name in expect must be printed at least once as 'name = number'.
+    """
+    deck = pathlib.Path(deck)
+    try:
+        lines = deck.read_text().splitlines()
+    except OSError:
+        raise BenchError(f"{deck}: no such bench deck") from None
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck}: a bench deck starts with its title line")
+
+    # Title, models and corner, cells, then the bench itself
+    text = "\n".join([lines[0], header(kit, corner, seed).rstrip(),
+                      *[f".include {pathlib.Path(path).resolve()}" for path in netlists], *lines[1:]]) + "\n"
+    try:
+        log = lut.run(text, pathlib.Path(folder), deck.stem)
+    except lut.TableError as error:
+        raise BenchError(f"{deck.name} at {corner.name}: {error}") from None
+    return figures(log, expect, f"{deck.name} at {corner.name}")
+
+
+def figures(log, expect, where):
+    """{name: [values]} of every 'name = number' line of a log, failing where an expected one is missing or garbled."""
+    found = {}
+    for match in re.finditer(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", log, re.M):
+        name, value = match[1], match[2]
+        if name not in expect:
+            continue
+        if not re.fullmatch(NUMBER, value):
+            raise BenchError(f"{where}: {name} = {value} is not a number")
+        found.setdefault(name, []).append(float(value))
+    missing = [name for name in expect if name not in found]
+    if missing:
+        raise BenchError(f"{where}: the bench printed no {', '.join(missing)}")
+    return found
+
+
+def _section(path, name):
+    """The cards of a model library's section, with whole paths, and the sections that it calls written out."""
+    try:
+        text = path.read_text()
+    except OSError:
+        raise BenchError(f"{path}: the kit's model library cannot be read") from None
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise BenchError(f"{path}: no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line

@@ -1,0 +1,76 @@
+# Simulation round of the sizing
+
+import concurrent.futures
+import pathlib
+import time
+
+from hodemir import benches, schematic
+
+# Benches of step 9 and the figures that each prints. The offset bench runs
+# without mismatch here, so it gives the systematic offset; the random part
+# stays the tables' and the sign-off's Monte Carlo measures the whole.
+BENCHES = {
+    "window": ("low_v", "high_v"),
+    "loop": ("gain_db", "ugf_mhz", "pm_deg"),
+    "supply": ("idd_ua",),
+    "load": ("load_fn_mhz", "load_zeta"),
+    "step": ("overshoot_pct", "ringing_mv"),
+    "offset": ("offset_mv",),
+}
+
+
+def simulate(kit, sizing, every_corner, folder, bench_folder=pathlib.Path("benches"), jobs=2, log=print):
+    """Run the benches of step 9 on the schematic of a sizing at every corner.
+
+    Return {corner: figures} in the form of the sizing's predictions, or
+    {corner: {"error": text}} for a corner whose benches failed.
+    """
+    folder = pathlib.Path(folder)
+    schematic.write(sizing, folder / "xschem")
+    netlist = folder / "netlist" / "emi_opamp.spice"
+    schematic.netlist(kit, folder / "xschem", folder / "netlist", ["input_pair", "load_mirror", "emi_opamp"])
+
+    # Every bench at every corner, one ngspice process each
+    runs = {(corner.name, bench): corner for corner in every_corner for bench in BENCHES}
+    results, errors = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(_timed, kit, corner, bench_folder / f"{bench}.sp", netlist, folder / name / bench, BENCHES[bench]):
+                   (name, bench) for (name, bench), corner in runs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            name, bench = futures[future]
+            try:
+                values, seconds = future.result()
+                results[(name, bench)] = values
+                log(f"size: simulated {bench} at {name} in {seconds:.1f} s")
+            except benches.BenchError as error:
+                errors.setdefault(name, []).append(str(error))
+                log(f"size: {bench} at {name} failed")
+
+    # Figures per corner
+    figures = {}
+    for corner in every_corner:
+        name = corner.name
+        if name in errors:
+            figures[name] = {"error": "; ".join(sorted(errors[name])), "signoff": name != "slow_cold"}
+            continue
+        first = {bench: {key: values[0] for key, values in results[(name, bench)].items()} for bench in BENCHES}
+        figures[name] = {
+            "signoff": name != "slow_cold",
+            "gain_db": round(first["loop"]["gain_db"], 2),
+            "ugf_mhz": round(first["loop"]["ugf_mhz"], 3),
+            "pm_deg": round(first["loop"]["pm_deg"], 2),
+            "idd_ua": round(first["supply"]["idd_ua"], 2),
+            "window_v": [round(first["window"]["low_v"], 3), round(first["window"]["high_v"], 3)],
+            "load_fn_mhz": round(first["load"]["load_fn_mhz"], 2),
+            "load_zeta": round(first["load"]["load_zeta"], 3),
+            "overshoot_pct": round(first["step"]["overshoot_pct"], 2),
+            "ringing_mv": round(first["step"]["ringing_mv"], 4),
+            "offset_systematic_mv": round(first["offset"]["offset_mv"], 3),
+        }
+    return figures
+
+
+def _timed(kit, corner, deck, netlist, folder, expect):
+    started = time.monotonic()
+    values = benches.run(kit, corner, deck, [netlist], folder, expect)
+    return values, time.monotonic() - started

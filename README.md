@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference, their schematics and the first two cells are built.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches other than the EMI benches, and the first two cells are built.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -60,7 +60,27 @@ You choose the design in `designs/opamp_sky130.toml`: the gm/ID and length of ea
 
 The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, keeps the best round and prints every shortfall as `size: SHORT ...`. The report lists the rounds, and each shortfall stands in `signoff/pending`.
 
+Step 9 then simulates the schematic that xschem netlists with the benches below at every corner and the crossing, judges the simulated figures against the same targets, and sizes again from any shortfall, at most the number of simulation rounds that the design file gives. The report sets the tables' predictions beside the simulated figures, with the plan's tolerances at tt (gain 3 dB, unity-gain frequency 20 %, phase margin 8 deg, systematic offset 1 mV). `--predict-only` skips step 9 while you try choices.
+
 The reference has no filter, no tail-node capacitors and a plain two-transistor load. Its tail also takes the current of the load's follower branch, so that both amplifiers draw the same supply current within 2 %.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp` as a unity-gain follower with the load `{cload}` at `{vcm}`, draws the 5 uA reference out of `ibias`, and prints its figures as `name = value`. The sign-off command and step 9 put the models, the corner and the cells in front of them.
+
+| bench | figures | method |
+| --- | --- | --- |
+| window | low_v, high_v | DC sweep of the input from vcm outwards, the edges where the output error moves 10 mV from its value at vcm |
+| loop | gain_db, ugf_mhz, pm_deg | loop gain by Tian's probe at the feedback connection, gain at 1 Hz |
+| loop_open | gain_db, ugf_mhz, pm_deg | the loop broken by a large L and C, a second opinion of the phase margin |
+| load | load_fn_mhz, load_zeta | AC current into node a with the main loop open, second-order fit on node b |
+| step | overshoot_pct, ringing_mv | 10 mV input step, overshoot of out, peak-to-peak of node a and out over the last 1 us of 4 us |
+| supply | idd_ua | operating point, current from vdd |
+| offset | offset_mv | operating point, out minus inp, one value per mismatch sample |
+| rejection | cmrr_db, psrr_db | AC at 1 MHz, the worse of the vdd and vss paths for psrr |
+| noise | vn_nv | input-referred noise density at 10 kHz |
+
+Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml`. Until the top cell is drawn, every row is measured on the schematic.
 
 ## Sign-off
 
@@ -89,5 +109,6 @@ R-C extraction cannot see a missing guard ring, so the project checks its rings 
 | `designs/` | design choices per block and kit |
 | `signoff/` | sign-off configurations, locked limits copies and the pending list |
 | `xschem/` | committed schematics and symbols |
+| `benches/` | ngspice benches |
 | `doc/` | the sizing report and the design-review table |
 | `tests/` | pytest, planted cases in `cases/`, fault patches in `faults/` |

@@ -2,11 +2,11 @@
 
 # Sizing of the SKY130 amplifier
 
-This report gives the sizing that the lookup tables predict. The figures per corner come from the tables at each corner, with the currents that the mirrors set from the 5 uA reference. They are predictions, not simulations of the schematic. The filter and tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.
+This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from the lookup tables at each corner, with the currents that the mirrors set from the 5 uA reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. The filter and tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.
 
-MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a few millivolts of each other at every corner. Without them, and with the MN4 count that serves it best (8 against MN1's 8), the tables give -6.8, -6.2, -7.6, -5.8 mV of systematic offset at the four corners of the table below, a spread of 1.7 mV. One step of MN4 (two fingers) moves the ratio by 25 %.
+MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a few millivolts of each other at every corner. Without them, and with the MN4 count that serves it best (8 against MN1's 8), the tables give -7.4, -5.8, -6.1, -6.7 mV of systematic offset at the four corners of the table below, a spread of 1.6 mV. One step of MN4 (two fingers) moves the ratio by 25 %.
 
-The window is the input range in which the follower's output error stays within 10 mV of its value at vcm, as a DC sweep of the follower reads it. The saturation window in the tables below is the narrower range in which every device of the signal path keeps its drain-source voltage above its saturation voltage (at least 4 UT).
+The window is the input range in which the follower's output error stays within 10 mV of its value at vcm, as a DC sweep of the follower reads it. The saturation window in the tables below is the narrower range in which every device of the signal path keeps its drain-source voltage above its saturation voltage (at least 4 UT). The tables' window high edge ends where their operating point stops converging, as the tail source goes deep into triode, so it reads lower than the bench's.
 
 ## Targets
 
@@ -25,9 +25,20 @@ Each target is the specification's limit with its guard band at the worst corner
 
 ## Shortfalls
 
-These targets are missed by the best sizing that the rounds reached:
+Every target holds at every sign-off corner, and the window target holds at the slow and cold crossing too.
 
-- slow_cold: window high edge 0.484 V is 136 mV below 0.620 V
+## Saturation window
+
+The window target is held by the follower's output error, as the window bench measures it. The tables show that a device of the signal path (MP1, MP2, MPT, MN6, MN6C or MP7, or the load's cascodes) leaves saturation inside the target at these corners, where the DC error stays small because the loop gain is still large but the tail current and the bandwidth fall:
+
+- ss_hot: the devices stay saturated from 0.350 V to 0.515 V only
+- slow_cold: a device of the signal path is out of saturation at vcm
+
+## Slow and cold crossing
+
+At the crossing of the slow process, the lowest temperature and the lowest supply, these rows of the specification are missed. The crossing is not a sign-off corner, so the sizing lists them and does not size for them:
+
+- slow_cold: unity-gain frequency 4.298 MHz misses the specification's 5 MHz
 
 ## Amplifier
 
@@ -35,26 +46,26 @@ Each device's gm/ID, current and region are those of the follower at vcm at the 
 
 | device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| MP1 | pair, inverting input (node A) | 16 | 80 | 2 | 15.25 | 10.46 | moderate |
-| MP2 | pair, non-inverting input (node C) | 16 | 80 | 2 | 15.31 | 10.45 | moderate |
-| MPT | tail source | 13 | 65 | 1 | 14.44 | 20.90 | moderate |
+| MP1 | pair, inverting input (node A) | 16 | 80 | 2 | 15.48 | 9.66 | moderate |
+| MP2 | pair, non-inverting input (node C) | 16 | 80 | 2 | 15.53 | 9.65 | moderate |
+| MPT | tail source | 12 | 60 | 1 | 14.44 | 19.31 | moderate |
 | MPB | bias diode | 3 | 15 | 1 | 14.46 | 5.00 | moderate |
 | MPC | cascode-bias mirror | 6 | 30 | 1 | 14.46 | 9.94 | moderate |
-| MP7 | second-stage load | 46 | 230 | 1 | 14.45 | 77.16 | moderate |
-| MN1 | load input | 8 | 40 | 0.5 | 21.84 | 10.46 | weak |
-| MN4 | load output | 8 | 40 | 0.5 | 21.85 | 10.45 | weak |
-| MN1C | cascode of MN1 | 4 | 20 | 0.5 | 20.74 | 10.46 | weak |
-| MN4C | cascode of MN4 | 4 | 20 | 0.5 | 20.77 | 10.45 | weak |
-| MN2 | load follower | 25 | 125 | 0.5 | 24.17 | 11.23 | weak |
-| MN3 | load diode on node B | 8 | 40 | 0.5 | 21.74 | 11.23 | weak |
-| MN6 | second stage | 7 | 35 | 0.5 | 15.64 | 77.16 | moderate |
-| MN6C | second-stage cascode | 4 | 20 | 0.5 | 13.45 | 77.16 | moderate |
+| MP7 | second-stage load | 47 | 235 | 1 | 14.45 | 78.84 | moderate |
+| MN1 | load input | 8 | 40 | 0.5 | 21.93 | 9.66 | weak |
+| MN4 | load output | 8 | 40 | 0.5 | 21.93 | 9.65 | weak |
+| MN1C | cascode of MN1 | 2 | 10 | 0.5 | 19.18 | 9.66 | moderate |
+| MN4C | cascode of MN4 | 2 | 10 | 0.5 | 19.17 | 9.65 | moderate |
+| MN2 | load follower | 24 | 120 | 0.5 | 24.2 | 10.45 | weak |
+| MN3 | load diode on node B | 8 | 40 | 0.5 | 21.82 | 10.45 | weak |
+| MN6 | second stage | 7 | 35 | 0.5 | 15.62 | 78.84 | moderate |
+| MN6C | second-stage cascode | 5 | 25 | 0.5 | 14.4 | 78.84 | moderate |
 | MNC | cascode-bias diode | 2 | 10 | 2 | 14.53 | 9.94 | moderate |
 | MND | cascode-bias lower device | 1 | 5 | 8 | 3.47 | 9.94 | triode |
 
 | passive | value | made of |
 | --- | --- | --- |
-| C1 | 637 fF | 12 MIM units of 5 x 5 um (2 x 6) |
+| C1 | 424 fF | 8 MIM units of 5 x 5 um (2 x 4) |
 | C2 | 424 fF | 8 MIM units of 5 x 5 um (2 x 4) |
 | CC | 3077 fF | 58 MIM units of 5 x 5 um (2 x 29) |
 | CF1 | 318 fF | 6 MIM units of 5 x 5 um (2 x 3) |
@@ -63,7 +74,7 @@ Each device's gm/ID, current and region are those of the follower at vcm at the 
 | CT2 | 318 fF | 6 MIM units of 5 x 5 um (2 x 3) |
 | RF1 | 4.00 kOhm | 1 res_high_po segments of 1.41 x 16.16 um |
 | RF2 | 4.00 kOhm | 1 res_high_po segments of 1.41 x 16.16 um |
-| RZ | 3.92 kOhm | 1 res_high_po segments of 1.41 x 15.81 um |
+| RZ | 5.21 kOhm | 2 res_high_po segments of 1.41 x 10.105 um |
 
 ## Reference
 
@@ -71,81 +82,120 @@ Each device's gm/ID, current and region are those of the follower at vcm at the 
 
 | device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| MP1 | pair, inverting input (node A) | 24 | 120 | 2 | 15.42 | 15.09 | moderate |
-| MP2 | pair, non-inverting input (node C) | 24 | 120 | 2 | 15.35 | 15.46 | moderate |
-| MPT | tail source | 19 | 95 | 1 | 14.44 | 30.56 | moderate |
+| MP1 | pair, inverting input (node A) | 20 | 100 | 2 | 15.05 | 14.29 | moderate |
+| MP2 | pair, non-inverting input (node C) | 20 | 100 | 2 | 14.98 | 14.63 | moderate |
+| MPT | tail source | 18 | 90 | 1 | 14.43 | 28.92 | moderate |
 | MPB | bias diode | 3 | 15 | 1 | 14.46 | 5.00 | moderate |
 | MPC | cascode-bias mirror | 6 | 30 | 1 | 14.46 | 9.94 | moderate |
-| MP7 | second-stage load | 46 | 230 | 1 | 14.45 | 77.16 | moderate |
-| MN1 | load input | 14 | 70 | 0.5 | 22.09 | 15.09 | weak |
-| MN4 | load output | 14 | 70 | 0.5 | 22.05 | 15.46 | weak |
-| MN6 | second stage | 7 | 35 | 0.5 | 15.64 | 77.16 | moderate |
-| MN6C | second-stage cascode | 4 | 20 | 0.5 | 13.46 | 77.16 | moderate |
+| MP7 | second-stage load | 47 | 235 | 1 | 14.45 | 78.84 | moderate |
+| MN1 | load input | 13 | 65 | 0.5 | 22.06 | 14.29 | weak |
+| MN4 | load output | 13 | 65 | 0.5 | 22.01 | 14.63 | weak |
+| MN6 | second stage | 7 | 35 | 0.5 | 15.62 | 78.84 | moderate |
+| MN6C | second-stage cascode | 5 | 25 | 0.5 | 14.41 | 78.84 | moderate |
 | MNC | cascode-bias diode | 2 | 10 | 2 | 14.53 | 9.94 | moderate |
 | MND | cascode-bias lower device | 1 | 5 | 8 | 3.47 | 9.94 | triode |
 
 | passive | value | made of |
 | --- | --- | --- |
 | CC | 4668 fF | 88 MIM units of 5 x 5 um (2 x 44) |
-| RZ | 3.92 kOhm | 1 res_high_po segments of 1.41 x 15.81 um |
+| RZ | 5.21 kOhm | 2 res_high_po segments of 1.41 x 10.105 um |
 
 ## Predicted figures of the amplifier
 
-| figure | tt | ss_hot | ff_cold | slow_cold |
+| figure | ff_cold | slow_cold | ss_hot | tt |
 | --- | --- | --- | --- | --- |
-| DC gain (dB) | 108.7 | 105.8 | 110.7 | 110.3 |
-| unity-gain frequency (MHz) | 8.02 | 6.10 | 11.03 | 4.12 |
-| phase margin (deg) | 70.8 | 75.5 | 64.9 | 76.2 |
-| supply current (uA) | 124.2 | 123.0 | 125.1 | 103.2 |
-| window low edge (V) | 0.246 | 0.274 | 0.220 | 0.276 |
-| window high edge (V) | 0.785 | 0.691 | 0.865 | 0.484 |
-| saturation window low edge (V) | 0.292 | 0.346 | 0.230 | n/a |
-| saturation window high edge (V) | 0.624 | 0.509 | 0.726 | n/a |
-| MN6 saturation margin at the window target's low end (mV) | 66 | 74 | 52 | 50 |
-| MN6C saturation margin at the window target's low end (mV) | 88 | 34 | 155 | 155 |
-| load natural frequency, or mirror pole of a plain load (MHz) | 50.7 | 38.0 | 68.0 | 23.5 |
-| load damping | 1.06 | 1.08 | 1.04 | 1.07 |
-| systematic offset (mV) | -1.27 | -1.46 | -1.13 | -1.01 |
-| random offset, 1 sigma (mV) | 1.65 | 1.65 | 1.58 | 1.49 |
-| \|systematic\| + 3 sigma (mV) | 6.22 | 6.40 | 5.88 | 5.50 |
-| second pole (MHz) | 17.8 | 15.9 | 20.4 | 19.9 |
-| zero of RZ and CC (MHz) | 16.7 | 12.2 | 23.8 | 16.8 |
-| filter pole in the loop (MHz) | 50.0 | 39.9 | 63.3 | 52.2 |
+| DC gain (dB) | 111.6 | 111.2 | 106.0 | 109.2 |
+| unity-gain frequency (MHz) | 10.93 | 4.09 | 6.17 | 8.01 |
+| phase margin (deg) | 66.2 | 78.6 | 78.8 | 73.3 |
+| supply current (uA) | 124.4 | 104.6 | 122.4 | 123.5 |
+| window low edge (V) | 0.218 | 0.274 | 0.272 | 0.244 |
+| window high edge (V) | 0.868 | 0.487 | 0.697 | 0.789 |
+| saturation window low edge (V) | 0.232 | n/a | 0.350 | 0.295 |
+| saturation window high edge (V) | 0.731 | n/a | 0.515 | 0.629 |
+| MN6 saturation margin at the window target's low end (mV) | 62 | 60 | 87 | 78 |
+| MN6C saturation margin at the window target's low end (mV) | 151 | 151 | 31 | 85 |
+| load natural frequency, or mirror pole of a plain load (MHz) | 60.2 | 22.7 | 35.8 | 46.5 |
+| load damping | 1.10 | 1.09 | 1.07 | 1.08 |
+| systematic offset (mV) | -1.11 | -1.02 | -1.43 | -1.25 |
+| random offset, 1 sigma (mV) | 1.57 | 1.49 | 1.64 | 1.64 |
+| \|systematic\| + 3 sigma (mV) | 5.83 | 5.50 | 6.33 | 6.16 |
+| second pole (MHz) | 21.0 | 20.5 | 16.3 | 18.2 |
+| zero of RZ and CC (MHz) | 16.6 | 11.9 | 8.6 | 11.8 |
+| 3 dB corner of the filters in the loop (MHz) | 38.9 | 32.9 | 25.6 | 31.4 |
 
-The crossing slow_cold is ss at the lowest temperature and supply of the limits file. Only the window is a target there.
+The crossing slow_cold is ss at the lowest temperature and supply of the limits file. The sizing holds only the window there and lists the rows that it misses.
+
+## Simulated figures of the amplifier's schematic
+
+| figure | ff_cold | slow_cold | ss_hot | tt |
+| --- | --- | --- | --- | --- |
+| DC gain (dB) | 108.6 | 111.3 | 106.2 | 109.4 |
+| unity-gain frequency (MHz) | 10.79 | 4.30 | 6.06 | 7.91 |
+| phase margin (deg) | 61.1 | 68.8 | 75.1 | 69.1 |
+| supply current (uA) | 124.2 | 105.7 | 122.7 | 123.6 |
+| window low edge (V) | 0.212 | 0.265 | 0.268 | 0.236 |
+| window high edge (V) | 1.337 | 0.968 | 1.188 | 1.291 |
+| load natural frequency (MHz) | 69.8 | 28.3 | 41.4 | 53.9 |
+| load damping | 1.08 | 1.10 | 1.08 | 1.08 |
+| systematic offset (mV) | -1.12 | -1.02 | -1.42 | -1.24 |
+| \|systematic\| + 3 sigma of the tables (mV) | 5.83 | 5.50 | 6.33 | 6.15 |
+| step overshoot (%) | 6.0 | 0.3 | 0.0 | 0.0 |
+| step ringing (mV) | 0.000 | 0.000 | 0.000 | 0.000 |
+
+The crossing slow_cold is ss at the lowest temperature and supply of the limits file. The sizing holds only the window there and lists the rows that it misses.
+
+## Predicted against simulated at tt
+
+| figure | predicted | simulated | tolerance | within |
+| --- | --- | --- | --- | --- |
+| DC gain | 109.23 | 109.36 | 3 dB | yes |
+| unity-gain frequency | 8.013 | 7.908 | 20 % | yes |
+| phase margin | 73.33 | 69.08 | 8 deg | yes |
+| systematic offset | -1.249 | -1.243 | 1 mV | yes |
+| supply current | 123.54 | 123.56 | 2 % | yes |
+| load natural frequency | 46.45 | 53.85 | 20 % | yes |
+| load damping | 1.083 | 1.079 | 20 % | yes |
 
 ## Predicted figures of the reference
 
-| figure | tt | ss_hot | ff_cold |
+| figure | ff_cold | ss_hot | tt |
 | --- | --- | --- | --- |
-| DC gain (dB) | 90.4 | 89.3 | 90.8 |
-| unity-gain frequency (MHz) | 9.35 | 7.30 | 12.67 |
-| phase margin (deg) | 97.0 | 102.5 | 91.0 |
-| supply current (uA) | 122.7 | 121.7 | 123.0 |
-| window low edge (V) | 0.156 | 0.174 | 0.132 |
-| window high edge (V) | 0.785 | 0.692 | 0.865 |
-| saturation window low edge (V) | 0.287 | 0.343 | 0.220 |
-| saturation window high edge (V) | 0.625 | 0.511 | 0.728 |
-| MN6 saturation margin at the window target's low end (mV) | 67 | 74 | 52 |
-| MN6C saturation margin at the window target's low end (mV) | 92 | 38 | 158 |
-| load natural frequency, or mirror pole of a plain load (MHz) | 110.8 | 93.9 | 129.3 |
+| DC gain (dB) | 91.6 | 89.3 | 90.8 |
+| unity-gain frequency (MHz) | 14.56 | 8.95 | 11.05 |
+| phase margin (deg) | 100.5 | 111.8 | 106.4 |
+| supply current (uA) | 123.0 | 121.7 | 122.7 |
+| window low edge (V) | 0.139 | 0.190 | 0.181 |
+| window high edge (V) | 0.859 | 0.683 | 0.777 |
+| saturation window low edge (V) | 0.223 | 0.345 | 0.290 |
+| saturation window high edge (V) | 0.720 | 0.500 | 0.616 |
+| MN6 saturation margin at the window target's low end (mV) | 62 | 88 | 78 |
+| MN6C saturation margin at the window target's low end (mV) | 154 | 35 | 88 |
+| load natural frequency, or mirror pole of a plain load (MHz) | 132.9 | 96.4 | 113.9 |
 | load damping | n/a | n/a | n/a |
-| systematic offset (mV) | 1.74 | 1.95 | 1.53 |
-| random offset, 1 sigma (mV) | 1.27 | 1.27 | 1.22 |
-| \|systematic\| + 3 sigma (mV) | 5.56 | 5.75 | 5.20 |
-| second pole (MHz) | 17.8 | 15.9 | 20.5 |
-| zero of RZ and CC (MHz) | 11.0 | 8.0 | 15.7 |
-| filter pole in the loop (MHz) | n/a | n/a | n/a |
+| systematic offset (mV) | 1.57 | 2.00 | 1.78 |
+| random offset, 1 sigma (mV) | 1.31 | 1.35 | 1.36 |
+| \|systematic\| + 3 sigma (mV) | 5.51 | 6.05 | 5.85 |
+| second pole (MHz) | 21.1 | 16.3 | 18.2 |
+| zero of RZ and CC (MHz) | 10.9 | 5.7 | 7.8 |
+| 3 dB corner of the filters in the loop (MHz) | n/a | n/a | n/a |
 
-The crossing slow_cold is ss at the lowest temperature and supply of the limits file. Only the window is a target there.
 
 ## Rounds
 
-- round 1: UGF scale 1.000, p2 scale 1.000, wn scale 1.000, pair gm/ID 15, MP1 L = 1, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: unity-gain frequency 5.17 MHz misses 6.00 MHz by 0.83 MHz; tt: input offset 9.31 mV misses 6.50 mV by 2.81 mV; tt: load natural frequency 30.77 MHz is below 6 times the unity-gain frequency (31.03 MHz); ss_hot: unity-gain frequency 3.93 MHz misses 6.00 MHz by 2.07 MHz; ss_hot: input offset 9.43 mV misses 6.50 mV by 2.93 mV; ss_hot: load natural frequency 22.85 MHz is below 6 times the unity-gain frequency (23.57 MHz); ff_cold: input offset 9.01 mV misses 6.50 mV by 2.51 mV; ff_cold: load natural frequency 41.76 MHz is below 6 times the unity-gain frequency (42.93 MHz); slow_cold: window high edge 0.483 V is 137 mV below 0.620 V
-- round 2: UGF scale 1.300, p2 scale 1.000, wn scale 1.052, pair gm/ID 15, MP1 L = 1.5, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: input offset 6.72 mV misses 6.50 mV by 0.22 mV; tt: load natural frequency 42.17 MHz is below 6 times the unity-gain frequency (45.07 MHz); ss_hot: unity-gain frequency 5.73 MHz misses 6.00 MHz by 0.27 MHz; ss_hot: input offset 6.95 mV misses 6.50 mV by 0.45 mV; ss_hot: load natural frequency 31.62 MHz is below 6 times the unity-gain frequency (34.38 MHz); ff_cold: load natural frequency 56.95 MHz is below 6 times the unity-gain frequency (62.29 MHz); slow_cold: window high edge 0.492 V is 128 mV below 0.620 V
-- round 3: UGF scale 1.388, p2 scale 1.000, wn scale 1.174, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; slow_cold: window high edge 0.484 V is 136 mV below 0.620 V
-- no adjustment is left for the remaining shortfalls
+- round 1: UGF scale 1.000, p2 scale 1.000, wn scale 1.000, pair gm/ID 15, MP1 L = 1, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: unity-gain frequency 5.49 MHz misses 6.00 MHz by 0.51 MHz; tt: input offset 9.31 mV misses 6.50 mV by 2.81 mV; tt: load natural frequency 31.27 MHz is below 6 times the unity-gain frequency (32.95 MHz); ss_hot: unity-gain frequency 4.22 MHz misses 6.00 MHz by 1.78 MHz; ss_hot: input offset 9.43 mV misses 6.50 mV by 2.93 mV; ss_hot: load natural frequency 23.64 MHz is below 6 times the unity-gain frequency (25.30 MHz); ff_cold: input offset 9.01 mV misses 6.50 mV by 2.51 mV; ff_cold: load natural frequency 41.40 MHz is below 6 times the unity-gain frequency (45.14 MHz); slow_cold: window high edge 0.483 V is 137 mV below 0.620 V
+- round 2: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 1.5, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: input offset 6.72 mV misses 6.50 mV by 0.22 mV; tt: load natural frequency 46.91 MHz is below 6 times the unity-gain frequency (48.17 MHz); ss_hot: input offset 6.95 mV misses 6.50 mV by 0.45 mV; ss_hot: load natural frequency 36.30 MHz is below 6 times the unity-gain frequency (37.28 MHz); ff_cold: load natural frequency 60.78 MHz is below 6 times the unity-gain frequency (65.66 MHz); slow_cold: window high edge 0.492 V is 128 mV below 0.620 V
+- round 3: UGF scale 1.280, p2 scale 1.000, wn scale 1.226, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: input offset 6.53 mV misses 6.50 mV by 0.03 mV; ss_hot: unity-gain frequency 5.75 MHz misses 6.00 MHz by 0.25 MHz; ss_hot: input offset 6.66 mV misses 6.50 mV by 0.16 mV; slow_cold: window high edge 0.474 V is 146 mV below 0.620 V
+- round 4: UGF scale 1.362, p2 scale 1.000, wn scale 1.226, pair gm/ID 15, MP1 L = 2, MN1 L = 0.75, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 44.61 MHz is below 6 times the unity-gain frequency (50.04 MHz); ss_hot: load natural frequency 35.55 MHz is below 6 times the unity-gain frequency (38.58 MHz); ff_cold: load natural frequency 55.53 MHz is below 6 times the unity-gain frequency (67.85 MHz); slow_cold: window high edge 0.484 V is 136 mV below 0.620 V
+- round 5: UGF scale 1.296, p2 scale 1.000, wn scale 1.500, pair gm/ID 15, MP1 L = 2, MN1 L = 0.75, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 41.98 MHz is below 6 times the unity-gain frequency (44.95 MHz); ss_hot: unity-gain frequency 5.72 MHz misses 6.00 MHz by 0.28 MHz; ss_hot: load natural frequency 33.23 MHz is below 6 times the unity-gain frequency (34.33 MHz); ff_cold: load natural frequency 52.43 MHz is below 6 times the unity-gain frequency (61.11 MHz); slow_cold: window high edge 0.474 V is 146 mV below 0.620 V
+- round 6: UGF scale 1.387, p2 scale 1.000, wn scale 1.500, pair gm/ID 15, MP1 L = 2, MN1 L = 0.75, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 44.32 MHz is below 6 times the unity-gain frequency (49.83 MHz); ss_hot: load natural frequency 35.33 MHz is below 6 times the unity-gain frequency (38.38 MHz); ff_cold: load natural frequency 55.19 MHz is below 6 times the unity-gain frequency (67.64 MHz); slow_cold: window high edge 0.484 V is 136 mV below 0.620 V
+- round 7: UGF scale 1.327, p2 scale 1.000, wn scale 1.500, pair gm/ID 15, MP1 L = 2, MN1 L = 0.75, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 44.89 MHz is below 6 times the unity-gain frequency (50.41 MHz); ss_hot: load natural frequency 35.77 MHz is below 6 times the unity-gain frequency (38.93 MHz); ff_cold: load natural frequency 55.89 MHz is below 6 times the unity-gain frequency (68.25 MHz); slow_cold: window high edge 0.484 V is 136 mV below 0.620 V
+- round 8: UGF scale 1.251, p2 scale 1.000, wn scale 1.500, pair gm/ID 15, MP1 L = 2, MN1 L = 0.75, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 42.25 MHz is below 6 times the unity-gain frequency (44.81 MHz); ss_hot: unity-gain frequency 5.72 MHz misses 6.00 MHz by 0.28 MHz; ss_hot: load natural frequency 33.43 MHz is below 6 times the unity-gain frequency (34.34 MHz); ff_cold: load natural frequency 52.79 MHz is below 6 times the unity-gain frequency (60.75 MHz); slow_cold: window high edge 0.474 V is 146 mV below 0.620 V
+- round 1: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 46.45 MHz is below 6 times the unity-gain frequency (47.63 MHz); ss_hot: load natural frequency 35.84 MHz is below 6 times the unity-gain frequency (36.74 MHz); ff_cold: load natural frequency 60.23 MHz is below 6 times the unity-gain frequency (64.71 MHz); slow_cold: window high edge 0.487 V is 133 mV below 0.620 V
+- round 1: UGF scale 1.300, p2 scale 1.100, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 46.45 MHz is below 6 times the unity-gain frequency (48.08 MHz); ss_hot: load natural frequency 35.84 MHz is below 6 times the unity-gain frequency (37.00 MHz); ff_cold: load natural frequency 60.23 MHz is below 6 times the unity-gain frequency (65.55 MHz); slow_cold: window high edge 0.487 V is 133 mV below 0.620 V
+- simulation round 1: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 1.5, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: input offset 6.71 mV misses 6.50 mV by 0.21 mV; ss_hot: input offset 6.94 mV misses 6.50 mV by 0.44 mV
+- simulation round 2: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; ff_cold: phase margin 59.74 deg misses 60.00 deg by 0.26 deg
+- simulation round 3: UGF scale 1.300, p2 scale 1.100, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; every target holds
 
 ## Notes
 
-- the cascode bias reaches casc = 0.941 V against 0.984 V at the typical corner
+- the cascode bias reaches casc = 0.941 V against 0.969 V at the typical corner
