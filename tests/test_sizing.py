@@ -9,6 +9,7 @@ import pytest
 from hodemir import cli, kits, lut
 from hodemir.design import DesignError
 from hodemir.sizing import choices, opamp
+from hodemir.sizing import report as sizing_report
 
 from tests.conftest import LIMITS, ROOT
 
@@ -207,6 +208,9 @@ def test_an_unreachable_target_stops_the_simulation_rounds_within_their_count(tm
     assert [line for line in result["simulation_rounds"] if line.startswith("simulation round")] == [result["simulation_rounds"][0]]
     assert re.search(r"size: SHORT tt: gain \S+ dB misses 203.00 dB", printed)
     assert "Simulated figures of the amplifier's schematic" in report.read_text()
+
+    # The report reads the same from the stored result, whose tables are sorted
+    assert sizing_report.render(result) == report.read_text()
 
 
 def test_missing_tables_name_the_command(tmp_path, capsys):

@@ -72,6 +72,7 @@ def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, l
         result["crossing_misses"] = crossing_misses(best["figures"], targets, signoff_corners)
     result["rounds"] = rounds
     result["simulation_rounds"] = simulation_rounds
+    result["corner_names"] = [corner.name for corner in every_corner]
     result["saturation_misses"] = saturation_misses(result["corners"], targets)
     return result
 

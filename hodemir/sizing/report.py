@@ -45,11 +45,13 @@ def render(result):
         "This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from"
         f" the lookup tables at each corner, with the currents that the mirrors set from the {result['ibias_ua']:g} uA"
         " reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that"
-        " xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. The filter and"
-        " tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.",
+        " xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. Step 9 runs"
+        " the offset bench without mismatch, so its \\|systematic\\| + 3 sigma takes the tables' sigma, and sign-off's"
+        " Monte Carlo measures the whole. The filter and tail-node capacitors keep the values of the design file,"
+        " because the immunity sizing does not exist yet.",
         "",
         "MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a"
-        " few millivolts of each other at every corner. " + bare_load(result["without_load_cascodes"], result["amplifier"]),
+        " few millivolts of each other at every corner. " + bare_load(result["without_load_cascodes"], result["amplifier"], result["corner_names"]),
         "",
         "The window is the input range in which the follower's output error stays within 10 mV of its value at vcm,"
         " as a DC sweep of the follower reads it. The saturation window in the tables below is the narrower range in"
@@ -108,15 +110,16 @@ def render(result):
     # Devices and passives
     for block, title in (("amplifier", "Amplifier"), ("reference", "Reference")):
         lines += devices_table(result[block], title)
-    lines += corner_table(result["corners"], "Predicted figures of the amplifier")
+    order = result["corner_names"]
+    lines += corner_table(result["corners"], "Predicted figures of the amplifier", order)
     if "simulated" in result:
-        lines += corner_table(result["simulated"], "Simulated figures of the amplifier's schematic", SIMULATED_ROWS)
+        lines += corner_table(result["simulated"], "Simulated figures of the amplifier's schematic", order, SIMULATED_ROWS)
         lines += comparison(result["corners"], result["simulated"])
-    lines += corner_table(result["reference_corners"], "Predicted figures of the reference")
+    lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
 
     # Rounds and notes
     lines += ["## Rounds", ""]
-    lines += [f"- {line}" for line in result["rounds"] + result.get("simulation_rounds", [])]
+    lines += [f"- {line}" for line in result["rounds"] + result["simulation_rounds"]]
     lines.append("")
     if result["notes"]:
         lines += ["## Notes", ""]
@@ -125,9 +128,9 @@ def render(result):
     return "\n".join(lines)
 
 
-def bare_load(bare, amplifier):
+def bare_load(bare, amplifier, order):
     """One sentence on the systematic offset that the same sizing has without the load's cascodes."""
-    values = [value for value in bare["offset_systematic_mv"].values() if value is not None]
+    values = [bare["offset_systematic_mv"][name] for name in order if bare["offset_systematic_mv"].get(name) is not None]
     if not values:
         return "Without them the follower has no operating point in the tables."
     spread = max(values) - min(values)
@@ -157,21 +160,6 @@ def devices_table(block, title):
                      f"{resistor['width_um']:g} x {resistor['segment_length_um']:g} um |")
     return lines + [""]
 
-
-SIMULATED_ROWS = [
-    ("DC gain (dB)", "gain_db", "{:.1f}"),
-    ("unity-gain frequency (MHz)", "ugf_mhz", "{:.2f}"),
-    ("phase margin (deg)", "pm_deg", "{:.1f}"),
-    ("supply current (uA)", "idd_ua", "{:.1f}"),
-    ("window low edge (V)", ("window_v", 0), "{:.3f}"),
-    ("window high edge (V)", ("window_v", 1), "{:.3f}"),
-    ("load natural frequency (MHz)", "load_fn_mhz", "{:.1f}"),
-    ("load damping", "load_zeta", "{:.2f}"),
-    ("systematic offset (mV)", "offset_systematic_mv", "{:.2f}"),
-    ("\\|systematic\\| + 3 sigma of the tables (mV)", "offset_3sigma_mv", "{:.2f}"),
-    ("step overshoot (%)", "overshoot_pct", "{:.1f}"),
-    ("step ringing (mV)", "ringing_mv", "{:.3f}"),
-]
 
 # Predicted against simulated at the typical corner: figure, key, tolerance, kind
 TOLERANCES = [
@@ -204,28 +192,40 @@ def comparison(predicted, simulated, corner="tt"):
     return lines + [""]
 
 
-def corner_table(figures, title, rows=None):
-    rows = rows or [
-        ("DC gain (dB)", "gain_db", "{:.1f}"),
-        ("unity-gain frequency (MHz)", "ugf_mhz", "{:.2f}"),
-        ("phase margin (deg)", "pm_deg", "{:.1f}"),
-        ("supply current (uA)", "idd_ua", "{:.1f}"),
-        ("window low edge (V)", ("window_v", 0), "{:.3f}"),
-        ("window high edge (V)", ("window_v", 1), "{:.3f}"),
-        ("saturation window low edge (V)", ("saturated_v", 0), "{:.3f}"),
-        ("saturation window high edge (V)", ("saturated_v", 1), "{:.3f}"),
-        ("MN6 saturation margin at the window target's low end (mV)", "sat_margin_mn6_mv", "{:.0f}"),
-        ("MN6C saturation margin at the window target's low end (mV)", "sat_margin_mn6c_mv", "{:.0f}"),
-        ("load natural frequency, or mirror pole of a plain load (MHz)", "load_fn_mhz", "{:.1f}"),
-        ("load damping", "load_zeta", "{:.2f}"),
-        ("systematic offset (mV)", "offset_systematic_mv", "{:.2f}"),
-        ("random offset, 1 sigma (mV)", "offset_sigma_mv", "{:.2f}"),
-        ("\\|systematic\\| + 3 sigma (mV)", "offset_3sigma_mv", "{:.2f}"),
-        ("second pole (MHz)", "p2_mhz", "{:.1f}"),
-        ("zero of RZ and CC (MHz)", "zero_mhz", "{:.1f}"),
-        ("3 dB corner of the filters in the loop (MHz)", "filter_mhz", "{:.1f}"),
-    ]
-    names = list(figures)
+PREDICTED_ROWS = [
+    ("DC gain (dB)", "gain_db", "{:.1f}"),
+    ("unity-gain frequency (MHz)", "ugf_mhz", "{:.2f}"),
+    ("phase margin (deg)", "pm_deg", "{:.1f}"),
+    ("supply current (uA)", "idd_ua", "{:.1f}"),
+    ("window low edge (V)", ("window_v", 0), "{:.3f}"),
+    ("window high edge (V)", ("window_v", 1), "{:.3f}"),
+    ("saturation window low edge (V)", ("saturated_v", 0), "{:.3f}"),
+    ("saturation window high edge (V)", ("saturated_v", 1), "{:.3f}"),
+    ("MN6 saturation margin at the window target's low end (mV)", "sat_margin_mn6_mv", "{:.0f}"),
+    ("MN6C saturation margin at the window target's low end (mV)", "sat_margin_mn6c_mv", "{:.0f}"),
+    ("load natural frequency, or mirror pole of a plain load (MHz)", "load_fn_mhz", "{:.1f}"),
+    ("load damping", "load_zeta", "{:.2f}"),
+    ("systematic offset (mV)", "offset_systematic_mv", "{:.2f}"),
+    ("random offset, 1 sigma (mV)", "offset_sigma_mv", "{:.2f}"),
+    ("\\|systematic\\| + 3 sigma (mV)", "offset_3sigma_mv", "{:.2f}"),
+    ("second pole (MHz)", "p2_mhz", "{:.1f}"),
+    ("zero of RZ and CC (MHz)", "zero_mhz", "{:.1f}"),
+    ("3 dB corner of the filters in the loop (MHz)", "filter_mhz", "{:.1f}"),
+]
+
+# The simulated table holds what the benches measure, and the step's figures
+SIMULATED_ROWS = [row for row in PREDICTED_ROWS if row[1] in (
+    "gain_db", "ugf_mhz", "pm_deg", "idd_ua", "load_fn_mhz", "load_zeta", "offset_systematic_mv", "offset_3sigma_mv")
+    or row[1] in (("window_v", 0), ("window_v", 1))] + [
+    ("step overshoot (%)", "overshoot_pct", "{:.1f}"),
+    ("step ringing (mV)", "ringing_mv", "{:.3f}"),
+]
+
+
+def corner_table(figures, title, order, rows=None):
+    """One column a corner, in the order of the limits file and the crossing."""
+    rows = rows or PREDICTED_ROWS
+    names = [name for name in order if name in figures]
     lines = [f"## {title}", "", "| figure | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
     for label, key, form in rows:
         cells = []

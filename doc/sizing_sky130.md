@@ -2,9 +2,9 @@
 
 # Sizing of the SKY130 amplifier
 
-This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from the lookup tables at each corner, with the currents that the mirrors set from the 5 uA reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. The filter and tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.
+This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from the lookup tables at each corner, with the currents that the mirrors set from the 5 uA reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. Step 9 runs the offset bench without mismatch, so its \|systematic\| + 3 sigma takes the tables' sigma, and sign-off's Monte Carlo measures the whole. The filter and tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.
 
-MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a few millivolts of each other at every corner. Without them, and with the MN4 count that serves it best (8 against MN1's 8), the tables give -7.4, -5.8, -6.1, -6.7 mV of systematic offset at the four corners of the table below, a spread of 1.6 mV. One step of MN4 (two fingers) moves the ratio by 25 %.
+MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a few millivolts of each other at every corner. Without them, and with the MN4 count that serves it best (8 against MN1's 8), the tables give -6.7, -6.1, -7.4, -5.8 mV of systematic offset at the four corners of the table below, a spread of 1.6 mV. One step of MN4 (two fingers) moves the ratio by 25 %.
 
 The window is the input range in which the follower's output error stays within 10 mV of its value at vcm, as a DC sweep of the follower reads it. The saturation window in the tables below is the narrower range in which every device of the signal path keeps its drain-source voltage above its saturation voltage (at least 4 UT). The tables' window high edge ends where their operating point stops converging, as the tail source goes deep into triode, so it reads lower than the bench's.
 
@@ -102,44 +102,44 @@ Each device's gm/ID, current and region are those of the follower at vcm at the 
 
 ## Predicted figures of the amplifier
 
-| figure | ff_cold | slow_cold | ss_hot | tt |
+| figure | tt | ss_hot | ff_cold | slow_cold |
 | --- | --- | --- | --- | --- |
-| DC gain (dB) | 111.6 | 111.2 | 106.0 | 109.2 |
-| unity-gain frequency (MHz) | 10.93 | 4.09 | 6.17 | 8.01 |
-| phase margin (deg) | 66.2 | 78.6 | 78.8 | 73.3 |
-| supply current (uA) | 124.4 | 104.6 | 122.4 | 123.5 |
-| window low edge (V) | 0.218 | 0.274 | 0.272 | 0.244 |
-| window high edge (V) | 0.868 | 0.487 | 0.697 | 0.789 |
-| saturation window low edge (V) | 0.232 | n/a | 0.350 | 0.295 |
-| saturation window high edge (V) | 0.731 | n/a | 0.515 | 0.629 |
-| MN6 saturation margin at the window target's low end (mV) | 62 | 60 | 87 | 78 |
-| MN6C saturation margin at the window target's low end (mV) | 151 | 151 | 31 | 85 |
-| load natural frequency, or mirror pole of a plain load (MHz) | 60.2 | 22.7 | 35.8 | 46.5 |
-| load damping | 1.10 | 1.09 | 1.07 | 1.08 |
-| systematic offset (mV) | -1.11 | -1.02 | -1.43 | -1.25 |
-| random offset, 1 sigma (mV) | 1.57 | 1.49 | 1.64 | 1.64 |
-| \|systematic\| + 3 sigma (mV) | 5.83 | 5.50 | 6.33 | 6.16 |
-| second pole (MHz) | 21.0 | 20.5 | 16.3 | 18.2 |
-| zero of RZ and CC (MHz) | 16.6 | 11.9 | 8.6 | 11.8 |
-| 3 dB corner of the filters in the loop (MHz) | 38.9 | 32.9 | 25.6 | 31.4 |
+| DC gain (dB) | 109.2 | 106.0 | 111.6 | 111.2 |
+| unity-gain frequency (MHz) | 8.01 | 6.17 | 10.93 | 4.09 |
+| phase margin (deg) | 73.3 | 78.8 | 66.2 | 78.6 |
+| supply current (uA) | 123.5 | 122.4 | 124.4 | 104.6 |
+| window low edge (V) | 0.244 | 0.272 | 0.218 | 0.274 |
+| window high edge (V) | 0.789 | 0.697 | 0.868 | 0.487 |
+| saturation window low edge (V) | 0.295 | 0.350 | 0.232 | n/a |
+| saturation window high edge (V) | 0.629 | 0.515 | 0.731 | n/a |
+| MN6 saturation margin at the window target's low end (mV) | 78 | 87 | 62 | 60 |
+| MN6C saturation margin at the window target's low end (mV) | 85 | 31 | 151 | 151 |
+| load natural frequency, or mirror pole of a plain load (MHz) | 46.5 | 35.8 | 60.2 | 22.7 |
+| load damping | 1.08 | 1.07 | 1.10 | 1.09 |
+| systematic offset (mV) | -1.25 | -1.43 | -1.11 | -1.02 |
+| random offset, 1 sigma (mV) | 1.64 | 1.64 | 1.57 | 1.49 |
+| \|systematic\| + 3 sigma (mV) | 6.16 | 6.33 | 5.83 | 5.50 |
+| second pole (MHz) | 18.2 | 16.3 | 21.0 | 20.5 |
+| zero of RZ and CC (MHz) | 11.8 | 8.6 | 16.6 | 11.9 |
+| 3 dB corner of the filters in the loop (MHz) | 31.4 | 25.6 | 38.9 | 32.9 |
 
 The crossing slow_cold is ss at the lowest temperature and supply of the limits file. The sizing holds only the window there and lists the rows that it misses.
 
 ## Simulated figures of the amplifier's schematic
 
-| figure | ff_cold | slow_cold | ss_hot | tt |
+| figure | tt | ss_hot | ff_cold | slow_cold |
 | --- | --- | --- | --- | --- |
-| DC gain (dB) | 108.6 | 111.3 | 106.2 | 109.4 |
-| unity-gain frequency (MHz) | 10.79 | 4.30 | 6.06 | 7.91 |
-| phase margin (deg) | 61.1 | 68.8 | 75.1 | 69.1 |
-| supply current (uA) | 124.2 | 105.7 | 122.7 | 123.6 |
-| window low edge (V) | 0.212 | 0.265 | 0.268 | 0.236 |
-| window high edge (V) | 1.337 | 0.968 | 1.188 | 1.291 |
-| load natural frequency (MHz) | 69.8 | 28.3 | 41.4 | 53.9 |
-| load damping | 1.08 | 1.10 | 1.08 | 1.08 |
-| systematic offset (mV) | -1.12 | -1.02 | -1.42 | -1.24 |
-| \|systematic\| + 3 sigma of the tables (mV) | 5.83 | 5.50 | 6.33 | 6.15 |
-| step overshoot (%) | 6.0 | 0.3 | 0.0 | 0.0 |
+| DC gain (dB) | 109.4 | 106.2 | 108.6 | 111.3 |
+| unity-gain frequency (MHz) | 7.91 | 6.06 | 10.79 | 4.30 |
+| phase margin (deg) | 69.1 | 75.1 | 61.1 | 68.8 |
+| supply current (uA) | 123.6 | 122.7 | 124.2 | 105.7 |
+| window low edge (V) | 0.236 | 0.268 | 0.212 | 0.265 |
+| window high edge (V) | 1.291 | 1.188 | 1.337 | 0.968 |
+| load natural frequency, or mirror pole of a plain load (MHz) | 53.9 | 41.4 | 69.8 | 28.3 |
+| load damping | 1.08 | 1.08 | 1.08 | 1.10 |
+| systematic offset (mV) | -1.24 | -1.42 | -1.12 | -1.02 |
+| \|systematic\| + 3 sigma (mV) | 6.15 | 6.33 | 5.83 | 5.50 |
+| step overshoot (%) | 0.0 | 0.0 | 6.0 | 0.3 |
 | step ringing (mV) | 0.000 | 0.000 | 0.000 | 0.000 |
 
 The crossing slow_cold is ss at the lowest temperature and supply of the limits file. The sizing holds only the window there and lists the rows that it misses.
@@ -158,25 +158,25 @@ The crossing slow_cold is ss at the lowest temperature and supply of the limits 
 
 ## Predicted figures of the reference
 
-| figure | ff_cold | ss_hot | tt |
+| figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| DC gain (dB) | 91.6 | 89.3 | 90.8 |
-| unity-gain frequency (MHz) | 14.56 | 8.95 | 11.05 |
-| phase margin (deg) | 100.5 | 111.8 | 106.4 |
-| supply current (uA) | 123.0 | 121.7 | 122.7 |
-| window low edge (V) | 0.139 | 0.190 | 0.181 |
-| window high edge (V) | 0.859 | 0.683 | 0.777 |
-| saturation window low edge (V) | 0.223 | 0.345 | 0.290 |
-| saturation window high edge (V) | 0.720 | 0.500 | 0.616 |
-| MN6 saturation margin at the window target's low end (mV) | 62 | 88 | 78 |
-| MN6C saturation margin at the window target's low end (mV) | 154 | 35 | 88 |
-| load natural frequency, or mirror pole of a plain load (MHz) | 132.9 | 96.4 | 113.9 |
+| DC gain (dB) | 90.8 | 89.3 | 91.6 |
+| unity-gain frequency (MHz) | 11.05 | 8.95 | 14.56 |
+| phase margin (deg) | 106.4 | 111.8 | 100.5 |
+| supply current (uA) | 122.7 | 121.7 | 123.0 |
+| window low edge (V) | 0.181 | 0.190 | 0.139 |
+| window high edge (V) | 0.777 | 0.683 | 0.859 |
+| saturation window low edge (V) | 0.290 | 0.345 | 0.223 |
+| saturation window high edge (V) | 0.616 | 0.500 | 0.720 |
+| MN6 saturation margin at the window target's low end (mV) | 78 | 88 | 62 |
+| MN6C saturation margin at the window target's low end (mV) | 88 | 35 | 154 |
+| load natural frequency, or mirror pole of a plain load (MHz) | 113.9 | 96.4 | 132.9 |
 | load damping | n/a | n/a | n/a |
-| systematic offset (mV) | 1.57 | 2.00 | 1.78 |
-| random offset, 1 sigma (mV) | 1.31 | 1.35 | 1.36 |
-| \|systematic\| + 3 sigma (mV) | 5.51 | 6.05 | 5.85 |
-| second pole (MHz) | 21.1 | 16.3 | 18.2 |
-| zero of RZ and CC (MHz) | 10.9 | 5.7 | 7.8 |
+| systematic offset (mV) | 1.78 | 2.00 | 1.57 |
+| random offset, 1 sigma (mV) | 1.36 | 1.35 | 1.31 |
+| \|systematic\| + 3 sigma (mV) | 5.85 | 6.05 | 5.51 |
+| second pole (MHz) | 18.2 | 16.3 | 21.1 |
+| zero of RZ and CC (MHz) | 7.8 | 5.7 | 10.9 |
 | 3 dB corner of the filters in the loop (MHz) | n/a | n/a | n/a |
 
 
