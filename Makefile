@@ -15,9 +15,9 @@ REPORT := build/$(KIT)/sizing_$(KIT).md
 SCHEMATICS := build/$(KIT)/xschem/emi_opamp.sch
 NETLISTS := build/$(KIT)/netlist/emi_opamp.spice
 
-.PHONY: all tables sizing schematic netlist layout views check-rings test lock clean
+.PHONY: all tables sizing schematic netlist rewrite-schematics layout views check-rings test lock clean
 
-all: layout netlist
+all: sizing layout netlist
 
 # Python environment, with only what the package and its tests import
 $(STAMP): pyproject.toml
@@ -45,8 +45,15 @@ netlist: $(NETLISTS)
 $(NETLISTS): $(SCHEMATICS)
 	$(PY) -m hodemir netlist --kit $(KIT)
 
-# Layouts are redrawn on every call, so that a fault's patch always reaches them
-layout: $(SIZING)
+# Schematics and netlists written again from the present sizing, so that a
+# fault's patch of the writer always reaches them
+rewrite-schematics: $(STAMP)
+	$(PY) -m hodemir schematic --kit $(KIT)
+	$(PY) -m hodemir netlist --kit $(KIT)
+
+# Layouts are redrawn from the present sizing on every call, so that a fault's
+# patch always reaches them and never starts a new sizing
+layout: $(STAMP)
 	$(PY) -m hodemir layout --kit $(KIT)
 
 # Copy the generated views that are committed

@@ -153,16 +153,21 @@ Findings of the second review
      - serious
      - The search scans upward in 2 dB steps from an amplitude-squared start,
        bisects the first crossing to 0.5 dB and interpolates inside it.
-     - Tests of the search on synthetic curves, and the run count of every
-       EMI bench. Later issue, held in the pending list as brief:emi_search.
+     - Tests of the search on synthetic curves, among them the hump of this
+       finding with its numbers (the first crossing near 0.9 V is found), a
+       curve that changes sign and one that rises again after falling back;
+       the runs that every EMI bench prints; and a scan of the amplifier at
+       every 0.5 dB up to the printed threshold at 100 MHz and tt.
    * - 10
      - Strong RF slows the loop, so a fixed settle reads about 74 % of the
        final shift at 100 MHz.
      - serious
      - Two windows of whole cycles must agree within 2 mV, or the run is
        repeated at twice the stop, at most twice.
-     - A test of the window check on a slowly settling output. Later issue,
-       held in the pending list as brief:emi_settle.
+     - Tests of the window check on an output settling with a 300 ns time
+       constant (it agrees after one repeat) and on one that never settles
+       (it fails), with window differences of 1.9 and 2.1 mV, and the
+       longest stop that every EMI bench prints.
    * - 11
      - Nothing makes the envelope detector deliver the input level that the
        amplifier needs.
@@ -187,7 +192,10 @@ Findings of the second review
      - serious
      - Step 8 checks both faults in transient and moves the split at most
        three times.
-     - Later issue, held in the pending list as brief:emi_faults.
+     - On SKY130 the no_tail_cap and half_filter_r fault entries of sign-off,
+       judged on the 100 MHz row's schematic item. Step 8 and SG13G2 are
+       later issues, held in the pending list as brief:sizing_step_8 and
+       brief:sizing_sg13g2.
    * - 14
      - A trial SG13G2 sizing reaches only 51 to 54 dB of DC gain.
      - serious
@@ -203,13 +211,17 @@ Findings of the second review
      - The 2 dB scan can step over a hump narrower than 2 dB.
      - serious
      - A golden-section search locates each falling peak above shift_v / 2.
-     - Later issue, held in the pending list as brief:emi_search.
+     - Tests of the search on a 1 dB wide hump peaking at 101 mV at eight
+       phases of the 2 dB grid (found every time) and at 99 mV (no crossing).
    * - 16
      - The sizing's EMI transients run without the pair's well capacitance.
      - serious
      - The sizing adds the predictor's tail capacitance as an include that
        the LVS netlist never contains.
-     - Later issue, held in the pending list as brief:predictor_ct.
+     - The EMI rows are measured on the schematic until the top cell is
+       extracted, so their margins read high, as the pending list says. The
+       predictor's tail capacitance is a later issue, held in the pending
+       list as brief:predictor_ct.
    * - 17
      - The interdigitated primitive cannot draw the MN4 to MN1 finger ratio.
      - serious

@@ -31,13 +31,20 @@ def main(argv=None):
     size.add_argument("--out", help="sizing result (default build/KIT/sizing.json)")
     size.add_argument("--report", help="sizing report (default doc/sizing_KIT.md)")
     size.add_argument("--runs", help="folder of the simulation round's runs (default build/KIT/sizing_runs)")
-    size.add_argument("--predict-only", action="store_true", help="skip step 9, the simulation of the schematic")
+    size.add_argument("--predict-only", action="store_true", help="leave out step 9, the simulation of the schematic")
+    size.add_argument("--without-emi", action="store_true", help="leave the EMI benches out of step 9")
 
     # Schematics
     schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols from the sizing")
     schematic.add_argument("--kit", required=True)
     schematic.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
     schematic.add_argument("--out", help="schematic folder (default build/KIT/xschem)")
+
+    # EMI threshold bench
+    from hodemir.emi import bench as emi_bench
+
+    emi = commands.add_parser("emi", help="EMI threshold of the amplifier over that of its reference")
+    emi_bench.add_arguments(emi)
 
     # Views of the cells
     layout = commands.add_parser("layout", help="draw the cells with klayout.db")
@@ -90,7 +97,8 @@ def _size(arguments):
     document = pathlib.Path(arguments.report or f"doc/sizing_{arguments.kit}.md")
     try:
         runs = None if arguments.predict_only else pathlib.Path(arguments.runs or f"build/{arguments.kit}/sizing_runs")
-        result = opamp.size(kit, choices, _limits(arguments), pathlib.Path(arguments.tables), runs)
+        result = opamp.size(kit, choices, _limits(arguments), pathlib.Path(arguments.tables), runs,
+                            not arguments.without_emi)
     except (lut.TableError, benches.BenchError) as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
@@ -134,6 +142,12 @@ def _layout(arguments):
     return 0
 
 
+def _emi(arguments):
+    from hodemir.emi import bench
+
+    return bench.main(arguments)
+
+
 def _check_rings(arguments):
     from hodemir.checks import guard_ring
 
@@ -148,4 +162,4 @@ def _check_rings(arguments):
 
 
 COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout,
-            "check-rings": _check_rings}
+            "emi": _emi, "check-rings": _check_rings}

@@ -179,7 +179,7 @@ def run_size(tmp_path, table_folder, design=DESIGN, limits=LIMITS, simulate=Fals
     out, report = tmp_path / "sizing.json", tmp_path / "sizing.md"
     arguments = ["size", "--kit", "sky130", "--design", str(design), "--limits", str(limits), "--tables", str(table_folder),
                  "--out", str(out), "--report", str(report), "--runs", str(tmp_path / "runs")]
-    code = cli.main(arguments + ([] if simulate else ["--predict-only"]))
+    code = cli.main(arguments + (["--without-emi"] if simulate else ["--predict-only"]))
     return code, out, report
 
 
@@ -252,3 +252,15 @@ def test_the_mn4_count_with_the_least_worst_offset_is_kept_in_either_order(loade
         chosen = sizer.ratio(amplifier)
         print(f"sizing: offsets {offsets} keep MN4 = {chosen}")
         assert chosen == 10
+
+
+def test_the_emi_table_shows_margins_bounds_and_failures():
+    margins = {"tt": {"100": {"margin_db": 0.5, "threshold_mv": 1503.45, "reference_mv": 1419.35, "runs": 30, "stop_us": 1.0,
+                              "note": ""},
+                      "1000": {"margin_db": 12.041, "threshold_mv": 3470.51, "reference_mv": 867.63, "runs": 18,
+                               "stop_us": 1.0, "note": "no crossing up to 3470.51 mV, the margin is a lower bound"}},
+               "ss_hot": {"100": {"error": "reference: the search needs more than 20 transients"}}}
+    lines = sizing_report.emi_table(margins, ["tt", "ss_hot", "ff_cold"])
+    print("\n".join(lines))
+    assert "| 100 MHz | 0.50 dB (1503 / 1419) | failed: reference: the search needs more than 20 transients |" in lines
+    assert "| 1000 MHz | at least 12.04 dB (3471 / 868) | failed: not run |" in lines

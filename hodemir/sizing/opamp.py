@@ -9,18 +9,18 @@ from hodemir import corners as corner_files
 from hodemir import lut
 from hodemir.design import DesignError
 from hodemir.sizing import choices as choice_files
-from hodemir.sizing.simulate import simulate
+from hodemir.sizing.simulate import emi_margins, simulate
 from hodemir.sizing.analysis import (Circuit, NoOperatingPoint, cascode_bias, device_bias, load_loop, margins,
                                      operating_point, random_offset, saturation_window, small_signal, window)
 
 MATCHED = ("MP1", "MN1")  # rounded to multiples of four fingers for the ABBA rows
 
 
-def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, log=print):
+def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, emi=True, log=print):
     """Size the amplifier and its reference. Return the sizing result as a dictionary.
 
     With a simulation folder, step 9 simulates each round's schematic with the benches and repeats until the
-    simulated figures hold too.
+    simulated figures hold too, and the chosen round's schematic gets the EMI benches unless emi is false.
     """
     choices = choice_files.load(design_path, kit.NAME)
     targets = choice_files.targets(limits_path, choices)
@@ -54,7 +54,7 @@ def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, l
                                      + ("every target holds" if not shortfalls else
                                         "; ".join(text for text, _ in shortfalls)))
             if chosen is None or score < chosen[0]:
-                chosen = (score, best, result, simulated, shortfalls)
+                chosen = (score, best, result, simulated, shortfalls, round_number)
             if not shortfalls:
                 break
             state = sizer.adjust(best["state"], simulated, shortfalls)
@@ -63,8 +63,11 @@ def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, l
                 break
             best = predicted_rounds(sizer, state, every_corner, signoff_corners, log, count=1)
             rounds += best["rounds"]
-        _, best, result, simulated, shortfalls = chosen
+        _, best, result, simulated, shortfalls, _ = chosen
         result["simulated"] = simulated
+        if emi:
+            result["emi"] = emi_margins(kit, signoff_corners, pathlib.Path(simulation_folder) / f"round_{chosen[5]}",
+                                        log=log)
         result["shortfalls"] = [text for text, _ in shortfalls] + result["supply_match"]
         result["crossing_misses"] = crossing_misses(simulated, targets, signoff_corners)
     else:

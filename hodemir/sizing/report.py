@@ -115,6 +115,8 @@ def render(result):
     if "simulated" in result:
         lines += corner_table(result["simulated"], "Simulated figures of the amplifier's schematic", order, SIMULATED_ROWS)
         lines += comparison(result["corners"], result["simulated"])
+    if "emi" in result:
+        lines += emi_table(result["emi"], order)
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
 
     # Rounds and notes
@@ -220,6 +222,28 @@ SIMULATED_ROWS = [row for row in PREDICTED_ROWS if row[1] in (
     ("step overshoot (%)", "overshoot_pct", "{:.1f}"),
     ("step ringing (mV)", "ringing_mv", "{:.3f}"),
 ]
+
+
+def emi_table(margins, order):
+    """The EMI benches on the schematic: margin, and the amplifier's and the reference's thresholds."""
+    names = [name for name in order if name in margins]
+    lines = ["## EMI margins of the schematic", "",
+             "Each cell gives the margin of the amplifier's 100 mV threshold over the reference's, then both thresholds"
+             " (peak mV), from the EMI benches on the schematic. The schematic has no n-well, junction or wiring"
+             " capacitance on the tail node, so these margins read high until the extracted top cell is measured.", "",
+             "| frequency | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
+    frequencies = sorted({key for name in names for key in margins[name]}, key=float)
+    for megahertz in frequencies:
+        cells = []
+        for name in names:
+            found = margins[name].get(megahertz, {"error": "not run"})
+            if "error" in found:
+                cells.append(f"failed: {found['error']}")
+            else:
+                bound = "at least " if found["note"] else ""
+                cells.append(f"{bound}{found['margin_db']:.2f} dB ({found['threshold_mv']:.0f} / {found['reference_mv']:.0f})")
+        lines.append(f"| {megahertz} MHz | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def corner_table(figures, title, order, rows=None):

@@ -28,7 +28,7 @@ def simulate(kit, sizing, every_corner, folder, bench_folder=pathlib.Path("bench
     folder = pathlib.Path(folder)
     schematic.write(sizing, folder / "xschem")
     netlist = folder / "netlist" / "emi_opamp.spice"
-    schematic.netlist(kit, folder / "xschem", folder / "netlist", ["input_pair", "load_mirror", "emi_opamp"])
+    schematic.netlist(kit, folder / "xschem", folder / "netlist", ["input_pair", "load_mirror", "emi_opamp", "reference"])
 
     # Every bench at every corner, one ngspice process each
     runs = {(corner.name, bench): corner for corner in every_corner for bench in BENCHES}
@@ -74,3 +74,40 @@ def _timed(kit, corner, deck, netlist, folder, expect):
     started = time.monotonic()
     values = benches.run(kit, corner, deck, [netlist], folder, expect)
     return values, time.monotonic() - started
+
+
+def emi_margins(kit, signoff_corners, folder, frequencies=(100e6, 300e6, 1e9), jobs=2, log=print):
+    """The EMI bench at every frequency and sign-off corner on the schematic that simulate() netlisted in folder.
+
+    Return {corner: {"MHz": figures or {"error": text}}}.
+    """
+    from hodemir.emi import bench as emi_bench
+    from hodemir.emi import search
+
+    folder = pathlib.Path(folder)
+    netlist, reference = folder / "netlist" / "emi_opamp.spice", folder / "netlist" / "reference.spice"
+
+    def one(corner, frequency):
+        started = time.monotonic()
+        run = folder / "emi" / f"{corner.name}_{frequency / 1e6:g}mhz"
+        run.mkdir(parents=True, exist_ok=True)
+        header = run / "header.spice"
+        header.write_text(benches.header(kit, corner))
+        setup = emi_bench.Setup(corner.name, corner.name, header, netlist, reference, run, float(corner.param("shift_v")))
+        try:
+            figures = emi_bench.measure(setup, frequency)
+            found = {"margin_db": round(figures["margin_db"], 3), "threshold_mv": round(figures["threshold_v"] * 1e3, 2),
+                     "reference_mv": round(figures["reference_v"] * 1e3, 2), "runs": figures["runs"],
+                     "stop_us": round(figures["stop_s"] * 1e6, 4), "note": figures["note"]}
+        except search.SearchError as error:
+            found = {"error": str(error)}
+        return corner.name, f"{frequency / 1e6:g}", found, time.monotonic() - started
+
+    margins = {corner.name: {} for corner in signoff_corners}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(one, corner, frequency) for corner in signoff_corners for frequency in frequencies]
+        for future in concurrent.futures.as_completed(futures):
+            name, megahertz, found, seconds = future.result()
+            margins[name][megahertz] = found
+            log(f"size: EMI at {megahertz} MHz and {name} in {seconds:.1f} s")
+    return margins

@@ -1,0 +1,1 @@
+# EMI threshold measurement

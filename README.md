@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches other than the EMI benches, and the first two cells are built.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the first two cells are built.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -50,6 +50,7 @@ The schematics and the sizing report are also committed, in `xschem/sky130/` and
 | `hodemir schematic --kit sky130` | writes the xschem schematics and symbols from the sizing result |
 | `hodemir netlist --kit sky130` | runs xschem on the schematics and writes their SPICE netlists |
 | `hodemir layout --kit sky130` | draws every cell from the sizing result |
+| `hodemir emi --kit sky130 --frequency F` | the EMI threshold bench of the amplifier against its reference |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 
 Each command names its inputs and outputs with options (`--design`, `--limits`, `--tables`, `--sizing`, `--out`, `--report`), and `--cell` builds one cell. An unknown kit ends with an error that lists the known kits. A missing or stale table ends with an error that names the command that builds it, and a missing or garbled design or limits file ends with an error and writes nothing.
@@ -60,7 +61,7 @@ You choose the design in `designs/opamp_sky130.toml`: the gm/ID and length of ea
 
 The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, keeps the best round and prints every shortfall as `size: SHORT ...`. The report lists the rounds, and each shortfall stands in `signoff/pending`.
 
-Step 9 then simulates the schematic that xschem netlists with the benches below at every corner and the crossing, judges the simulated figures against the same targets, and sizes again from any shortfall, at most the number of simulation rounds that the design file gives. The report sets the tables' predictions beside the simulated figures, with the plan's tolerances at tt (gain 3 dB, unity-gain frequency 20 %, phase margin 8 deg, systematic offset 1 mV). `--predict-only` skips step 9 while you try choices.
+Step 9 then simulates the schematic that xschem netlists with the benches below at every corner and the crossing, judges the simulated figures against the same targets, and sizes again from any shortfall, at most the number of simulation rounds that the design file gives. The report sets the tables' predictions beside the simulated figures, with the plan's tolerances at tt (gain 3 dB, unity-gain frequency 20 %, phase margin 8 deg, systematic offset 1 mV). Step 9 also runs the EMI benches on the chosen round's schematic at the sign-off corners. `--predict-only` leaves step 9 out and `--without-emi` its EMI benches, while you try choices.
 
 The reference has no filter, no tail-node capacitors and a plain two-transistor load. Its tail also takes the current of the load's follower branch, so that both amplifiers draw the same supply current within 2 %.
 
@@ -80,6 +81,8 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 | rejection | cmrr_db, psrr_db | AC at 1 MHz, the worse of the vdd and vss paths for psrr |
 | noise | vn_nv | input-referred noise density at 10 kHz |
 
+The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 20 transients, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header.
+
 Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml`. Until the top cell is drawn, every row is measured on the schematic.
 
 ## Sign-off
@@ -92,7 +95,15 @@ signoff run signoff/opamp_sky130.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI. The locked limits files under `signoff/*.limits.toml` are unchanged copies of the specification, and `make lock` copies them again. Never edit them.
 
-The configuration plants one fault, `no_guard_ring`. Its patch in `tests/faults/` deletes the p-tap ring around the load from the generator, the layout is rebuilt in a copy of the project, and the guard-ring check must fail.
+The configuration plants three faults, each a patch in `tests/faults/` that sign-off applies to a copy of the project:
+
+| fault | patch | must fail |
+| --- | --- | --- |
+| `no_guard_ring` | deletes the p-tap ring around the load from the layout generator | the guard-ring check |
+| `no_tail_cap` | leaves CT1 and CT2 out of the schematic writer | the 100 MHz EMI margin |
+| `half_filter_r` | puts a second, equal chain beside RF1 and RF2 in the schematic writer | the 100 MHz EMI margin |
+
+A fault can only be judged where its row passes without it, so a fault whose row already fails stands in the pending list with the clean margins.
 
 ## Guard-ring check
 

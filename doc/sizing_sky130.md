@@ -156,6 +156,16 @@ The crossing slow_cold is ss at the lowest temperature and supply of the limits 
 | load natural frequency | 46.45 | 53.85 | 20 % | yes |
 | load damping | 1.083 | 1.079 | 20 % | yes |
 
+## EMI margins of the schematic
+
+Each cell gives the margin of the amplifier's 100 mV threshold over the reference's, then both thresholds (peak mV), from the EMI benches on the schematic. The schematic has no n-well, junction or wiring capacitance on the tail node, so these margins read high until the extracted top cell is measured.
+
+| frequency | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| 100 MHz | 0.50 dB (1503 / 1419) | failed: reference: the search needs more than 20 transients (after 20 transients) | 0.11 dB (1390 / 1372) |
+| 300 MHz | 6.71 dB (3607 / 1666) | at least 12.04 dB (3826 / 957) | failed: reference: the search needs more than 20 transients (after 20 transients) |
+| 1000 MHz | at least 12.04 dB (3471 / 868) | at least 12.04 dB (3302 / 826) | at least 12.04 dB (4000 / 1000) |
+
 ## Predicted figures of the reference
 
 | figure | tt | ss_hot | ff_cold |
