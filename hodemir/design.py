@@ -120,7 +120,7 @@ def require(design, names, what="device"):
 def _table(path, data, key):
     table = data.get(key)
     if not isinstance(table, dict) or not table:
-        raise DesignError(f"{path}: no [{key}.NAME] tables")
+        raise DesignError(f"{path}: no '{key}' table, or an empty one")
     return table
 
 

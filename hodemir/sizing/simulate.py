@@ -5,6 +5,8 @@ import pathlib
 import time
 
 from hodemir import benches, schematic
+from hodemir.emi import bench as emi_bench
+from hodemir.emi import search
 
 # Benches of step 9 and the figures that each prints. The offset bench runs
 # without mismatch here, so it gives the systematic offset; the random part
@@ -81,9 +83,6 @@ def emi_margins(kit, signoff_corners, folder, frequencies=(100e6, 300e6, 1e9), j
 
     Return {corner: {"MHz": figures or {"error": text}}}.
     """
-    from hodemir.emi import bench as emi_bench
-    from hodemir.emi import search
-
     folder = pathlib.Path(folder)
     netlist, reference = folder / "netlist" / "emi_opamp.spice", folder / "netlist" / "reference.spice"
 
