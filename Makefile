@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 KIT := sky130
-CELLS := input_pair load_mirror
+CELLS := input_pair load_mirror filter_resistor nulling_resistor
 CONFIGS := signoff/opamp_sky130.toml
 
 LIMITS := signoff/opamp_$(KIT).limits.toml
@@ -15,9 +15,9 @@ REPORT := build/$(KIT)/sizing_$(KIT).md
 SCHEMATICS := build/$(KIT)/xschem/emi_opamp.sch
 NETLISTS := build/$(KIT)/netlist/emi_opamp.spice
 
-.PHONY: all tables sizing schematic netlist rewrite-schematics layout views check-rings test lock clean
+.PHONY: all tables sizing schematic netlist rewrite-schematics layout report views check-rings test lock clean
 
-all: sizing layout netlist
+all: sizing layout netlist report
 
 # Python environment, with only what the package and its tests import
 $(STAMP): pyproject.toml
@@ -56,8 +56,14 @@ rewrite-schematics: $(STAMP)
 layout: $(STAMP)
 	$(PY) -m hodemir layout --kit $(KIT)
 
+# The input pair extracted by sign-off's extraction, and the sizing report
+# written again with its tail capacitance
+report: layout
+	$(PY) -m hodemir extract --kit $(KIT)
+	$(PY) -m hodemir report --kit $(KIT) --out $(REPORT)
+
 # Copy the generated views that are committed
-views: $(SCHEMATICS)
+views: $(SCHEMATICS) report
 	mkdir -p xschem/$(KIT) doc
 	cp build/$(KIT)/xschem/*.sch build/$(KIT)/xschem/*.sym xschem/$(KIT)/
 	cp $(REPORT) doc/sizing_$(KIT).md

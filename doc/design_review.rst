@@ -11,11 +11,13 @@ test or run that covers it. The figures in the failing cases come from their
 trial sizings on the installed kit models.
 
 On SKY130 the lookup tables, the sizing of the amplifier and its reference
-(steps 1 to 7 and 9 of the plan), the xschem schematics, the benches other
-than the EMI benches and the first two cells are built. The cells input_pair and load_mirror take their sizes from the sizing
-and are clean in DRC, LVS (against xschem's netlists) and extraction in
-``signoff run``. Figures quoted from the sizing come from the report that
-``hodemir size --kit sky130`` writes in every CI run (``doc/sizing_sky130.md``).
+(steps 1 to 7 and 9 of the plan), the xschem schematics, the benches with the
+EMI benches, and the first four cells are built. The cells input_pair,
+load_mirror, filter_resistor (RF1) and nulling_resistor (RZ) take their sizes
+from the sizing and are clean in DRC, LVS (against xschem's netlists) and
+extraction in ``signoff run``. Figures quoted from the sizing come from the
+report that ``hodemir size --kit sky130`` and ``hodemir report --kit sky130``
+write in every CI run (``doc/sizing_sky130.md``).
 Every covering test that is not built yet stands in the pending list
 (``signoff/pending``) under the key given.
 
@@ -111,7 +113,10 @@ Findings of the design review
      - A test that the predictor's CT agrees with the tail-node capacitance of
        the extracted netlist within 20 %. The tail-to-vss capacitance of the
        extracted input_pair is the figure that it compares against. Later
-       issue, held in the pending list as brief:predictor_ct.
+       issue, held in the pending list as brief:predictor_ct. The sizing
+       report prints that figure now (``make report``), beside the 0 fF that
+       the sizing assumes, and tests/test_extraction.py holds sign-off's
+       extracted figure within 20 % of the well's area worked by hand.
    * - 7
      - A design with its filter corner at 150 MHz keeps 6.9 dB with RF1 and
        RF2 halved, so the half_filter_r fault is not caught.
@@ -225,12 +230,16 @@ Findings of the second review
    * - 17
      - The interdigitated primitive cannot draw the MN4 to MN1 finger ratio.
      - serious
-     - The primitive draws unequal even counts, with the larger device's
-       extra two-finger groups placed symmetrically about the row's centre.
-       The pair and MN1 are rounded to multiples of four fingers.
+     - The primitive draws a row of two-finger units, each a drain between
+       two sources, in the order A B B A. Unequal counts are drawn with the
+       larger device's extra units beside the row's centre and an odd one at
+       the centre itself, all on one diffusion. The pair and MN1 are rounded
+       to multiples of four fingers.
      - Tests that draw MN1 against MN4 in both orders and count the drawn
-       gates of each device in the GDS against xschem's netlist, and a test
-       that the extra groups mirror about the centre within the grid.
+       gates and drain strips of each device in the GDS against xschem's
+       netlist, a test that the extra units mirror about the centre within
+       the grid, and a hand-drawn row with its drains beside the dummies that
+       the drain-strip count refuses.
    * - 18
      - The window allowance and the detector's output rules contradict each
        other at their limits.

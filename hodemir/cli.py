@@ -8,7 +8,7 @@ from hodemir import corners as corner_files
 from hodemir import design as designs
 from hodemir import kits
 
-CELLS = ("input_pair", "load_mirror")
+CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor")
 
 
 def main(argv=None):
@@ -55,6 +55,18 @@ def main(argv=None):
         sub.add_argument("--out", help="output folder (default build/KIT/gds or build/KIT/netlist)")
     layout.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
     netlist.add_argument("--schematics", help="schematic folder (default build/KIT/xschem)")
+
+    # Extracted figures and the report that carries them
+    extract = commands.add_parser("extract", help="extract the input pair with sign-off's extraction and keep its tail figures")
+    extract.add_argument("--kit", required=True)
+    extract.add_argument("--config", help="sign-off configuration (default signoff/opamp_KIT.toml)")
+    extract.add_argument("--gds", help="GDS folder (default build/KIT/gds)")
+    extract.add_argument("--out", help="figures (default build/KIT/extracted.json)")
+    report = commands.add_parser("report", help="write the sizing report again, with the extracted figures")
+    report.add_argument("--kit", required=True)
+    report.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
+    report.add_argument("--extracted", help="extracted figures (default build/KIT/extracted.json)")
+    report.add_argument("--out", help="sizing report (default doc/sizing_KIT.md)")
 
     # Guard rings
     rings = commands.add_parser("check-rings", help="check the guard rings of a drawn cell")
@@ -142,6 +154,38 @@ def _layout(arguments):
     return 0
 
 
+def _extract(arguments):
+    from hodemir import extraction
+
+    kit = kits.load(arguments.kit)
+    config = arguments.config or f"signoff/opamp_{arguments.kit}.toml"
+    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/extracted.json")
+    figures = extraction.write(kit, config, arguments.gds or f"build/{arguments.kit}/gds", out)
+    pair = figures["input_pair"]
+    print(f"extract: input_pair tail to vss {pair['tail_vss_ff']:.1f} fF, n-well {pair['well_um2']:.1f} um2 "
+          f"({pair['well_ff']:.1f} fF) -> {out}")
+    return 0
+
+
+def _report(arguments):
+    import json
+
+    from hodemir.sizing import report
+
+    kits.load(arguments.kit)
+    sizing = pathlib.Path(arguments.sizing or f"build/{arguments.kit}/sizing.json")
+    extracted = pathlib.Path(arguments.extracted or f"build/{arguments.kit}/extracted.json")
+    for path in (sizing, extracted):
+        if not path.is_file():
+            raise designs.DesignError(f"no {path}; run 'make sizing' and 'make report' to build it")
+    out = pathlib.Path(arguments.out or f"doc/sizing_{arguments.kit}.md")
+    result = json.loads(sizing.read_text())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report.render(result, json.loads(extracted.read_text())))
+    print(f"report: {out}")
+    return 0
+
+
 def _emi(arguments):
     from hodemir.emi import bench
 
@@ -162,4 +206,4 @@ def _check_rings(arguments):
 
 
 COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout,
-            "emi": _emi, "check-rings": _check_rings}
+            "extract": _extract, "report": _report, "emi": _emi, "check-rings": _check_rings}

@@ -44,6 +44,7 @@ class Design:
     devices: dict
     capacitors: dict
     dummy_fingers: int
+    resistors: dict = dataclasses.field(default_factory=dict)  # sizing entries, checked where they are drawn
 
 
 def read_sizing(path, kit_name=None):
@@ -105,7 +106,8 @@ def from_sizing(sizing, block="amplifier", path="sizing"):
     dummy = sizing.get("dummy_fingers")
     if not isinstance(dummy, int) or isinstance(dummy, bool) or dummy < 1:
         raise DesignError(f"{path}: dummy_fingers is missing or below 1")
-    return Design(kit, devices, capacitors, dummy)
+    resistors = data.get("resistors")
+    return Design(kit, devices, capacitors, dummy, dict(resistors) if isinstance(resistors, dict) else {})
 
 
 def require(design, names, what="device"):

@@ -14,12 +14,14 @@ class SchematicError(designs.DesignError):
     pass
 
 
-CELLS = ("input_pair", "load_mirror", "emi_opamp", "reference")
+CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "emi_opamp", "reference")
 
 # Ports of each cell in netlist order, with their pin direction
 PORTS = {
     "input_pair": [("inp", "in"), ("inn", "in"), ("tail", "inout"), ("da", "out"), ("db", "out"), ("vss", "inout")],
     "load_mirror": [("a", "inout"), ("c", "inout"), ("casc", "in"), ("vdd", "inout"), ("vss", "inout")],
+    "filter_resistor": [("inp", "inout"), ("inp_f", "inout"), ("vss", "inout")],
+    "nulling_resistor": [("c", "inout"), ("cz", "inout"), ("vss", "inout")],
     "emi_opamp": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
     "reference": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
 }
@@ -68,6 +70,8 @@ def write(sizing, folder="build/sky130/xschem"):
     instances = {
         "input_pair": _input_pair(amplifier),
         "load_mirror": _load_mirror(amplifier),
+        "filter_resistor": [_resistor(amplifier, "RF1", "inp", "inp_f")],
+        "nulling_resistor": [_resistor(amplifier, "RZ", "c", "cz")],
         "emi_opamp": _emi_opamp(amplifier),
         "reference": _reference(reference),
     }
@@ -222,12 +226,12 @@ def _transistor(design, name, kind, width_um, length_um, fingers, nets):
     return (_kit_symbol(design.kit.DEVICES[kind]), kind, properties, nets)
 
 
-def _dummies(block, prefix, like, drain, gate, source):
-    """Single-finger dummies at both ends of the row, bulk tied to the source."""
+def _dummies(block, prefix, like, source):
+    """Single-finger dummies at both ends of the row, each between two source strips and tied to the source."""
     design, _, _ = block
     (device,) = designs.require(design, [like])
     return [_transistor(design, f"{prefix}{index + 1}", device.type, device.finger_width_um, device.length_um, 1,
-                        {"d": drain, "g": gate, "s": source, "b": source})
+                        {"d": source, "g": source, "s": source, "b": source})
             for index in range(2 * design.dummy_fingers)]
 
 
@@ -281,7 +285,7 @@ def _size(value_um):
 def _input_pair(block):
     return [
         [_mos(block, "MP1", "da", "inn", "tail", "tail"), _mos(block, "MP2", "db", "inp", "tail", "tail")],
-        _dummies(block, "DP", "MP1", "da", "tail", "tail"),
+        _dummies(block, "DP", "MP1", "tail"),
     ]
 
 
@@ -290,7 +294,7 @@ def _load_mirror(block):
         [_mos(block, "MN1", "na", "b", "vss", "vss"), _mos(block, "MN4", "nc", "b", "vss", "vss"),
          _mos(block, "MN1C", "a", "casc", "na", "vss"), _mos(block, "MN4C", "c", "casc", "nc", "vss"),
          _mos(block, "MN2", "vdd", "a", "b", "vss"), _mos(block, "MN3", "b", "b", "vss", "vss")],
-        _dummies(block, "DN", "MN1", "na", "vss", "vss"),
+        _dummies(block, "DN", "MN1", "vss"),
         _mim(block, "C1", "a", "vss"),
         _mim(block, "C2", "b", "vss"),
     ]

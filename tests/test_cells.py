@@ -9,6 +9,8 @@ import pytest
 
 from hodemir import design, schematic
 from hodemir.layout import cells
+from hodemir.layout import primitives as prim
+from hodemir.layout.canvas import Canvas, new_layout
 
 SIZING = pathlib.Path(__file__).parent / "cases" / "sizing_sky130.json"
 BUILT_SIZING = pathlib.Path(__file__).parents[1] / "build" / "sky130" / "sizing.json"
@@ -16,6 +18,7 @@ DATA = design.read_sizing(SIZING, "sky130")
 DESIGN = design.from_sizing(DATA)
 KIT = DESIGN.kit
 CONDUCTORS = ["poly", "licon", "li", "mcon", "met1", "via1", "met2"]
+MOS_CELLS = [cell for cell in cells.PORTS if cell not in ("filter_resistor", "nulling_resistor")]
 
 
 def sized(tmp_path, **fingers):
@@ -45,8 +48,8 @@ def texts(tmp_path_factory):
     return {cell: schematic_text(DATA, cell, folder) for cell in cells.PORTS}
 
 
-def drawn_gates(gds, cell, kit=KIT):
-    """Every gate of a GDS with its type, nets and size, from KLayout's extraction on the kit's layers."""
+def extract(gds, cell, kit=KIT):
+    """KLayout's extraction of a GDS cell on the kit's layers: (netlist circuit, LayoutToNetlist, source and drain layers)."""
     layout = db.Layout()
     layout.read(str(gds))
     top = next((c for c in layout.top_cells() if c.name == cell), None)
@@ -61,6 +64,7 @@ def drawn_gates(gds, cell, kit=KIT):
     diff, poly, nwell = layer("diff"), layer("poly"), layer("nwell")
     actives = {"nmos": (diff & layer(kit.IMPLANT["nmos"])) - nwell, "pmos": diff & layer(kit.IMPLANT["pmos"]) & nwell}
     conductors = {name: poly if name == "poly" else layer(name) for name in CONDUCTORS}
+    strips = {}
     for kind, active in actives.items():
         gate, terminals = active & poly, active - poly
         l2n.register(gate, f"{kind}_gate")
@@ -68,6 +72,7 @@ def drawn_gates(gds, cell, kit=KIT):
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind), {"SD": terminals, "G": gate, "P": poly})
         l2n.connect(terminals)
         l2n.connect(terminals, conductors["licon"])
+        strips[kind] = terminals
 
     # Conductors up to met2, named by the labels on met1 and met2
     for name in CONDUCTORS:
@@ -77,16 +82,61 @@ def drawn_gates(gds, cell, kit=KIT):
     for metal in ("met1", "met2"):
         l2n.connect(conductors[metal], l2n.make_text_layer(layout.layer(*kit.LAYERS[f"{metal}_label"]), f"{metal}_label"))
     l2n.extract_netlist()
+    return l2n.netlist().circuit_by_name(cell), l2n, strips
 
-    # One entry per gate
+
+def drawn_gates(gds, cell, kit=KIT):
+    """Every gate of a GDS with its type, nets and size, from KLayout's extraction on the kit's layers."""
+    circuit, l2n, _ = extract(gds, cell, kit)
     gates = []
-    for device in l2n.netlist().circuit_by_name(cell).each_device():
+    for device in circuit.each_device():
         nets = {terminal.name: device.net_for_terminal(terminal.id()).expanded_name()
                 for terminal in device.device_class().terminal_definitions()}
         gates.append({"type": device.device_class().name, "gate": nets["G"], "channel": frozenset((nets["S"], nets["D"])),
                       "length_um": round(device.parameter("L"), 4), "width_um": round(device.parameter("W"), 4),
                       "x_um": device.trans.disp.x})
     return gates
+
+
+def drawn_strips(gds, cell, kit=KIT):
+    """Every source or drain strip of a GDS with its type, net and x-range (um)."""
+    circuit, l2n, layers = extract(gds, cell, kit)
+    dbu = l2n.internal_layout().dbu
+    strips = set()
+    for net in circuit.each_net():
+        for kind, layer in layers.items():
+            # Read each strip once, because the net's shapes can list it more than once
+            for polygon in l2n.shapes_of_net(net, layer, True).each():
+                box = polygon.bbox()
+                strips.add((kind, net.expanded_name(), round(box.left * dbu, 4), round(box.right * dbu, 4)))
+    return [{"type": kind, "net": net, "left_um": left, "right_um": right} for kind, net, left, right in sorted(strips)]
+
+
+def drain_strips(gates, strips, schematic_text, name):
+    """The owners of the gates beside each drain strip of one schematic device: strips on its drain net that touch its gates."""
+    line = next((line for line in schematic_text.splitlines() if line.startswith(f"{name} ")), None)
+    if line is None:
+        raise KeyError(name)
+    drain = line.split()[1]
+
+    # Owner of every drawn gate, "unmatched" where no schematic device has its nets
+    devices = schematic_devices(schematic_text)
+    owners = []
+    for gate in gates:
+        entry = devices.get((gate["type"], gate["gate"], gate["channel"]))
+        owners.append((gate, entry["names"][0] if entry else "unmatched"))
+
+    # Strips on the drain net with their neighbouring gates
+    found = []
+    for strip in strips:
+        if strip["net"] != drain:
+            continue
+        beside = sorted(owner for gate, owner in owners if gate["type"] == strip["type"] and
+                        (abs(strip["left_um"] - gate["x_um"] - gate["length_um"] / 2) < 1e-3 or
+                         abs(strip["right_um"] - gate["x_um"] + gate["length_um"] / 2) < 1e-3))
+        if name in beside:
+            found.append(beside)
+    return found
 
 
 def schematic_devices(text, kit=KIT):
@@ -167,7 +217,7 @@ def region(layout, name):
 
 
 # Gate counts per device
-@pytest.mark.parametrize("cell", cells.PORTS)
+@pytest.mark.parametrize("cell", MOS_CELLS)
 def test_layout_draws_each_device_of_the_schematic(cell, tmp_path, texts):
     gates = drawn_gates(cells.write(DESIGN, cell, tmp_path), cell)
     faults = compare_fingers(gates, texts[cell])
@@ -214,7 +264,7 @@ def test_cascodes_are_drawn_as_sized(count, tmp_path):
 def test_built_sizing_draws_each_device_and_port(tmp_path):
     data = design.read_sizing(BUILT_SIZING, "sky130")
     sizes = design.from_sizing(data)
-    for cell in cells.PORTS:
+    for cell in MOS_CELLS:
         gds = cells.write(sizes, cell, tmp_path)
         gates = drawn_gates(gds, cell)
         faults = compare_fingers(gates, schematic_text(data, cell, tmp_path))
@@ -225,6 +275,78 @@ def test_built_sizing_draws_each_device_and_port(tmp_path):
         print(f"cells: {cell} from {BUILT_SIZING.name} draws {len(gates)} gates, {len(faults)} faults, labels {sorted(texts)}")
         assert faults == []
         assert set(cells.PORTS[cell]) <= texts
+
+
+# Drain strips per device
+ROWS = {"input_pair": ("XMP1", "XMP2"), "load_mirror": ("XMN1", "XMN4")}
+
+
+@pytest.mark.parametrize("cell", ROWS)
+def test_row_devices_have_one_drain_strip_per_two_fingers(cell, tmp_path, texts):
+    gds = cells.write(DESIGN, cell, tmp_path)
+    gates, strips = drawn_gates(gds, cell), drawn_strips(gds, cell)
+    for name in ROWS[cell]:
+        found = drain_strips(gates, strips, texts[cell], name)
+        fingers = next(entry["fingers"] for entry in schematic_devices(texts[cell]).values() if name in entry["names"])
+        print(f"cells: {cell} {name} has {len(found)} drain strips for {fingers} fingers")
+        assert found == [[name, name]] * (fingers // 2)
+
+
+@pytest.mark.parametrize("mn1, mn4", [(16, 18), (18, 16), (16, 20), (14, 16), (16, 14), (2, 8)])
+def test_unequal_mirror_counts_keep_two_finger_units(mn1, mn4, tmp_path):
+    sizes, data = sized(tmp_path, MN1=mn1, MN4=mn4)
+    gds = cells.write(sizes, "load_mirror", tmp_path)
+    gates, strips = drawn_gates(gds, "load_mirror"), drawn_strips(gds, "load_mirror")
+    text = schematic_text(data, "load_mirror", tmp_path)
+    found = {name: drain_strips(gates, strips, text, name) for name in ("XMN1", "XMN4")}
+    print(f"cells: MN1 {mn1} against MN4 {mn4} draws {len(found['XMN1'])} and {len(found['XMN4'])} drain strips")
+    assert found == {"XMN1": [["XMN1", "XMN1"]] * (mn1 // 2), "XMN4": [["XMN4", "XMN4"]] * (mn4 // 2)}
+
+
+def hand_row(folder, strips, gates):
+    """A GDS of one nmos row with the given strip and gate nets, each net on its own labelled met2 track."""
+    canvas = Canvas(KIT, new_layout(KIT), "row")
+    strip_tracks = {net: 2.5 + 0.5 * index for index, net in enumerate(dict.fromkeys(strips))}
+    gate_tracks = {net: 6.1 + 0.5 * index for index, net in enumerate(dict.fromkeys(gates))}
+    row = prim.device_row(canvas, [prim.Segment("nmos", 1.0, strips, gates)], 0.0, 0.0, 5.0, strip_tracks, gate_tracks)
+    for tracks in (strip_tracks, gate_tracks):
+        for net, y in tracks.items():
+            prim.track(canvas, "met2", y, row.box[0], row.box[2])
+            canvas.label("met2", net, row.box[0] + 0.2, y)
+    path = folder / "row.gds"
+    canvas.layout.write(str(path))
+    return path
+
+
+ROW_SCHEMATIC = """XA da ga s s sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
+XB db gb s s sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
+XD1 s gd s s sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
+XD2 s gd s s sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
+"""
+
+
+def test_row_of_shared_drains_fails_the_strip_count(tmp_path):
+    # Draw A and B with drains shared across units (A A B B B B A A), the order the two-finger units replace
+    strips = ["s", "s", "da", "s", "db", "s", "db", "s", "da", "s", "s"]
+    gates = ["gd", "ga", "ga", "gb", "gb", "gb", "gb", "ga", "ga", "gd"]
+    good = hand_row(tmp_path, strips, gates)
+    found = drain_strips(drawn_gates(good, "row"), drawn_strips(good, "row"), ROW_SCHEMATIC, "XA")
+    assert found == [["XA", "XA"]] * 2
+
+    # Move A's drains onto the strips beside the dummies
+    strips = ["s", "da", "s", "db", "s", "db", "s", "db", "s", "da", "s"]
+    gates = ["gd", "ga", "gb", "gb", "gb", "gb", "gb", "gb", "ga", "gd"]
+    broken = hand_row(tmp_path, strips, gates)
+    found = drain_strips(drawn_gates(broken, "row"), drawn_strips(broken, "row"), ROW_SCHEMATIC, "XA")
+    print(f"cells: drains beside the dummies give {found}")
+    assert found == [["XA", "unmatched"]] * 2
+
+
+def test_drain_strips_of_a_missing_device_fail(tmp_path):
+    path = hand_row(tmp_path, ["s", "da", "s"], ["ga", "ga"])
+    with pytest.raises(KeyError):
+        drain_strips(drawn_gates(path, "row"), drawn_strips(path, "row"), ROW_SCHEMATIC, "XC")
+    print("cells: a device the schematic lacks is refused")
 
 
 def test_pair_gates_mirror_about_the_row_centre(tmp_path, texts):
@@ -301,7 +423,7 @@ def test_missing_gds_cell_fails(tmp_path):
 
 # Sizing checks reached through the cells
 def test_odd_and_unequal_lengths_fail(tmp_path):
-    with pytest.raises(ValueError, match="MN1 .* and MN4 .* need even finger counts"):
+    with pytest.raises(ValueError, match=r"MN4 \(17\) is drawn in two-finger units, so it needs an even finger count"):
         cells.build(sized(tmp_path, MN4=17)[0], "load_mirror")
     data = json.loads(SIZING.read_text())
     data["amplifier"]["devices"]["MP2"]["length_um"] = 0.6

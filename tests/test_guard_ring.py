@@ -4,6 +4,9 @@ import pytest
 
 from hodemir import kits
 from hodemir.checks import guard_ring
+from hodemir.layout import primitives as prim
+from hodemir.layout import resistor
+from hodemir.layout.canvas import Canvas, new_layout
 from tests.cases import rings
 
 KIT = kits.load("sky130")
@@ -75,3 +78,64 @@ def test_wrong_top_cell_fails(tmp_path):
 def test_cell_without_listed_rings_fails(tmp_path):
     path = rings.write(tmp_path / "case.gds")
     assert guard_ring.check(KIT, path, rings.CELL) == ["ring_case: no guard ring is listed for this cell"]
+
+
+# Rings around resistors
+RESISTOR_RINGS = [("case_res", "ptap", "vss", "resistor")]
+
+
+def resistor_case(tmp_path, plant=None):
+    """A 1.41 x 10 um resistor of two segments inside a p-tap ring on vss, with the named change planted."""
+    canvas = Canvas(KIT, new_layout(KIT), "resistor_case")
+    drawn = resistor.poly_resistor(canvas, 1.41, 10.0, 2)
+    x0, y0, x1, y1 = drawn.box
+    inner = (x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
+    if plant == "outside":
+        inner = (x1 + 2.0, y0, x1 + 8.0, y1)
+    if plant == "second_outside":
+        resistor.poly_resistor(canvas, 1.41, 10.0, 1, x1 + 4.0, y0)
+    outer = prim.guard_ring(canvas, "ptap", inner)
+    canvas.label("met1", "vss", outer[0] + prim.RING_WIDTH / 2, canvas.snap((outer[1] + outer[3]) / 2))
+    if plant == "no_marker":
+        canvas.cell.shapes(canvas.layout.layer(*KIT.LAYERS["poly_rs"])).clear()
+    path = tmp_path / "resistor_case.gds"
+    canvas.layout.write(str(path))
+    return path
+
+
+def test_ring_around_a_resistor_passes(tmp_path):
+    failures = guard_ring.check(KIT, resistor_case(tmp_path), "resistor_case", RESISTOR_RINGS)
+    print(f"guard ring: resistor inside its ring gives {failures or 'pass'}")
+    assert failures == []
+
+
+@pytest.mark.parametrize("plant", ["outside", "second_outside"])
+def test_resistor_outside_the_ring_fails(tmp_path, plant):
+    failures = guard_ring.check(KIT, resistor_case(tmp_path, plant), "resistor_case", RESISTOR_RINGS)
+    print(f"guard ring: {plant} gives {failures}")
+    assert failures == ["ring case_res (ptap on vss) is missing"]
+
+
+def test_poly_without_the_marker_is_no_resistor(tmp_path):
+    failures = guard_ring.check(KIT, resistor_case(tmp_path, "no_marker"), "resistor_case", RESISTOR_RINGS)
+    print(f"guard ring: resistor poly without poly_rs gives {failures}")
+    assert failures == ["ring case_res: the cell has no resistor body for it to enclose"]
+
+
+def test_gates_do_not_stand_for_a_resistor(tmp_path):
+    path = rings.write(tmp_path / "case.gds")
+    failures = guard_ring.check(KIT, path, rings.CELL, RESISTOR_RINGS)
+    print(f"guard ring: NMOS case judged for a resistor gives {failures}")
+    assert failures == ["ring case_res: the cell has no resistor body for it to enclose"]
+
+
+def test_resistor_does_not_stand_for_a_gate(tmp_path):
+    failures = guard_ring.check(KIT, resistor_case(tmp_path), "resistor_case", [("case_res", "ptap", "vss", "nmos")])
+    print(f"guard ring: resistor case judged for NMOS gives {failures}")
+    assert failures == ["ring case_res: the cell has no nmos gate for it to enclose"]
+
+
+def test_unknown_device_kind_fails(tmp_path):
+    failures = guard_ring.check(KIT, resistor_case(tmp_path), "resistor_case", [("case_res", "ptap", "vss", "diode")])
+    print(f"guard ring: unknown device kind gives {failures}")
+    assert failures == ["ring case_res: the kit sky130 has no device 'diode' for a ring to enclose"]

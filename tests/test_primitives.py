@@ -59,33 +59,45 @@ def pair(first, second, dummies=1):
     return prim.interdigitated_pair(device("A", first), device("B", second), dummies=dummies, **NETS)
 
 
-# Unequal counts
+# Two-finger units and unequal counts
+COUNTS = [(8, 8), (16, 18), (18, 16), (16, 20), (20, 16), (14, 16), (16, 14), (2, 8), (8, 2), (12, 6), (6, 12)]
+
+
 @pytest.mark.parametrize("dummies", [1, 2])
-@pytest.mark.parametrize("first, second", [(8, 8), (16, 18), (18, 16), (16, 20), (20, 16), (14, 16), (16, 14), (2, 8), (8, 2)])
-def test_pair_draws_each_count_with_its_own_strips(first, second, dummies):
+@pytest.mark.parametrize("first, second", COUNTS)
+def test_pair_draws_each_count_in_two_finger_units(first, second, dummies):
     segments = pair(first, second, dummies)
+    assert len(segments) == 1
+    strips, gates = segments[0].strips, segments[0].gates
+
+    # Each gate between a source strip and its own drain, the dummies between sources
     counts = {"ga": 0, "gb": 0, "gd": 0}
-    for segment in segments:
-        for index, gate in enumerate(segment.gates):
-            counts[gate] += 1
-            sides = {segment.strips[index], segment.strips[index + 1]}
-            allowed = {"ga": [{"s", "da"}], "gb": [{"s", "db"}], "gd": [{"s", "da"}, {"s"}]}[gate]
-            assert sides in allowed, f"{gate} between {sides}"
-    print(f"primitives: A {first}, B {second}, {dummies} dummies -> {len(segments)} segments, {counts}")
+    for index, gate in enumerate(gates):
+        counts[gate] += 1
+        sides = {strips[index], strips[index + 1]}
+        allowed = {"ga": {"s", "da"}, "gb": {"s", "db"}, "gd": {"s"}}[gate]
+        assert sides == allowed, f"{gate} between {sides}"
+
+    # One drain strip for every two fingers, each with a gate of its own device on both sides
+    drains = {"da": 0, "db": 0}
+    for index, strip in enumerate(strips):
+        if strip in drains:
+            drains[strip] += 1
+            assert gates[index - 1] == gates[index] == {"da": "ga", "db": "gb"}[strip]
+    print(f"primitives: A {first}, B {second}, {dummies} dummies -> gates {counts}, drain strips {drains}")
     assert counts == {"ga": first, "gb": second, "gd": 2 * dummies}
-    assert segments[0].gates[:dummies] == ["gd"] * dummies and segments[-1].gates[-dummies:] == ["gd"] * dummies
+    assert drains == {"da": first // 2, "db": second // 2}
+    assert gates[:dummies] == gates[-dummies:] == ["gd"] * dummies
 
 
-@pytest.mark.parametrize("first, second", [(8, 8), (16, 18), (18, 16), (16, 20), (14, 16), (16, 14), (2, 8)])
+@pytest.mark.parametrize("first, second", COUNTS)
 def test_pair_reads_the_same_from_both_ends(first, second):
-    segments = pair(first, second)
-    forward = [(segment.strips, segment.gates) for segment in segments]
-    backward = [(segment.strips[::-1], segment.gates[::-1]) for segment in reversed(segments)]
-    assert forward == backward
+    segment, = pair(first, second)
+    assert segment.strips == segment.strips[::-1] and segment.gates == segment.gates[::-1]
 
     # Gate centres of each device mirror about the middle of the row
     canvas = Canvas(KIT, new_layout(KIT), "row")
-    row = prim.device_row(canvas, segments, 0.0, 0.0, 5.0, {"s": 1.0, "da": 2.0, "db": 3.0}, {"ga": 6.0, "gb": 6.5, "gd": 7.0})
+    row = prim.device_row(canvas, [segment], 0.0, 0.0, 5.0, {"s": 1.0, "da": 2.0, "db": 3.0}, {"ga": 6.0, "gb": 6.5, "gd": 7.0})
     centre = (row.gates[0][0] + row.gates[-1][0]) / 2
     for net in ("ga", "gb"):
         xs = sorted(x for x, name in row.gates if name == net)
@@ -93,16 +105,27 @@ def test_pair_reads_the_same_from_both_ends(first, second):
     print(f"primitives: A {first}, B {second} mirrors about x = {centre:.3f} um")
 
 
+def test_equal_pairs_interleave_their_units():
+    segment, = pair(16, 16)
+    units = "".join({"ga": "A", "gb": "B"}[gate] for gate in segment.gates[1:-1:2])
+    print(f"primitives: A 16, B 16 -> units {units}")
+    assert units == "ABBAABBAABBAABBA"
+
+
 def test_pair_refuses_odd_counts_and_mixed_devices():
-    with pytest.raises(ValueError, match=r"A \(16\) and B \(17\) need even finger counts"):
+    with pytest.raises(ValueError, match=r"B \(17\) is drawn in two-finger units, so it needs an even finger count"):
         pair(16, 17)
-    with pytest.raises(ValueError, match=r"A \(7\) and B \(8\) need even"):
+    with pytest.raises(ValueError, match=r"A \(7\) is drawn in two-finger units"):
         pair(7, 8)
+    with pytest.raises(ValueError, match=r"A \(6\) and B \(10\) are both an odd number of two-finger units"):
+        pair(6, 10)
+    with pytest.raises(ValueError, match=r"A \(10\) and B \(6\) are both an odd number"):
+        pair(10, 6)
     with pytest.raises(ValueError, match="A and B need one length and one type"):
         prim.interdigitated_pair(device("A", 8, 1.0), device("B", 8, 1.05), **NETS)
     with pytest.raises(ValueError, match="A and B need one length and one type"):
         prim.interdigitated_pair(device("A", 8, kind="nmos"), device("B", 8, kind="pmos"), **NETS)
-    print("primitives: odd counts, unequal lengths and mixed types are refused")
+    print("primitives: odd counts, odd unit counts on both, unequal lengths and mixed types are refused")
 
 
 # Separate matched devices

@@ -18,7 +18,7 @@ SIZING = ROOT / "tests" / "cases" / "sizing_sky130.json"
 MOS_MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
-OWN_CELLS = ("input_pair", "load_mirror", "emi_opamp", "reference")
+OWN_CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "emi_opamp", "reference")
 
 # Topology as the interface table gives it: MOS (d, g, s, b), capacitors (top, bottom), resistors (from, to)
 BIAS_AND_OUTPUT = {
@@ -36,7 +36,7 @@ TOPOLOGY = {
         "block": "amplifier",
         "ports": ["inp", "inn", "tail", "da", "db", "vss"],
         "mos": {"MP1": ("da", "inn", "tail", "tail"), "MP2": ("db", "inp", "tail", "tail")},
-        "dummies": [("DP", "MP1", ("da", "tail", "tail", "tail"))],
+        "dummies": [("DP", "MP1", ("tail", "tail", "tail", "tail"))],
         "capacitors": {},
         "resistors": {},
         "cells": {},
@@ -47,9 +47,27 @@ TOPOLOGY = {
         "mos": {"MN1": ("na", "b", "vss", "vss"), "MN4": ("nc", "b", "vss", "vss"),
                 "MN1C": ("a", "casc", "na", "vss"), "MN4C": ("c", "casc", "nc", "vss"),
                 "MN2": ("vdd", "a", "b", "vss"), "MN3": ("b", "b", "vss", "vss")},
-        "dummies": [("DN", "MN1", ("na", "vss", "vss", "vss"))],
+        "dummies": [("DN", "MN1", ("vss", "vss", "vss", "vss"))],
         "capacitors": {"C1": ("a", "vss"), "C2": ("b", "vss")},
         "resistors": {},
+        "cells": {},
+    },
+    "filter_resistor": {
+        "block": "amplifier",
+        "ports": ["inp", "inp_f", "vss"],
+        "mos": {},
+        "dummies": [],
+        "capacitors": {},
+        "resistors": {"RF1": ("inp", "inp_f")},
+        "cells": {},
+    },
+    "nulling_resistor": {
+        "block": "amplifier",
+        "ports": ["c", "cz", "vss"],
+        "mos": {},
+        "dummies": [],
+        "capacitors": {},
+        "resistors": {"RZ": ("c", "cz")},
         "cells": {},
     },
     "emi_opamp": {
@@ -262,7 +280,7 @@ def test_rebuild_is_byte_identical(tmp_path):
     names = sorted(path.name for path in first)
     print(f"schematic: {len(names)} files written twice")
     assert names == sorted(path.name for path in second)
-    assert len(names) == 8
+    assert len(names) == 2 * len(schematic.CELLS)
     for path in first:
         assert path.read_bytes() == (tmp_path / "second" / path.name).read_bytes(), path.name
 

@@ -15,7 +15,8 @@ def check(kit, gds, cell, rings=None):
     """Return one line for each fault of the cell's rings. An empty list is a pass.
 
     Each ring must be a closed loop of tap of its kind, covered by met1 and
-    contacted, on the named net, and with every gate of its device type inside it.
+    contacted, on the named net, and with every gate of its device type (nmos,
+    pmos) or every resistor body (poly under poly_rs) inside it.
     """
     rings = RINGS.get(cell) if rings is None else rings
     if not rings:
@@ -36,13 +37,19 @@ def check(kit, gds, cell, rings=None):
     implants = {kind: region(kit.IMPLANT[kind]) for kind in ("ptap", "ntap", "nmos", "pmos")}
     taps = {"ptap": (tap & implants["ptap"]) - nwell, "ntap": tap & implants["ntap"] & nwell}
     gates = {"nmos": (poly & diff & implants["nmos"]) - nwell, "pmos": poly & diff & implants["pmos"] & nwell}
+    if "poly_rs" in kit.LAYERS:
+        gates["resistor"] = poly & region("poly_rs")
     nets = _connectivity(kit, layout, top)
 
     for name, kind, net, devices in rings:
+        if devices not in gates:
+            failures.append(f"ring {name}: the kit {kit.NAME} has no device '{devices}' for a ring to enclose")
+            continue
         found = taps[kind].merged()
         enclosed = gates[devices]
         if enclosed.is_empty():
-            failures.append(f"ring {name}: the cell has no {devices} gate for it to enclose")
+            what = "resistor body" if devices == "resistor" else f"{devices} gate"
+            failures.append(f"ring {name}: the cell has no {what} for it to enclose")
             continue
 
         # Closed loops of this tap kind around every gate of the device type

@@ -27,6 +27,9 @@ RES_TC1 = 0.514e-3
 RES_TC2 = 0.122e-5
 RES_TNOM = 30.0
 
+# n-well to substrate capacitance per area, the figure of the kit's Magic extraction rules
+NWELL_AREA_F_UM2 = 120e-18
+
 # Mismatch of the threshold voltage (V um), sigma = value / sqrt(W L), read
 # from the kit's global model parameters
 MISMATCH_FILE = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
@@ -64,6 +67,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_rs": (66, 13),
     "licon": (66, 44),
     "li": (67, 20),
     "li_label": (67, 5),
@@ -87,6 +91,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "rpm": (86, 20),
     "text": (83, 44),
 }
 
@@ -171,6 +176,19 @@ RULES = {
     "capm.space_via3": 0.14,
     "capm.space_met3": 0.5,
     "mim.bottom_space_met3": 1.2,
+    # precision poly resistor, marked by poly_rs over its body
+    "rpm.width": 1.27,
+    "rpm.enclose_resistor": 0.2,
+    "psdm.enclose_resistor": 0.11,
+    "npc.enclose_resistor": 0.095,
+    "resistor.space_poly": 0.48,
+    "resistor.space_tap": 0.48,
+    "resistor.contact_run": 2.16,
+    # contact slots on a resistor head, long side along the resistor
+    "licon.slot_width": 0.19,
+    "licon.slot_length": 2.0,
+    "licon.slot_poly_enclose": 0.08,
+    "licon.slot_side_space": 0.51,
 }
 
 # Lookup tables

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from hodemir import design as designs
 from hodemir.layout import primitives as prim
+from hodemir.layout import resistor
 from hodemir.layout.canvas import Canvas, new_layout
 
 CLEARANCE = 0.3  # content, implants included, to the inner edge of a guard ring
@@ -16,17 +17,22 @@ END = 0.16  # track end past the centre of its last via, for 0.085 of met2 along
 RINGS = {
     "input_pair": [("pair_ntap", "ntap", "tail", "pmos"), ("pair_ptap", "ptap", "vss", "pmos")],
     "load_mirror": [("load_ptap", "ptap", "vss", "nmos")],
+    "filter_resistor": [("filter_ptap", "ptap", "vss", "resistor")],
+    "nulling_resistor": [("nulling_ptap", "ptap", "vss", "resistor")],
 }
 
 PORTS = {
     "input_pair": ["inp", "inn", "tail", "da", "db", "vss"],
     "load_mirror": ["a", "c", "casc", "vdd", "vss"],
+    "filter_resistor": ["inp", "inp_f", "vss"],
+    "nulling_resistor": ["c", "cz", "vss"],
 }
 
 
 def build(design, cell):
     """Return a klayout.db layout holding the named cell."""
-    builders = {"input_pair": input_pair, "load_mirror": load_mirror}
+    builders = {"input_pair": input_pair, "load_mirror": load_mirror,
+                "filter_resistor": resistor.filter_resistor, "nulling_resistor": resistor.nulling_resistor}
     if cell not in builders:
         raise designs.DesignError(f"no cell '{cell}'; cells are {', '.join(builders)}")
     layout = new_layout(design.kit)

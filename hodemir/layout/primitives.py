@@ -39,40 +39,49 @@ def mosfet(device, source, drain, gate):
 
 
 def interdigitated_pair(first, second, common, drain_first, drain_second, gate_first, gate_second, dummy_gate, dummies=1):
-    """Two devices in ABBA order with tied-off dummy fingers at the ends (D ABBA ... ABBA D). Return its segments.
+    """Two devices in one row of two-finger units on a common source, dummies at both ends. Return its segments.
 
-    The larger device's extra fingers are added as groups of two around a drain
-    strip of their own, placed about the centre of the row so that the row reads
-    the same from both ends. The dummies sit next to a drain strip of the first device.
+    Each unit is a drain strip between two gates of one device, so both devices
+    have one drain strip for every two fingers, and the dummies sit between
+    source strips. The units run A B B A ... and mirror about the centre of the
+    row. The larger device's extra units sit beside the centre, and an odd one
+    at the centre itself.
     """
-    if first.fingers % 2 or second.fingers % 2:
-        raise ValueError(f"{first.name} ({first.fingers}) and {second.name} ({second.fingers}) need even finger counts")
+    for device in (first, second):
+        if device.fingers % 2 or device.fingers < 2:
+            raise ValueError(f"{device.name} ({device.fingers}) is drawn in two-finger units, so it needs an even finger count")
     if first.length_um != second.length_um or first.type != second.type:
         raise ValueError(f"{first.name} and {second.name} need one length and one type to share a row")
 
-    # Common part, a mirror image about its centre drain strip
-    shared = min(first.fingers, second.fingers)
-    tokens = [common, dummy_gate] * dummies
-    for _ in range(shared // 2):
-        tokens += [drain_first, gate_first, common, gate_second, drain_second, gate_second, common, gate_first]
-    tokens += [drain_first] + [dummy_gate, common] * dummies
-    middle = len(tokens) // 2
-    half, centre = tokens[:middle], tokens[middle]
+    # Units of each device, at most one odd count, which takes the centre
+    units = {"first": first.fingers // 2, "second": second.fingers // 2}
+    odd = [key for key, count in units.items() if count % 2]
+    if len(odd) == 2:
+        raise ValueError(f"{first.name} ({first.fingers}) and {second.name} ({second.fingers}) are both an odd number of "
+                         "two-finger units, so the row cannot mirror about its centre; one of them needs a multiple of four "
+                         "fingers")
 
-    # Extra groups of the larger device, in mirrored pairs beside the centre
-    larger, drain, gate = (first, drain_first, gate_first) if first.fingers > second.fingers else (second, drain_second, gate_second)
-    groups = abs(first.fingers - second.fingers) // 2
-    half = half[:-1] + [gate, drain, gate, common] * (groups // 2) + half[-1:]
+    # Half row from the outer end: A B B A A B ..., then the extra units
+    shared = min(units.values()) // 2
+    half = ["first" if index % 4 in (0, 3) else "second" for index in range(2 * shared)]
+    larger = max(units, key=units.get)
+    half += [larger] * (units[larger] // 2 - shared)
+    order = half + odd + half[::-1]
 
-    # An odd group at the centre itself
-    if groups % 2 == 0:
-        rows = [half + [centre] + half[::-1]]
-    elif centre == drain:
-        rows = [half + [drain, gate, common, gate, drain] + half[::-1]]
-    else:
-        # Break the diffusion on both sides of the odd group, because the centre strip is the other device's drain
-        rows = [half + [centre], [common, gate, drain, gate, common], [centre] + half[::-1]]
-    return [Segment(larger.type, larger.length_um, row[0::2], row[1::2]) for row in rows]
+    # Strips and gates, left to right
+    nets = {"first": (drain_first, gate_first), "second": (drain_second, gate_second)}
+    strips, gates = [common], []
+    for _ in range(dummies):
+        strips.append(common)
+        gates.append(dummy_gate)
+    for unit in order:
+        drain, gate = nets[unit]
+        strips += [drain, common]
+        gates += [gate, gate]
+    for _ in range(dummies):
+        strips.append(common)
+        gates.append(dummy_gate)
+    return [Segment(first.type, first.length_um, strips, gates)]
 
 
 def matched_pair(first, second, source_first, source_second, drain_first, drain_second, gate):

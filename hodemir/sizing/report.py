@@ -24,21 +24,21 @@ ROLES = {
 }
 
 
-def write(result, json_path, report_path):
+def write(result, json_path, report_path, extracted=None):
     """Write the sizing result and its report. Nothing is written when either cannot be formed."""
-    text = render(result)
+    text = render(result, extracted)
     data = json.dumps(result, indent=1, sort_keys=True) + "\n"
     for path, content in ((pathlib.Path(json_path), data), (pathlib.Path(report_path), text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(content)
 
 
-def render(result):
+def render(result, extracted=None):
     kit = result["kit"]
     targets = result["targets"]
     lines = [
-        f"<!-- Written by 'hodemir size --kit {kit}' from designs/opamp_{kit}.toml, the limits file and the lookup tables."
-        " Do not edit. -->",
+        f"<!-- Written by 'hodemir size --kit {kit}' from designs/opamp_{kit}.toml, the limits file and the lookup tables,"
+        f" and again by 'hodemir report --kit {kit}' with the extracted cells. Do not edit. -->",
         "",
         f"# Sizing of the {kit.upper()} amplifier",
         "",
@@ -118,6 +118,7 @@ def render(result):
     if "emi" in result:
         lines += emi_table(result["emi"], order)
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
+    lines += parasitics_table(extracted, result["amplifier"])
 
     # Rounds and notes
     lines += ["## Rounds", ""]
@@ -243,6 +244,28 @@ def emi_table(margins, order):
                 bound = "at least " if found["note"] else ""
                 cells.append(f"{bound}{found['margin_db']:.2f} dB ({found['threshold_mv']:.0f} / {found['reference_mv']:.0f})")
         lines.append(f"| {megahertz} MHz | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def parasitics_table(extracted, amplifier):
+    """The tail's capacitance to vss in the extracted input pair, beside what the sizing puts there."""
+    lines = ["## Tail capacitance of the drawn pair", ""]
+    if extracted is None:
+        return lines + ["No extraction was given to this report. Run 'make report' after the layout to add it.", ""]
+    pair = extracted["input_pair"]
+    tail_caps = [amplifier["capacitors"][name]["value_ff"] for name in ("CT1", "CT2") if name in amplifier["capacitors"]]
+    lines += ["Sign-off's extraction of input_pair (`signoff extract`) puts this capacitance from the tail to vss. Most"
+              " of it is the pair's n-well, which sits on the tail. The n-well figure is its drawn area times the"
+              " area capacitance of the kit's extraction rules, so the rest is wiring. The pair's junctions add"
+              " nothing here, because the sources and the n-well are both the tail, and the drain junctions tie da"
+              " and db to the tail, not to vss. The sizing puts no capacitance from the tail to vss, because the"
+              " tables' loop takes the tail as following the filtered inputs and the schematic has no n-well.", "",
+              "| figure | extracted input_pair | the sizing |", "| --- | --- | --- |",
+              f"| tail to vss | {pair['tail_vss_ff']:.1f} fF | 0 fF |",
+              f"| n-well of the pair | {pair['well_ff']:.1f} fF ({pair['well_um2']:.1f} um2) | none |"]
+    if tail_caps:
+        lines.append(f"| tail-node capacitors CT1, CT2 (tail to the filtered inputs) | | "
+                     + ", ".join(f"{value:.0f} fF" for value in tail_caps) + " |")
     return lines + [""]
 
 

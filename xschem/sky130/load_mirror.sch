@@ -49,13 +49,13 @@ C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=vss}
 N 1520 0 1600 0 {lab=vss}
 C {devices/lab_pin.sym} 1600 0 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=DN1 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l25 lab=na}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l27 lab=vss}
 N 320 200 400 200 {lab=vss}
 C {devices/lab_pin.sym} 400 200 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 0 {name=DN2 L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 170 0 1 {name=l29 lab=na}
+C {devices/lab_pin.sym} 560 170 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 560 230 0 1 {name=l31 lab=vss}
 N 560 200 640 200 {lab=vss}

@@ -1,0 +1,113 @@
+# Extracted tail capacitance of the input pair
+
+import json
+import pathlib
+
+import pytest
+
+from hodemir import design, extraction, kits, schematic
+from hodemir.layout import cells
+
+ROOT = pathlib.Path(__file__).parents[1]
+CASES = pathlib.Path(__file__).parent / "cases"
+KIT = kits.load("sky130")
+DATA = design.read_sizing(CASES / "sizing_sky130.json", "sky130")
+DESIGN = design.from_sizing(DATA)
+
+
+def written(tmp_path, text, name="pair.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# Parser
+def test_capacitors_are_summed_in_both_orders():
+    found = extraction.capacitances(CASES / "extracted_pair.spice", "input_pair")
+    print(f"extraction: {found}")
+    assert found[("tail", "vss")] == pytest.approx(93.5e-15)
+    assert found[("inp", "vss")] == pytest.approx(0.59e-15)
+    assert found[("da", "db")] == pytest.approx(0.8514e-15)
+    assert len(found) == 3
+
+
+def test_only_the_named_subcircuit_is_read():
+    found = extraction.capacitances(CASES / "extracted_pair.spice", "other")
+    print(f"extraction: other holds {found}")
+    assert found == {("tail", "vss"): pytest.approx(1e-12)}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Cw9 tail vss", "a capacitor without a value"),
+    ("Cw9 tail vss ninety", "a capacitor without a value"),
+    ("Q1 tail vss da npn", "unread line"),
+    ("L1 tail vss 1n", "unread line"),
+])
+def test_garbled_lines_fail(tmp_path, line, message):
+    text = (CASES / "extracted_pair.spice").read_text().replace("Cw0 da db 8.514e-16", line)
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.capacitances(written(tmp_path, text), "input_pair")
+    print(f"extraction: '{line}' refused")
+
+
+def test_missing_netlist_or_subcircuit_fails(tmp_path):
+    with pytest.raises(extraction.ExtractionError, match="no extracted netlist"):
+        extraction.capacitances(tmp_path / "none.spice", "input_pair")
+    with pytest.raises(extraction.ExtractionError, match="no complete subcircuit load_mirror"):
+        extraction.capacitances(CASES / "extracted_pair.spice", "load_mirror")
+    unclosed = written(tmp_path, ".subckt input_pair tail vss\nC0 tail vss 1f\n")
+    with pytest.raises(extraction.ExtractionError, match="no complete subcircuit"):
+        extraction.capacitances(unclosed, "input_pair")
+    print("extraction: a missing file, a missing and an unclosed subcircuit are refused")
+
+
+def test_no_tail_capacitance_fails(tmp_path):
+    gds = cells.write(DESIGN, "input_pair", tmp_path)
+    netlist = written(tmp_path, ".subckt input_pair tail vss da\nC0 tail da 1f\n.ends\n")
+    with pytest.raises(extraction.ExtractionError, match="no capacitance from tail to vss"):
+        extraction.tail(KIT, gds, netlist)
+    print("extraction: a pair without tail to vss is refused")
+
+
+# Sign-off's extraction against the well's area
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The case sizing's input_pair, extracted by sign-off in a folder of its own."""
+    root = tmp_path_factory.mktemp("extraction")
+    gds = cells.write(DESIGN, "input_pair", root / "gds")
+    netlist_folder = root / "netlist"
+    schematic.write(DATA, root / "xschem")
+    schematic.netlist(KIT, root / "xschem", netlist_folder, ["input_pair"])
+    config = root / "pair.toml"
+    config.write_text(f'include = "{ROOT / "signoff" / "opamp_sky130.limits.toml"}"\n\n[library]\ncells = ["input_pair"]\n'
+                      f'layout = "{root}/gds/{{cell}}.gds"\nschematic = "{netlist_folder}/{{cell}}.spice"\n')
+    netlist, = extraction.extract(config, ["input_pair"], root)
+    return gds, netlist
+
+
+def test_tail_capacitance_matches_the_well_by_hand(extracted):
+    gds, netlist = extracted
+    figures = extraction.tail(KIT, gds, netlist)
+
+    # Work the well's share from its drawn boxes: 120 aF/um2 of n-well over substrate
+    well_um2 = extraction.well_area_um2(KIT, gds, "input_pair")
+    hand_ff = well_um2 * 0.120
+    print(f"extraction: tail to vss {figures['tail_vss_ff']:.1f} fF, n-well {well_um2:.1f} um2 gives {hand_ff:.1f} fF by hand")
+    assert figures["well_ff"] == pytest.approx(hand_ff, abs=0.01)
+    assert hand_ff <= figures["tail_vss_ff"] <= 1.2 * hand_ff
+
+
+def test_extraction_of_an_unlisted_cell_fails(extracted, tmp_path):
+    gds, netlist = extracted
+    with pytest.raises(extraction.ExtractionError, match="ended with"):
+        extraction.extract(netlist.parents[2] / "pair.toml", ["load_mirror"], netlist.parents[2])
+    print("extraction: a cell the configuration does not list is refused")
+
+
+def test_figures_are_written_with_their_generator(extracted, tmp_path, monkeypatch):
+    gds, netlist = extracted
+    monkeypatch.setattr(extraction, "extract", lambda config, cells: [netlist])
+    figures = extraction.write(KIT, "unused.toml", gds.parent, tmp_path / "extracted.json")
+    stored = json.loads((tmp_path / "extracted.json").read_text())
+    print(f"extraction: stored {stored}")
+    assert stored == figures and stored["generator"] == "hodemir extract --kit sky130"

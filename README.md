@@ -6,16 +6,20 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the first two cells are built.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the first four cells are built.
 
 | cell | contents | ports |
 | --- | --- | --- |
 | `input_pair` | MP1 (inn, drain da) and MP2 (inp, drain db) interdigitated with dummies in an n-well on the tail net, an n-tap ring on tail and a p-tap ring on vss | inp, inn, tail, da, db, vss |
 | `load_mirror` | the 4-transistor load MN1 to MN4 with the matched cascodes MN1C and MN4C, C1 on node a and C2 on node b as MIM arrays, inside a p-tap ring on vss | a, c, casc, vdd, vss |
+| `filter_resistor` | the filter resistor RF1 from inp to inp_f, res_high_po segments inside a p-tap ring on vss | inp, inp_f, vss |
+| `nulling_resistor` | the nulling resistor RZ from c to cz, res_high_po segments inside a p-tap ring on vss | c, cz, vss |
 | `emi_opamp` | schematic only: filter, tail-node capacitors, the two cells above, bias, cascoded second stage and Miller compensation | inp, inn, out, ibias, vdd, vss |
 | `reference` | schematic only: the unhardened reference of equal supply current | inp, inn, out, ibias, vdd, vss |
 
-Node b of the load is labelled in its cell, so a bench can probe it. Every device is a whole number of 5 um fingers, and the schematic gives the same finger count (`nf`) as the layout draws. MN4 may differ from MN1, and its extra fingers are placed symmetrically about the row's centre.
+Node b of the load is labelled in its cell, so a bench can probe it. Every device is a whole number of 5 um fingers, and the schematic gives the same finger count (`nf`) as the layout draws. The pair and MN1 with MN4 are each drawn as one row of two-finger units, each unit a drain strip between two source strips, in the order A B B A, so both devices of a row have one drain strip for every two fingers and the dummies at the ends sit between source strips. MN4 may differ from MN1, and its extra units are placed symmetrically about the row's centre, an odd one at the centre itself.
+
+A resistor is drawn as straight segments of res_high_po joined in met1 at alternate ends, never bent in poly. Its width is one of the kit's list (0.35, 0.69, 1.41, 2.85 and 5.73 um), and any other width ends with an error. Each head is a contact run of 2.16 um with 0.19 by 2.0 um contact slots, and poly, the resistor marker (poly_rs) over the body, the resistor implant (rpm), psdm and npc are all drawn, because a resistor without one of them still passes DRC and fails only LVS.
 
 Everything that the specification asks for and that is not built yet is listed in `signoff/pending`. Read it to see what is open.
 
@@ -38,6 +42,7 @@ make test   # runs the tests and every sign-off configuration, as CI does
 | `build/sky130/xschem/` | schematics and symbols |
 | `build/sky130/netlist/` | the netlists that xschem writes from them |
 | `build/sky130/gds/` | layouts |
+| `build/sky130/extracted.json` | the extracted tail capacitance of `input_pair` |
 
 The schematics and the sizing report are also committed, in `xschem/sky130/` and `doc/sizing_sky130.md`. After a change that moves them, run `make views` and commit the copies. Sign-off checks that the committed views equal the ones just built.
 
@@ -50,6 +55,8 @@ The schematics and the sizing report are also committed, in `xschem/sky130/` and
 | `hodemir schematic --kit sky130` | writes the xschem schematics and symbols from the sizing result |
 | `hodemir netlist --kit sky130` | runs xschem on the schematics and writes their SPICE netlists |
 | `hodemir layout --kit sky130` | draws every cell from the sizing result |
+| `hodemir extract --kit sky130` | extracts `input_pair` with `signoff extract` and keeps its tail-to-vss capacitance and n-well area |
+| `hodemir report --kit sky130` | writes the sizing report again from the stored result, with the extracted figures (`make report` runs both) |
 | `hodemir emi --kit sky130 --frequency F` | the EMI threshold bench of the amplifier against its reference |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 
@@ -107,7 +114,7 @@ A fault can only be judged where its row passes without it, so a fault whose row
 
 ## Guard-ring check
 
-R-C extraction cannot see a missing guard ring, so the project checks its rings itself. `hodemir check-rings` reads the GDS and requires every ring that the cell lists to be a closed loop of tap of its kind (p-tap outside the n-well, or n-tap inside it), covered by met1 over all of its tap and contacted, connected through licon, li, mcon, met1, via1 and met2 to a label of its net, and enclosing every gate of its device type. A gap of one grid step in the tap opens the ring.
+R-C extraction cannot see a missing guard ring, so the project checks its rings itself. `hodemir check-rings` reads the GDS and requires every ring that the cell lists to be a closed loop of tap of its kind (p-tap outside the n-well, or n-tap inside it), covered by met1 over all of its tap and contacted, connected through licon, li, mcon, met1, via1 and met2 to a label of its net, and enclosing every gate of its device type, or every resistor body for a resistor's ring. A gap of one grid step in the tap opens the ring.
 
 ## Layout
 
@@ -115,8 +122,9 @@ R-C extraction cannot see a missing guard ring, so the project checks its rings 
 | --- | --- |
 | `hodemir/kits/` | one module a kit: devices, models, passives, layers, rules, grid, finger widths and table grids |
 | `hodemir/sizing/` | design choices and targets, the operating point and small-signal figures from the tables, the procedure and its report |
-| `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, matched pair, guard ring, MIM array, via stack) and the cells |
+| `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, matched pair, guard ring, MIM array, via stack, poly resistor) and the cells |
 | `hodemir/checks/` | the guard-ring check |
+| `hodemir/extraction.py` | reads the tail capacitance of the extracted input pair for the sizing report |
 | `designs/` | design choices per block and kit |
 | `signoff/` | sign-off configurations, locked limits copies and the pending list |
 | `xschem/` | committed schematics and symbols |

@@ -1,4 +1,4 @@
-<!-- Written by 'hodemir size --kit sky130' from designs/opamp_sky130.toml, the limits file and the lookup tables. Do not edit. -->
+<!-- Written by 'hodemir size --kit sky130' from designs/opamp_sky130.toml, the limits file and the lookup tables, and again by 'hodemir report --kit sky130' with the extracted cells. Do not edit. -->
 
 # Sizing of the SKY130 amplifier
 
@@ -38,7 +38,7 @@ The window target is held by the follower's output error, as the window bench me
 
 At the crossing of the slow process, the lowest temperature and the lowest supply, these rows of the specification are missed. The crossing is not a sign-off corner, so the sizing lists them and does not size for them:
 
-- slow_cold: unity-gain frequency 4.298 MHz misses the specification's 5 MHz
+- slow_cold: unity-gain frequency 4.297 MHz misses the specification's 5 MHz
 
 ## Amplifier
 
@@ -134,12 +134,12 @@ The crossing slow_cold is ss at the lowest temperature and supply of the limits 
 | phase margin (deg) | 69.1 | 75.1 | 61.1 | 68.8 |
 | supply current (uA) | 123.6 | 122.7 | 124.2 | 105.7 |
 | window low edge (V) | 0.236 | 0.268 | 0.212 | 0.265 |
-| window high edge (V) | 1.291 | 1.188 | 1.337 | 0.968 |
-| load natural frequency, or mirror pole of a plain load (MHz) | 53.9 | 41.4 | 69.8 | 28.3 |
+| window high edge (V) | 1.306 | 1.183 | 1.361 | 0.986 |
+| load natural frequency, or mirror pole of a plain load (MHz) | 54.0 | 41.5 | 70.0 | 28.4 |
 | load damping | 1.08 | 1.08 | 1.08 | 1.10 |
 | systematic offset (mV) | -1.24 | -1.42 | -1.12 | -1.02 |
 | \|systematic\| + 3 sigma (mV) | 6.15 | 6.33 | 5.83 | 5.50 |
-| step overshoot (%) | 0.0 | 0.0 | 6.0 | 0.3 |
+| step overshoot (%) | 0.0 | 0.0 | 5.9 | 0.3 |
 | step ringing (mV) | 0.000 | 0.000 | 0.000 | 0.000 |
 
 The crossing slow_cold is ss at the lowest temperature and supply of the limits file. The sizing holds only the window there and lists the rows that it misses.
@@ -149,12 +149,12 @@ The crossing slow_cold is ss at the lowest temperature and supply of the limits 
 | figure | predicted | simulated | tolerance | within |
 | --- | --- | --- | --- | --- |
 | DC gain | 109.23 | 109.36 | 3 dB | yes |
-| unity-gain frequency | 8.013 | 7.908 | 20 % | yes |
-| phase margin | 73.33 | 69.08 | 8 deg | yes |
+| unity-gain frequency | 8.013 | 7.906 | 20 % | yes |
+| phase margin | 73.33 | 69.13 | 8 deg | yes |
 | systematic offset | -1.249 | -1.243 | 1 mV | yes |
 | supply current | 123.54 | 123.56 | 2 % | yes |
-| load natural frequency | 46.45 | 53.85 | 20 % | yes |
-| load damping | 1.083 | 1.079 | 20 % | yes |
+| load natural frequency | 46.45 | 54.04 | 20 % | yes |
+| load damping | 1.083 | 1.082 | 20 % | yes |
 
 ## EMI margins of the schematic
 
@@ -162,8 +162,8 @@ Each cell gives the margin of the amplifier's 100 mV threshold over the referenc
 
 | frequency | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| 100 MHz | 0.50 dB (1503 / 1419) | failed: reference: the search needs more than 20 transients (after 20 transients) | 0.11 dB (1390 / 1372) |
-| 300 MHz | 6.71 dB (3607 / 1666) | at least 12.04 dB (3826 / 957) | failed: reference: the search needs more than 20 transients (after 20 transients) |
+| 100 MHz | 0.51 dB (1505 / 1419) | failed: reference: the search needs more than 20 transients (after 20 transients) | 0.12 dB (1391 / 1372) |
+| 300 MHz | 6.70 dB (3602 / 1666) | at least 12.04 dB (3826 / 957) | failed: reference: the search needs more than 20 transients (after 20 transients) |
 | 1000 MHz | at least 12.04 dB (3471 / 868) | at least 12.04 dB (3302 / 826) | at least 12.04 dB (4000 / 1000) |
 
 ## Predicted figures of the reference
@@ -190,6 +190,16 @@ Each cell gives the margin of the amplifier's 100 mV threshold over the referenc
 | 3 dB corner of the filters in the loop (MHz) | n/a | n/a | n/a |
 
 
+## Tail capacitance of the drawn pair
+
+Sign-off's extraction of input_pair (`signoff extract`) puts this capacitance from the tail to vss. Most of it is the pair's n-well, which sits on the tail. The n-well figure is its drawn area times the area capacitance of the kit's extraction rules, so the rest is wiring. The pair's junctions add nothing here, because the sources and the n-well are both the tail, and the drain junctions tie da and db to the tail, not to vss. The sizing puts no capacitance from the tail to vss, because the tables' loop takes the tail as following the filtered inputs and the schematic has no n-well.
+
+| figure | extracted input_pair | the sizing |
+| --- | --- | --- |
+| tail to vss | 93.8 fF | 0 fF |
+| n-well of the pair | 88.2 fF (735.2 um2) | none |
+| tail-node capacitors CT1, CT2 (tail to the filtered inputs) | | 318 fF, 318 fF |
+
 ## Rounds
 
 - round 1: UGF scale 1.000, p2 scale 1.000, wn scale 1.000, pair gm/ID 15, MP1 L = 1, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: unity-gain frequency 5.49 MHz misses 6.00 MHz by 0.51 MHz; tt: input offset 9.31 mV misses 6.50 mV by 2.81 mV; tt: load natural frequency 31.27 MHz is below 6 times the unity-gain frequency (32.95 MHz); ss_hot: unity-gain frequency 4.22 MHz misses 6.00 MHz by 1.78 MHz; ss_hot: input offset 9.43 mV misses 6.50 mV by 2.93 mV; ss_hot: load natural frequency 23.64 MHz is below 6 times the unity-gain frequency (25.30 MHz); ff_cold: input offset 9.01 mV misses 6.50 mV by 2.51 mV; ff_cold: load natural frequency 41.40 MHz is below 6 times the unity-gain frequency (45.14 MHz); slow_cold: window high edge 0.483 V is 137 mV below 0.620 V
@@ -203,7 +213,7 @@ Each cell gives the margin of the amplifier's 100 mV threshold over the referenc
 - round 1: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 46.45 MHz is below 6 times the unity-gain frequency (47.63 MHz); ss_hot: load natural frequency 35.84 MHz is below 6 times the unity-gain frequency (36.74 MHz); ff_cold: load natural frequency 60.23 MHz is below 6 times the unity-gain frequency (64.71 MHz); slow_cold: window high edge 0.487 V is 133 mV below 0.620 V
 - round 1: UGF scale 1.300, p2 scale 1.100, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: load natural frequency 46.45 MHz is below 6 times the unity-gain frequency (48.08 MHz); ss_hot: load natural frequency 35.84 MHz is below 6 times the unity-gain frequency (37.00 MHz); ff_cold: load natural frequency 60.23 MHz is below 6 times the unity-gain frequency (65.55 MHz); slow_cold: window high edge 0.487 V is 133 mV below 0.620 V
 - simulation round 1: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 1.5, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; tt: input offset 6.71 mV misses 6.50 mV by 0.21 mV; ss_hot: input offset 6.94 mV misses 6.50 mV by 0.44 mV
-- simulation round 2: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; ff_cold: phase margin 59.74 deg misses 60.00 deg by 0.26 deg
+- simulation round 2: UGF scale 1.300, p2 scale 1.000, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; ff_cold: phase margin 59.79 deg misses 60.00 deg by 0.21 deg
 - simulation round 3: UGF scale 1.300, p2 scale 1.100, wn scale 1.112, pair gm/ID 15, MP1 L = 2, MN1 L = 0.5, MN6 L = 0.5, MP7 L = 1; every target holds
 
 ## Notes
