@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 KIT := sky130
-CELLS := input_pair load_mirror filter_resistor nulling_resistor
+CELLS := input_pair load_mirror filter_resistor nulling_resistor pmos_mirror second_stage emi_opamp
 CONFIGS := signoff/opamp_sky130.toml
 
 LIMITS := signoff/opamp_$(KIT).limits.toml
@@ -15,9 +15,9 @@ REPORT := build/$(KIT)/sizing_$(KIT).md
 SCHEMATICS := build/$(KIT)/xschem/emi_opamp.sch
 NETLISTS := build/$(KIT)/netlist/emi_opamp.spice
 
-.PHONY: all tables sizing schematic netlist rewrite-schematics layout report views check-rings test lock clean
+.PHONY: all tables sizing schematic netlist rewrite-schematics layout lef report views check-rings test lock clean
 
-all: sizing layout netlist report
+all: sizing layout lef netlist report
 
 # Python environment, with only what the package and its tests import
 $(STAMP): pyproject.toml
@@ -56,6 +56,10 @@ rewrite-schematics: $(STAMP)
 layout: $(STAMP)
 	$(PY) -m hodemir layout --kit $(KIT)
 
+# LEF abstracts of the drawn cells
+lef: layout
+	$(PY) -m hodemir lef --kit $(KIT)
+
 # The input pair extracted by sign-off's extraction, and the sizing report
 # written again with its tail capacitance
 report: layout
@@ -63,9 +67,10 @@ report: layout
 	$(PY) -m hodemir report --kit $(KIT) --out $(REPORT)
 
 # Copy the generated views that are committed
-views: $(SCHEMATICS) report
-	mkdir -p xschem/$(KIT) doc
+views: $(SCHEMATICS) lef report
+	mkdir -p xschem/$(KIT) lef/$(KIT) doc
 	cp build/$(KIT)/xschem/*.sch build/$(KIT)/xschem/*.sym xschem/$(KIT)/
+	cp build/$(KIT)/lef/*.lef lef/$(KIT)/
 	cp $(REPORT) doc/sizing_$(KIT).md
 
 check-rings: $(STAMP)

@@ -12,12 +12,14 @@ trial sizings on the installed kit models.
 
 On SKY130 the lookup tables, the sizing of the amplifier and its reference
 (steps 1 to 7 and 9 of the plan), the xschem schematics, the benches with the
-EMI benches, and the first four cells are built. The cells input_pair,
-load_mirror, filter_resistor (RF1) and nulling_resistor (RZ) take their sizes
-from the sizing and are clean in DRC, LVS (against xschem's netlists) and
-extraction in ``signoff run``. Figures quoted from the sizing come from the
-report that ``hodemir size --kit sky130`` and ``hodemir report --kit sky130``
-write in every CI run (``doc/sizing_sky130.md``).
+EMI benches, the blocks of the amplifier and its top cell ``emi_opamp`` are
+built. Every block and the top cell are clean in DRC, LVS (against xschem's
+netlists) and extraction in ``signoff run``, and every row of the
+specification is measured on the extracted top cell. Figures quoted from the
+sizing come from the report that ``hodemir size --kit sky130`` and ``hodemir
+report --kit sky130`` write in every CI run (``doc/sizing_sky130.md``), and
+figures of the extracted amplifier from the sign-off run that
+``doc/extracted_sky130.json`` names.
 Every covering test that is not built yet stands in the pending list
 (``signoff/pending``) under the key given.
 
@@ -223,8 +225,10 @@ Findings of the second review
      - serious
      - The sizing adds the predictor's tail capacitance as an include that
        the LVS netlist never contains.
-     - The EMI rows are measured on the schematic until the top cell is
-       extracted, so their margins read high, as the pending list says. The
+     - The EMI rows are measured on the extracted top cell in sign-off, and
+       the sizing report prints the schematic's and the extracted margins
+       side by side, with the extracted tail-to-vss capacitance. At 100 MHz
+       the extraction cost 0.97 dB at tt and 1.47 dB at ff_cold. The
        predictor's tail capacitance is a later issue, held in the pending
        list as brief:predictor_ct.
    * - 17

@@ -32,10 +32,12 @@ def header(kit, corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(kit, corner, deck, netlists, folder, expect, seed=None):
+def run(kit, corner, deck, netlists, folder, expect, seed=None, flat=False):
     """Run a bench deck on the given cell netlists at a corner; return {figure: [values]} of what it printed.
 
-    Every name in expect must be printed at least once as 'name = number'.
+    Every name in expect must be printed at least once as 'name = number'. With
+    flat, the cells are an extracted netlist, whose subcircuits are flattened
+    into names such as xload_b, so the deck's probes into them are renamed so.
     """
     deck = pathlib.Path(deck)
     try:
@@ -48,11 +50,21 @@ def run(kit, corner, deck, netlists, folder, expect, seed=None):
     # Title, models and corner, cells, then the bench itself
     text = "\n".join([lines[0], header(kit, corner, seed).rstrip(),
                       *[f".include {pathlib.Path(path).resolve()}" for path in netlists], *lines[1:]]) + "\n"
+    if flat:
+        text = flatten_probes(text)
     try:
         log = lut.run(text, pathlib.Path(folder), deck.stem)
     except lut.TableError as error:
         raise BenchError(f"{deck.name} at {corner.name}: {error}") from None
     return figures(log, expect, f"{deck.name} at {corner.name}")
+
+
+def flatten_probes(text):
+    """Rename probes into the amplifier's subcircuits (xdut.xload.b) to the flattened names (xdut.xload_b)."""
+    probe = re.compile(r"\b(xdut\.x\w+)\.(\w+)")
+    while probe.search(text):
+        text = probe.sub(r"\1_\2", text)
+    return text
 
 
 def figures(log, expect, where):

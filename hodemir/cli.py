@@ -8,7 +8,8 @@ from hodemir import corners as corner_files
 from hodemir import design as designs
 from hodemir import kits
 
-CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor")
+CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "pmos_mirror", "second_stage",
+         "emi_opamp")
 
 
 def main(argv=None):
@@ -54,18 +55,31 @@ def main(argv=None):
         sub.add_argument("--cell", action="append", help="one cell (default: all)")
         sub.add_argument("--out", help="output folder (default build/KIT/gds or build/KIT/netlist)")
     layout.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
+    abstract = commands.add_parser("lef", help="write the LEF abstracts of the drawn cells")
+    abstract.add_argument("--kit", required=True)
+    abstract.add_argument("--cell", action="append", help="one cell (default: all)")
+    abstract.add_argument("--gds", help="GDS folder (default build/KIT/gds)")
+    abstract.add_argument("--out", help="LEF folder (default build/KIT/lef)")
     netlist.add_argument("--schematics", help="schematic folder (default build/KIT/xschem)")
 
     # Extracted figures and the report that carries them
-    extract = commands.add_parser("extract", help="extract the input pair with sign-off's extraction and keep its tail figures")
+    extract = commands.add_parser("extract", help="extract the input pair with sign-off's extraction and keep its tail "
+                                  "figures")
     extract.add_argument("--kit", required=True)
     extract.add_argument("--config", help="sign-off configuration (default signoff/opamp_KIT.toml)")
     extract.add_argument("--gds", help="GDS folder (default build/KIT/gds)")
     extract.add_argument("--out", help="figures (default build/KIT/extracted.json)")
+    extracted = commands.add_parser("extracted", help="keep the extracted amplifier's figures from a sign-off run, and "
+                                    "run the slow and cold crossing on its netlist")
+    extracted.add_argument("--kit", required=True)
+    extracted.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
+    extracted.add_argument("--run", help="sign-off run folder (default build/signoff/opamp_KIT)")
+    extracted.add_argument("--out", help="figures (default doc/extracted_KIT.json)")
     report = commands.add_parser("report", help="write the sizing report again, with the extracted figures")
     report.add_argument("--kit", required=True)
     report.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
     report.add_argument("--extracted", help="extracted figures (default build/KIT/extracted.json)")
+    report.add_argument("--signoff-figures", help="figures of the extracted amplifier (default doc/extracted_KIT.json)")
     report.add_argument("--out", help="sizing report (default doc/sizing_KIT.md)")
 
     # Guard rings
@@ -154,6 +168,19 @@ def _layout(arguments):
     return 0
 
 
+def _lef(arguments):
+    from hodemir import schematic
+    from hodemir.layout import lef
+
+    kit = kits.load(arguments.kit)
+    folder = pathlib.Path(arguments.gds or f"build/{arguments.kit}/gds")
+    out = pathlib.Path(arguments.out or f"build/{arguments.kit}/lef")
+    for cell in arguments.cell or CELLS:
+        path = lef.write(kit, folder / f"{cell}.gds", cell, schematic.PORTS[cell], out, f"hodemir lef --kit {kit.NAME}")
+        print(f"lef: {cell} -> {path}")
+    return 0
+
+
 def _extract(arguments):
     from hodemir import extraction
 
@@ -167,6 +194,19 @@ def _extract(arguments):
     return 0
 
 
+def _extracted(arguments):
+    from hodemir import extraction
+
+    kit = kits.load(arguments.kit)
+    corners = corner_files.load(_limits(arguments))
+    run = pathlib.Path(arguments.run or f"build/signoff/opamp_{arguments.kit}")
+    out = pathlib.Path(arguments.out or f"doc/extracted_{arguments.kit}.json")
+    extraction.summary(kit, [corner.name for corner in corners], corner_files.slow_cold(corners), run, out,
+                       pathlib.Path(f"build/{arguments.kit}/extracted_runs"))
+    print(f"extracted: {out}")
+    return 0
+
+
 def _report(arguments):
     import json
 
@@ -175,13 +215,15 @@ def _report(arguments):
     kits.load(arguments.kit)
     sizing = pathlib.Path(arguments.sizing or f"build/{arguments.kit}/sizing.json")
     extracted = pathlib.Path(arguments.extracted or f"build/{arguments.kit}/extracted.json")
-    for path in (sizing, extracted):
+    signoff = pathlib.Path(arguments.signoff_figures or f"doc/extracted_{arguments.kit}.json")
+    needed = ((sizing, "make sizing"), (extracted, "make report"), (signoff, f"hodemir extracted --kit {arguments.kit}"))
+    for path, command in needed:
         if not path.is_file():
-            raise designs.DesignError(f"no {path}; run 'make sizing' and 'make report' to build it")
+            raise designs.DesignError(f"no {path}; run '{command}' to build it")
     out = pathlib.Path(arguments.out or f"doc/sizing_{arguments.kit}.md")
     result = json.loads(sizing.read_text())
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report.render(result, json.loads(extracted.read_text())))
+    out.write_text(report.render(result, json.loads(extracted.read_text()), json.loads(signoff.read_text())))
     print(f"report: {out}")
     return 0
 
@@ -205,5 +247,5 @@ def _check_rings(arguments):
     return 0
 
 
-COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout,
-            "extract": _extract, "report": _report, "emi": _emi, "check-rings": _check_rings}
+COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout, "lef": _lef,
+            "extract": _extract, "extracted": _extracted, "report": _report, "emi": _emi, "check-rings": _check_rings}

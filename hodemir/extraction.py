@@ -1,5 +1,6 @@
 # Extracted figures of the drawn cells
 
+import datetime
 import json
 import pathlib
 import re
@@ -103,5 +104,86 @@ def write(kit, config, gds_folder, out):
     figures = {"generator": f"hodemir extract --kit {kit.NAME}", "input_pair": tail(kit, gds, netlist)}
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    out.write_text(json.dumps(figures, indent=1) + "\n")
+    return figures
+
+
+# Figures of the extracted amplifier, from a sign-off run
+
+EMI_BENCHES = ("emi_100mhz", "emi_300mhz", "emi_1000mhz")
+CROSSING_BENCHES = {
+    "window": ("low_v", "high_v"),
+    "loop": ("gain_db", "ugf_mhz", "pm_deg"),
+    "load": ("load_fn_mhz", "load_zeta"),
+    "step": ("overshoot_pct", "ringing_mv"),
+}
+EMI_FIGURES = ("threshold_mv", "reference_mv", "margin_db")
+
+
+def signoff_margins(run, corners):
+    """{bench: {corner: figures}} of the EMI benches in a sign-off run folder, from each command's log.
+
+    A bench that failed at a corner gives {"error": its message}; a log that is
+    missing, or holds neither the figures nor a failure, ends in ExtractionError.
+    """
+    found = {}
+    for bench in EMI_BENCHES:
+        for corner in corners:
+            path = pathlib.Path(run) / "spec" / bench / corner / "command.log"
+            if not path.is_file():
+                raise ExtractionError(f"no log {path}; run 'signoff run' on the configuration first")
+            text = path.read_text()
+            failure = re.search(r"^emi: FAIL .*$", text, re.MULTILINE)
+            if failure:
+                found.setdefault(bench, {})[corner] = {"error": failure.group(0)}
+                continue
+            figures = {}
+            for name in EMI_FIGURES:
+                match = re.search(rf"^{name} = ([-+\d.eE]+)$", text, re.MULTILINE)
+                if match is None:
+                    raise ExtractionError(f"{path}: no {name} and no failure")
+                figures[name] = float(match.group(1))
+            figures["bound"] = "the margin is a lower bound" in text
+            found.setdefault(bench, {})[corner] = figures
+    return found
+
+
+def crossing(kit, corner, netlist, folder, bench_folder="benches"):
+    """Run the window, loop, load and step benches at one corner on a netlist, one after another. Return their figures."""
+    from hodemir import benches
+
+    figures = {}
+    for bench, expect in CROSSING_BENCHES.items():
+        try:
+            values = benches.run(kit, corner, pathlib.Path(bench_folder) / f"{bench}.sp", [netlist],
+                                 pathlib.Path(folder) / bench, expect, flat=True)
+        except benches.BenchError as error:
+            raise ExtractionError(f"the {bench} bench at {corner.name} on {netlist}: {error}") from None
+        figures.update({name: round(values[name][0], 4) for name in expect})
+        print(f"extracted: {bench} at {corner.name} gives " + ", ".join(f"{name} {figures[name]:g}" for name in expect))
+    return figures
+
+
+def summary(kit, corners, crossing_corner, run, out, folder):
+    """Write the figures of the extracted amplifier: its EMI margins and tail capacitance from a sign-off run, and the
+    slow and cold crossing on the extracted netlist."""
+    run = pathlib.Path(run)
+    netlist = run / "netlists" / "emi_opamp.spice"
+    capacitance = capacitances(netlist, "emi_opamp").get(("tail", "vss"))
+    if capacitance is None:
+        raise ExtractionError(f"{netlist}: no capacitance from tail to vss in emi_opamp")
+    report = run / "report.json"
+    if not report.is_file():
+        raise ExtractionError(f"no {report}; run 'signoff run' on the configuration first")
+    verdict = json.loads(report.read_text()).get("verdict")
+    when = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    figures = {
+        "generator": f"hodemir extracted --kit {kit.NAME}, from the sign-off run of {when} in {run} (SIGNOFF {verdict})",
+        "emi": signoff_margins(run, corners),
+        "tail_vss_ff": round(capacitance * 1e15, 2),
+        "crossing": {"corner": crossing_corner.name, "figures": crossing(kit, crossing_corner, netlist, folder)},
+    }
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(figures, indent=1) + "\n")
     return figures

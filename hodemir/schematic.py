@@ -14,7 +14,8 @@ class SchematicError(designs.DesignError):
     pass
 
 
-CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "emi_opamp", "reference")
+CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "pmos_mirror", "second_stage", "emi_opamp",
+         "reference")
 
 # Ports of each cell in netlist order, with their pin direction
 PORTS = {
@@ -22,6 +23,9 @@ PORTS = {
     "load_mirror": [("a", "inout"), ("c", "inout"), ("casc", "in"), ("vdd", "inout"), ("vss", "inout")],
     "filter_resistor": [("inp", "inout"), ("inp_f", "inout"), ("vss", "inout")],
     "nulling_resistor": [("c", "inout"), ("cz", "inout"), ("vss", "inout")],
+    "pmos_mirror": [("ibias", "inout"), ("tail", "out"), ("casc", "out"), ("out", "out"), ("vdd", "inout"),
+                    ("vss", "inout")],
+    "second_stage": [("c", "in"), ("casc", "in"), ("out", "out"), ("vss", "inout")],
     "emi_opamp": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
     "reference": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
 }
@@ -72,6 +76,8 @@ def write(sizing, folder="build/sky130/xschem"):
         "load_mirror": _load_mirror(amplifier),
         "filter_resistor": [_resistor(amplifier, "RF1", "inp", "inp_f")],
         "nulling_resistor": [_resistor(amplifier, "RZ", "c", "cz")],
+        "pmos_mirror": _pmos_mirror(amplifier),
+        "second_stage": _second_stage(amplifier),
         "emi_opamp": _emi_opamp(amplifier),
         "reference": _reference(reference),
     }
@@ -300,8 +306,24 @@ def _load_mirror(block):
     ]
 
 
+def _pmos_mirror(block):
+    return [
+        [_mos(block, "MPB", "ibias", "ibias", "vdd", "vdd"), _mos(block, "MPT", "tail", "ibias", "vdd", "vdd"),
+         _mos(block, "MPC", "casc", "ibias", "vdd", "vdd"), _mos(block, "MP7", "out", "ibias", "vdd", "vdd")],
+        _dummies(block, "DP", "MP7", "vdd"),
+    ]
+
+
+def _second_stage(block):
+    return [
+        [_mos(block, "MN6", "x", "c", "vss", "vss"), _mos(block, "MN6C", "out", "casc", "x", "vss"),
+         _mos(block, "MNC", "casc", "casc", "nd", "vss"), _mos(block, "MND", "nd", "casc", "vss", "vss")],
+        _dummies(block, "DN", "MN6", "vss"),
+    ]
+
+
 def _bias_and_output(block):
-    """Bias, second stage and compensation, shared by emi_opamp and reference."""
+    """Bias, second stage and compensation as flat devices, for the reference."""
     return [
         [_mos(block, "MPB", "ibias", "ibias", "vdd", "vdd"), _mos(block, "MPT", "tail", "ibias", "vdd", "vdd"),
          _mos(block, "MPC", "casc", "ibias", "vdd", "vdd"), _mos(block, "MNC", "casc", "casc", "nd", "vss"),
@@ -319,11 +341,15 @@ def _emi_opamp(block):
         [_subcell("input_pair", "xpair", {"inp": "inp_f", "inn": "inn_f", "tail": "tail", "da": "a", "db": "c",
                                            "vss": "vss"})],
         [_subcell("load_mirror", "xload", {"a": "a", "c": "c", "casc": "casc", "vdd": "vdd", "vss": "vss"})],
-    ] + _bias_and_output(block) + [
+        [_subcell("pmos_mirror", "xmirror", {"ibias": "ibias", "tail": "tail", "casc": "casc", "out": "out", "vdd": "vdd",
+                                             "vss": "vss"})],
+        [_subcell("second_stage", "xstage", {"c": "c", "casc": "casc", "out": "out", "vss": "vss"})],
+        _resistor(block, "RZ", "c", "cz"),
+        _mim(block, "CC", "cz", "out"),
         _mim(block, "CF1", "inp_f", "vss"),
         _mim(block, "CF2", "inn_f", "vss"),
-        _mim(block, "CT1", "inp_f", "tail"),
-        _mim(block, "CT2", "inn_f", "tail"),
+        _mim(block, "CT1", "tail", "inp_f"),
+        _mim(block, "CT2", "tail", "inn_f"),
     ]
 
 

@@ -92,7 +92,8 @@ def test_tail_capacitance_matches_the_well_by_hand(extracted):
     # Work the well's share from its drawn boxes: 120 aF/um2 of n-well over substrate
     well_um2 = extraction.well_area_um2(KIT, gds, "input_pair")
     hand_ff = well_um2 * 0.120
-    print(f"extraction: tail to vss {figures['tail_vss_ff']:.1f} fF, n-well {well_um2:.1f} um2 gives {hand_ff:.1f} fF by hand")
+    print(f"extraction: tail to vss {figures['tail_vss_ff']:.1f} fF, n-well {well_um2:.1f} um2 gives {hand_ff:.1f} fF "
+          "by hand")
     assert figures["well_ff"] == pytest.approx(hand_ff, abs=0.01)
     assert hand_ff <= figures["tail_vss_ff"] <= 1.2 * hand_ff
 
@@ -111,3 +112,89 @@ def test_figures_are_written_with_their_generator(extracted, tmp_path, monkeypat
     stored = json.loads((tmp_path / "extracted.json").read_text())
     print(f"extraction: stored {stored}")
     assert stored == figures and stored["generator"] == "hodemir extract --kit sky130"
+
+
+# Figures of the extracted amplifier from a sign-off run
+LOGS = {
+    "tt": "# transient: ...\nthreshold_mv = 1345.95\nreference_mv = 1419.35\nmargin_db = -0.461\nruns = 32\n",
+    "ss_hot": "emi: FAIL at 100 MHz, corner ss_hot: reference: the search needs more than 20 transients\n",
+    "ff_cold": "note: no crossing up to 3470.51 mV, the margin is a lower bound\nthreshold_mv = 3470.51\n"
+               "reference_mv = 867.63\nmargin_db = 12.041\n",
+}
+
+
+def signoff_run(root, logs=LOGS, skip=()):
+    """A stand-in of a sign-off run folder with the EMI benches' logs."""
+    for bench in extraction.EMI_BENCHES:
+        for corner, text in logs.items():
+            if (bench, corner) in skip:
+                continue
+            path = root / "spec" / bench / corner / "command.log"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    return root
+
+
+def test_margins_are_read_from_each_log(tmp_path):
+    found = extraction.signoff_margins(signoff_run(tmp_path), ["tt", "ss_hot", "ff_cold"])
+    print(f"extraction: 100 MHz margins {found['emi_100mhz']}")
+    assert found["emi_100mhz"]["tt"] == {"threshold_mv": 1345.95, "reference_mv": 1419.35, "margin_db": -0.461,
+                                         "bound": False}
+    assert found["emi_100mhz"]["ss_hot"] == {"error": LOGS["ss_hot"].strip()}
+    assert found["emi_1000mhz"]["ff_cold"]["bound"] is True and found["emi_1000mhz"]["ff_cold"]["margin_db"] == 12.041
+
+
+def test_a_missing_or_garbled_log_fails(tmp_path):
+    run = signoff_run(tmp_path / "missing", skip={("emi_300mhz", "tt")})
+    with pytest.raises(extraction.ExtractionError, match="no log .*emi_300mhz/tt/command.log"):
+        extraction.signoff_margins(run, ["tt", "ss_hot", "ff_cold"])
+    run = signoff_run(tmp_path / "garbled", logs={**LOGS, "tt": "threshold_mv = 1345.95\nreference_mv = 1419.35\n"})
+    with pytest.raises(extraction.ExtractionError, match="no margin_db and no failure"):
+        extraction.signoff_margins(run, ["tt", "ss_hot", "ff_cold"])
+    print("extraction: a missing log and a log without its margin are refused")
+
+
+def test_summary_without_a_report_fails(tmp_path):
+    run = signoff_run(tmp_path)
+    netlist = run / "netlists" / "emi_opamp.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt emi_opamp inp inn out ibias vdd vss tail\nC0 tail vss 97f\n.ends\n")
+    with pytest.raises(extraction.ExtractionError, match="no .*report.json"):
+        extraction.summary(KIT, ["tt"], None, run, tmp_path / "out.json", tmp_path / "runs")
+    print("extraction: a run without its report.json is refused")
+
+
+def test_crossing_names_the_bench_that_fails(tmp_path, monkeypatch):
+    from hodemir import benches, corners
+
+    def fake(kit, corner, deck, netlists, folder, expect, **options):
+        if deck.stem == "load":
+            raise benches.BenchError("no load_zeta printed")
+        return {name: [1.0] for name in expect}
+
+    monkeypatch.setattr(benches, "run", fake)
+    corner = corners.slow_cold(corners.load(ROOT / "signoff" / "opamp_sky130.limits.toml"))
+    with pytest.raises(extraction.ExtractionError, match="the load bench at slow_cold"):
+        extraction.crossing(KIT, corner, tmp_path / "emi_opamp.spice", tmp_path)
+    print("extraction: a failed crossing bench is named")
+
+
+def test_committed_crossing_agrees_with_the_schematic():
+    # The crossing on the extracted netlist against step 9's slow_cold on the schematic, a second simulation
+    committed = json.loads((ROOT / "doc" / "extracted_sky130.json").read_text())["crossing"]["figures"]
+    sizing = ROOT / "build" / "sky130" / "sizing.json"
+    schematic_figures = json.loads(sizing.read_text())["simulated"]["slow_cold"]
+    ratio = committed["ugf_mhz"] / schematic_figures["ugf_mhz"]
+    print(f"extraction: slow_cold UGF {committed['ugf_mhz']} MHz extracted against {schematic_figures['ugf_mhz']} MHz "
+          f"on the schematic, window low {committed['low_v']} against {schematic_figures['window_v'][0]} V")
+    assert 0.8 <= ratio <= 1.05
+    assert abs(committed["low_v"] - schematic_figures["window_v"][0]) <= 0.05
+
+
+def test_probes_into_blocks_take_flat_names():
+    from hodemir import benches
+
+    text = "let response = v(xdut.xload.b)\nlet deep = v(xdut.xa.xb.n)\nmeas out = v(xdut.a)\n"
+    flat = benches.flatten_probes(text)
+    print(f"extraction: probes renamed to {flat.split()}")
+    assert flat == "let response = v(xdut.xload_b)\nlet deep = v(xdut.xa_xb_n)\nmeas out = v(xdut.a)\n"

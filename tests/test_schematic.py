@@ -18,18 +18,21 @@ SIZING = ROOT / "tests" / "cases" / "sizing_sky130.json"
 MOS_MODELS = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
-OWN_CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "emi_opamp", "reference")
+OWN_CELLS = ("input_pair", "load_mirror", "filter_resistor", "nulling_resistor", "pmos_mirror", "second_stage", "emi_opamp",
+             "reference")
 
 # Topology as the interface table gives it: MOS (d, g, s, b), capacitors (top, bottom), resistors (from, to)
-BIAS_AND_OUTPUT = {
+PMOS_MIRROR = {
     "MPB": ("ibias", "ibias", "vdd", "vdd"),
     "MPT": ("tail", "ibias", "vdd", "vdd"),
     "MPC": ("casc", "ibias", "vdd", "vdd"),
+    "MP7": ("out", "ibias", "vdd", "vdd"),
+}
+SECOND_STAGE = {
     "MNC": ("casc", "casc", "nd", "vss"),
     "MND": ("nd", "casc", "vss", "vss"),
     "MN6": ("x", "c", "vss", "vss"),
     "MN6C": ("out", "casc", "x", "vss"),
-    "MP7": ("out", "ibias", "vdd", "vdd"),
 }
 TOPOLOGY = {
     "input_pair": {
@@ -70,22 +73,42 @@ TOPOLOGY = {
         "resistors": {"RZ": ("c", "cz")},
         "cells": {},
     },
+    "pmos_mirror": {
+        "block": "amplifier",
+        "ports": ["ibias", "tail", "casc", "out", "vdd", "vss"],
+        "mos": PMOS_MIRROR,
+        "dummies": [("DP", "MP7", ("vdd", "vdd", "vdd", "vdd"))],
+        "capacitors": {},
+        "resistors": {},
+        "cells": {},
+    },
+    "second_stage": {
+        "block": "amplifier",
+        "ports": ["c", "casc", "out", "vss"],
+        "mos": SECOND_STAGE,
+        "dummies": [("DN", "MN6", ("vss", "vss", "vss", "vss"))],
+        "capacitors": {},
+        "resistors": {},
+        "cells": {},
+    },
     "emi_opamp": {
         "block": "amplifier",
         "ports": ["inp", "inn", "out", "ibias", "vdd", "vss"],
-        "mos": BIAS_AND_OUTPUT,
+        "mos": {},
         "dummies": [],
-        "capacitors": {"CF1": ("inp_f", "vss"), "CF2": ("inn_f", "vss"), "CT1": ("inp_f", "tail"),
-                       "CT2": ("inn_f", "tail"), "CC": ("cz", "out")},
+        "capacitors": {"CF1": ("inp_f", "vss"), "CF2": ("inn_f", "vss"), "CT1": ("tail", "inp_f"),
+                       "CT2": ("tail", "inn_f"), "CC": ("cz", "out")},
         "resistors": {"RF1": ("inp", "inp_f"), "RF2": ("inn", "inn_f"), "RZ": ("c", "cz")},
         "cells": {"xpair": ("input_pair", ("inp_f", "inn_f", "tail", "a", "c", "vss")),
-                  "xload": ("load_mirror", ("a", "c", "casc", "vdd", "vss"))},
+                  "xload": ("load_mirror", ("a", "c", "casc", "vdd", "vss")),
+                  "xmirror": ("pmos_mirror", ("ibias", "tail", "casc", "out", "vdd", "vss")),
+                  "xstage": ("second_stage", ("c", "casc", "out", "vss"))},
     },
     "reference": {
         "block": "reference",
         "ports": ["inp", "inn", "out", "ibias", "vdd", "vss"],
         "mos": {"MP1": ("a", "inn", "tail", "tail"), "MP2": ("c", "inp", "tail", "tail"),
-                "MN1": ("a", "a", "vss", "vss"), "MN4": ("c", "a", "vss", "vss"), **BIAS_AND_OUTPUT},
+                "MN1": ("a", "a", "vss", "vss"), "MN4": ("c", "a", "vss", "vss"), **PMOS_MIRROR, **SECOND_STAGE},
         "dummies": [],
         "capacitors": {"CC": ("cz", "out")},
         "resistors": {"RZ": ("c", "cz")},
@@ -301,7 +324,7 @@ def test_own_subcircuits_carry_no_multiplier(built):
     own = [(name, params) for name, _, model, params in instances if model in OWN_CELLS]
     kit = {params.get("m") for _, _, model, params in instances if model not in OWN_CELLS}
     print(f"schematic: {len(own)} sub-cell instances, m on kit devices {sorted(kit)}")
-    assert [name for name, _ in own] == ["xpair", "xload"]
+    assert [name for name, _ in own] == ["xpair", "xload", "xmirror", "xstage"]
     assert all("m" not in params for _, params in own)
     assert kit == {"1"}
 
@@ -398,9 +421,9 @@ def test_missing_xschem_fails(built, tmp_path, monkeypatch):
         schematic.netlist(kits.load("sky130"), built / "xschem", tmp_path / "netlist")
 
 
-# Probed nodes, the load's own inside xload
+# Probed nodes, the inner nodes of the load and the second stage inside their cells
 FOLLOWER_NODES = {"a": "xamplifier.a", "b": "xamplifier.xload.b", "c": "xamplifier.c", "casc": "xamplifier.casc",
-                  "nd": "xamplifier.nd", "x": "xamplifier.x", "tail": "xamplifier.tail",
+                  "nd": "xamplifier.xstage.nd", "x": "xamplifier.xstage.x", "tail": "xamplifier.tail",
                   "na": "xamplifier.xload.na", "nc": "xamplifier.xload.nc", "out": "out"}
 FOLLOWER_TOLERANCE_V = 0.01
 

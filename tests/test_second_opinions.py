@@ -14,6 +14,10 @@ SIZING = ROOT / "build" / "sky130" / "sizing.json"
 NETLIST = ROOT / "build" / "sky130" / "netlist" / "emi_opamp.spice"
 
 
+# Nodes of the follower, in the order of the tables' node names
+PROBES = ["xdut.a", "xdut.xload.b", "xdut.c", "xdut.casc", "xdut.xstage.nd", "xdut.xstage.x", "xdut.tail", "out"]
+
+
 def printed(log, names):
     """{name: value} of every 'name = value' line that ngspice printed, failing on any that is missing."""
     values = {}
@@ -73,14 +77,14 @@ def test_sized_operating_point_matches_the_schematic():
         f"ibias ibias 0 {sizing['ibias_ua']:g}u",
         ".control",
         "op",
-        *[f"print v({node})" for node in ["xdut.a", "xdut.xload.b", "xdut.c", "xdut.casc", "xdut.nd", "xdut.x", "xdut.tail", "out"]],
+        *[f"print v({node})" for node in PROBES],
         "print -i(vdd)",
         "quit",
         ".endc",
         ".end",
     ]) + "\n"
     log = lut.run(deck, ROOT / "build" / "sky130" / "second_opinion", "operating_point")
-    names = ["v(xdut.a)", "v(xdut.xload.b)", "v(xdut.c)", "v(xdut.casc)", "v(xdut.nd)", "v(xdut.x)", "v(xdut.tail)", "v(out)"]
+    names = [f"v({node})" for node in PROBES]
     simulated = printed(log, names + ["-i(vdd)"])
     for node, name in zip(nodes, names):
         print(f"operating point: {node} {simulated[name]:.4f} V, tables {predicted['nodes_v'][node]:.4f} V")

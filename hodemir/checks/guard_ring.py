@@ -6,27 +6,45 @@ import klayout.db as db
 
 from hodemir.layout.cells import RINGS
 
+# Top cells, whose rings are those of their blocks
+TOP_CELLS = ("emi_opamp",)
+
 # Conductors from tap up to met2, each joined to the next by its cut
 STACK = [("li", "licon"), ("met1", "mcon"), ("met2", "via1")]
 LABELS = ("li", "met1", "met2")
 
 
-def check(kit, gds, cell, rings=None):
+def check(kit, gds, cell, rings=None, inside=None):
     """Return one line for each fault of the cell's rings. An empty list is a pass.
 
     Each ring must be a closed loop of tap of its kind, covered by met1 and
     contacted, on the named net, and with every gate of its device type (nmos,
     pmos) or every resistor body (poly under poly_rs) inside it.
     """
+    # A top cell is checked block by block, each against the rings of the cell it was drawn as
+    if rings is None and cell in TOP_CELLS:
+        failures = []
+        for block, kind in _blocks(cell).items():
+            failures += [f"{cell}/{block}: {line}" for line in check(kit, gds, block, RINGS[kind], inside=cell)]
+        return failures
+
     rings = RINGS.get(cell) if rings is None else rings
     if not rings:
         return [f"{cell}: no guard ring is listed for this cell"]
     layout, failures = _read(gds)
     if failures:
         return failures
-    top = next((c for c in layout.top_cells() if c.name == cell), None)
-    if top is None:
-        return [f"{gds}: no top cell named {cell}"]
+    if inside is None:
+        top = next((c for c in layout.top_cells() if c.name == cell), None)
+        if top is None:
+            return [f"{gds}: no top cell named {cell}"]
+    else:
+        parent = next((c for c in layout.top_cells() if c.name == inside), None)
+        if parent is None:
+            return [f"{gds}: no top cell named {inside}"]
+        top = layout.cell(cell)
+        if top is None or top.cell_index() not in set(parent.each_child_cell()):
+            return [f"{gds}: {inside} holds no block {cell}"]
 
     # Layers
     def region(name):
@@ -75,6 +93,13 @@ def check(kit, gds, cell, rings=None):
         elif found_net.lower() != net.lower():
             failures.append(f"ring {name} ({kind} on {net}) is on net {found_net}")
     return failures
+
+
+def _blocks(cell):
+    """{block cell: the cell whose rings it holds} of a top cell."""
+    from hodemir.layout import top
+
+    return top.BLOCK_RINGS
 
 
 def _read(gds):

@@ -95,6 +95,15 @@ LAYERS = {
     "text": (83, 44),
 }
 
+# LEF layers of the metals: name in LAYERS -> name in the kit's technology LEF
+LEF_LAYERS = {
+    "li": "li1",
+    "met1": "met1",
+    "met2": "met2",
+    "met3": "met3",
+    "met4": "met4",
+}
+
 # Implant that marks each device and tap type
 IMPLANT = {"nmos": "nsdm", "pmos": "psdm", "ptap": "psdm", "ntap": "nsdm"}
 

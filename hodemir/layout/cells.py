@@ -19,6 +19,8 @@ RINGS = {
     "load_mirror": [("load_ptap", "ptap", "vss", "nmos")],
     "filter_resistor": [("filter_ptap", "ptap", "vss", "resistor")],
     "nulling_resistor": [("nulling_ptap", "ptap", "vss", "resistor")],
+    "pmos_mirror": [("mirror_ntap", "ntap", "vdd", "pmos"), ("mirror_ptap", "ptap", "vss", "pmos")],
+    "second_stage": [("stage_ptap", "ptap", "vss", "nmos")],
 }
 
 PORTS = {
@@ -26,17 +28,27 @@ PORTS = {
     "load_mirror": ["a", "c", "casc", "vdd", "vss"],
     "filter_resistor": ["inp", "inp_f", "vss"],
     "nulling_resistor": ["c", "cz", "vss"],
+    "pmos_mirror": ["ibias", "tail", "casc", "out", "vdd", "vss"],
+    "second_stage": ["c", "casc", "out", "vss"],
 }
 
 
 def build(design, cell):
     """Return a klayout.db layout holding the named cell."""
+    from hodemir.layout import blocks
+
     builders = {"input_pair": input_pair, "load_mirror": load_mirror,
-                "filter_resistor": resistor.filter_resistor, "nulling_resistor": resistor.nulling_resistor}
-    if cell not in builders:
-        raise designs.DesignError(f"no cell '{cell}'; cells are {', '.join(builders)}")
+                "filter_resistor": resistor.filter_resistor, "nulling_resistor": resistor.nulling_resistor,
+                "pmos_mirror": blocks.pmos_mirror, "second_stage": blocks.second_stage}
+    if cell != "emi_opamp" and cell not in builders:
+        raise designs.DesignError(f"no cell '{cell}'; cells are {', '.join([*builders, 'emi_opamp'])}")
     layout = new_layout(design.kit)
-    builders[cell](Canvas(design.kit, layout, cell), design)
+    if cell == "emi_opamp":
+        from hodemir.layout import top
+
+        top.emi_opamp(Canvas(design.kit, layout, cell), design)
+    else:
+        builders[cell](Canvas(design.kit, layout, cell), design)
     return layout
 
 
@@ -70,17 +82,18 @@ def input_pair(canvas, design):
     # Substrate ring on vss outside the well
     ptap = prim.guard_ring(canvas, "ptap", _grow(well, WELL_TO_RING))
 
-    # Tracks, each tail track tied to both sides of the well ring
+    # Tracks, each tail track tied to both sides of the well ring, and the strip and gate tracks carried out
+    # over the rings to the left edge
     ends = _extents(row)
     for net, y in strip_tracks.items():
-        x0, x1 = (ntap[0], ntap[2]) if net == "tail" else ends[("strip", net)]
-        prim.track(canvas, "met2", y, x0, x1)
+        prim.track(canvas, "met2", y, ptap[0], ntap[2] if net == "tail" else ends[("strip", net)][1])
     for net, y in gate_tracks.items():
-        x0, x1 = (ntap[0], ntap[2]) if net == "tail" else ends[("gate", net)]
+        x0, x1 = (ntap[0], ntap[2]) if net == "tail" else (ptap[0], ends[("gate", net)][1])
         prim.track(canvas, "met2", y, x0, x1)
     for y in (strip_tracks["tail"], gate_tracks["tail"]):
         prim.ring_tie(canvas, ntap, y, "left")
         prim.ring_tie(canvas, ntap, y, "right")
+    vss = prim.ring_exit(canvas, ptap)
 
     # Port labels
     for net in ("da", "db", "tail"):
@@ -88,6 +101,10 @@ def input_pair(canvas, design):
     for net in ("inp", "inn"):
         canvas.label("met2", net, ends[("gate", net)][0] + 0.2, gate_tracks[net])
     canvas.label("met1", "vss", ptap[0] + prim.RING_WIDTH / 2, (ptap[1] + ptap[3]) / 2)
+    exits = {net: [strip_tracks[net]] for net in ("da", "db", "tail")}
+    exits.update({net: [gate_tracks[net]] for net in ("inp", "inn")})
+    exits["vss"] = [vss]
+    return prim.Block(ptap, exits)
 
 
 def load_mirror(canvas, design):
@@ -139,12 +156,14 @@ def load_mirror(canvas, design):
     content = (row.box[0], min(row.box[1], *(p[1] for p in plates)), max(p[2] for p in plates), max(row.box[3], *(p[3] for p in plates)))
     ring = prim.guard_ring(canvas, "ptap", _grow(content, CLEARANCE))
 
-    # Tracks, vss tied to the left side of the ring
+    # Tracks, vss tied to the left side of the ring, and the ports' tracks carried out over the ring to the left edge
+    outward = {("strip", "a"), ("strip", "c"), ("strip", "vdd"), ("gate", "casc")}
     for (kind, net), (x0, x1) in sorted(ends.items()):
         tracks = strip_tracks if kind == "strip" else gate_tracks
         if net == "vss":
-            x0 = ring[0]
             prim.ring_tie(canvas, ring, tracks[net], "left")
+        if net == "vss" or (kind, net) in outward:
+            x0 = ring[0]
         prim.track(canvas, "met2", tracks[net], x0, x1)
 
     # Port labels, node b for the benches, na and nc to name the cascode sources in extracted netlists
@@ -152,6 +171,9 @@ def load_mirror(canvas, design):
         canvas.label("met2", net, ends[("strip", net)][0] + 0.2, strip_tracks[net])
     canvas.label("met2", "casc", ends[("gate", "casc")][0] + 0.2, gate_tracks["casc"])
     canvas.label("met1", "vss", ring[0] + prim.RING_WIDTH / 2, (ring[1] + ring[3]) / 2)
+    exits = {net: [strip_tracks[net]] for net in ("a", "c", "vdd", "vss")}
+    exits["casc"] = [gate_tracks["casc"]]
+    return prim.Block(ring, exits)
 
 
 def _tracks(nets, start, centred=True):

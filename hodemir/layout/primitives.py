@@ -26,6 +26,18 @@ class Segment:
 
 
 @dataclasses.dataclass
+class Block:
+    """A drawn cell as the top cell sees it: its outer box and the met2 exits on its left edge.
+
+    exits maps each net to the y of the met2 tracks (STRAP wide) that end at
+    the box's left edge, so the top cell can carry them on to its channel.
+    """
+
+    box: tuple
+    exits: dict
+
+
+@dataclasses.dataclass
 class Row:
     box: tuple
     strips: list  # (x, net) of each source or drain strap
@@ -185,6 +197,14 @@ def riser(canvas, x, y0, y1):
     canvas.rect("met1", x - STRAP / 2, low - stub, x + STRAP / 2, high + stub)
     via(canvas, "via1", x, y0)
     via(canvas, "via1", x, y1)
+
+
+def ring_exit(canvas, ring, end=0.16):
+    """A via1 on a ring's bottom left corner and a met2 stub from it to the ring's left edge. Return its y."""
+    y = round(ring[1] + RING_WIDTH / 2, 6)
+    ring_tie(canvas, ring, y, "left")
+    track(canvas, "met2", y, ring[0], round(ring[0] + RING_WIDTH / 2 + end, 6))
+    return y
 
 
 def guard_ring(canvas, kind, box, width=RING_WIDTH):

@@ -97,14 +97,14 @@ def _ceil(canvas, value):
 # Cells
 
 
-def filter_resistor(canvas, design):
-    """RF1 from inp to inp_f inside a p-tap ring on vss."""
-    _ringed(canvas, design, "RF1", "inp", "inp_f")
+def filter_resistor(canvas, design, name="RF1", start="inp", end="inp_f"):
+    """RF1 from inp to inp_f inside a p-tap ring on vss, or another resistor of the design between other nets."""
+    return _ringed(canvas, design, name, start, end)
 
 
 def nulling_resistor(canvas, design):
     """RZ from c to cz inside a p-tap ring on vss."""
-    _ringed(canvas, design, "RZ", "c", "cz")
+    return _ringed(canvas, design, "RZ", "c", "cz")
 
 
 def _sizes(design, name):
@@ -134,3 +134,14 @@ def _ringed(canvas, design, name, start, end):
     for net, (a, b, c, d) in zip((start, end), resistor.ends):
         canvas.label("met1", net, canvas.snap((a + c) / 2), canvas.snap((b + d) / 2))
     canvas.label("met1", "vss", canvas.snap(ring[0] + prim.RING_WIDTH / 2), canvas.snap((ring[1] + ring[3]) / 2))
+
+    # Exits on met2 from both ends to the ring's left edge, a quarter of the head apart in height so that two ends
+    # on one side of the resistor keep their tracks apart
+    exits = {}
+    for net, (a, b, c, d), share in zip((start, end), resistor.ends, (0.25, 0.75)):
+        x, y = canvas.snap((a + c) / 2), canvas.snap(b + share * (d - b))
+        prim.via(canvas, "via1", x, y)
+        prim.track(canvas, "met2", y, ring[0], round(x + prim.STRAP / 2 + 0.03, 6))
+        exits[net] = [y]
+    exits["vss"] = [prim.ring_exit(canvas, ring)]
+    return prim.Block(ring, exits)

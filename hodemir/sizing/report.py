@@ -24,21 +24,21 @@ ROLES = {
 }
 
 
-def write(result, json_path, report_path, extracted=None):
+def write(result, json_path, report_path, extracted=None, signoff=None):
     """Write the sizing result and its report. Nothing is written when either cannot be formed."""
-    text = render(result, extracted)
+    text = render(result, extracted, signoff)
     data = json.dumps(result, indent=1, sort_keys=True) + "\n"
     for path, content in ((pathlib.Path(json_path), data), (pathlib.Path(report_path), text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(content)
 
 
-def render(result, extracted=None):
+def render(result, extracted=None, signoff=None):
     kit = result["kit"]
     targets = result["targets"]
     lines = [
         f"<!-- Written by 'hodemir size --kit {kit}' from designs/opamp_{kit}.toml, the limits file and the lookup tables,"
-        f" and again by 'hodemir report --kit {kit}' with the extracted cells. Do not edit. -->",
+        f" and again by 'hodemir report --kit {kit}' with the extracted cells and doc/extracted_{kit}.json. Do not edit. -->",
         "",
         f"# Sizing of the {kit.upper()} amplifier",
         "",
@@ -117,8 +117,12 @@ def render(result, extracted=None):
         lines += comparison(result["corners"], result["simulated"])
     if "emi" in result:
         lines += emi_table(result["emi"], order)
+    if signoff is not None:
+        lines += extracted_emi_table(result.get("emi", {}), signoff, order)
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
-    lines += parasitics_table(extracted, result["amplifier"])
+    lines += parasitics_table(extracted, result["amplifier"], signoff)
+    if signoff is not None:
+        lines += crossing_table(signoff["crossing"], result["targets"])
 
     # Rounds and notes
     lines += ["## Rounds", ""]
@@ -247,7 +251,7 @@ def emi_table(margins, order):
     return lines + [""]
 
 
-def parasitics_table(extracted, amplifier):
+def parasitics_table(extracted, amplifier, signoff=None):
     """The tail's capacitance to vss in the extracted input pair, beside what the sizing puts there."""
     lines = ["## Tail capacitance of the drawn pair", ""]
     if extracted is None:
@@ -263,9 +267,62 @@ def parasitics_table(extracted, amplifier):
               "| figure | extracted input_pair | the sizing |", "| --- | --- | --- |",
               f"| tail to vss | {pair['tail_vss_ff']:.1f} fF | 0 fF |",
               f"| n-well of the pair | {pair['well_ff']:.1f} fF ({pair['well_um2']:.1f} um2) | none |"]
+    if signoff is not None:
+        lines.append(f"| tail to vss in the extracted emi_opamp (sign-off's netlist) | {signoff['tail_vss_ff']:.1f} fF"
+                     " | 0 fF |")
     if tail_caps:
         lines.append(f"| tail-node capacitors CT1, CT2 (tail to the filtered inputs) | | "
                      + ", ".join(f"{value:.0f} fF" for value in tail_caps) + " |")
+    return lines + [""]
+
+
+def extracted_emi_table(schematic, signoff, order):
+    """The EMI margins of the schematic beside those of the extracted amplifier in a sign-off run."""
+    extracted = signoff["emi"]
+    names = [name for name in order if any(name in corners for corners in extracted.values())]
+    lines = ["## EMI margins after extraction", "",
+             "Each cell gives the schematic's margin from step 9 above, then the extracted amplifier's margin from"
+             f" sign-off's EMI benches, as {signoff['generator']} read them. The reference stays at schematic level in"
+             " both.", "",
+             "| frequency | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
+    for bench in sorted(extracted, key=lambda key: float(key.removeprefix("emi_").removesuffix("mhz"))):
+        megahertz = bench.removeprefix("emi_").removesuffix("mhz")
+        cells = []
+        for name in names:
+            before = schematic.get(name, {}).get(megahertz, {"error": "not run"})
+            after = extracted[bench].get(name, {"error": "not run"})
+            cells.append(f"{_margin(before, before.get('note'))} / {_margin(after, after.get('bound'))}")
+        lines.append(f"| {megahertz} MHz | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def _margin(found, bound):
+    if "error" in found:
+        return "failed"
+    return f"{'at least ' if bound else ''}{found['margin_db']:.2f} dB"
+
+
+def crossing_table(crossing, targets):
+    """The window, loop, load and step benches at the slow and cold crossing on the extracted netlist."""
+    value = crossing["figures"]
+    low, high = targets["window_low_v"], targets["window_high_v"]
+    rows = [
+        ("window low edge (V)", f"{value['low_v']:.3f}", f"at most {low:.3f}", value["low_v"] <= low),
+        ("window high edge (V)", f"{value['high_v']:.3f}", f"at least {high:.3f}", value["high_v"] >= high),
+        ("DC gain (dB)", f"{value['gain_db']:.1f}", "at least 65", value["gain_db"] >= 65),
+        ("unity-gain frequency (MHz)", f"{value['ugf_mhz']:.2f}", "at least 5", value["ugf_mhz"] >= 5),
+        ("phase margin (deg)", f"{value['pm_deg']:.1f}", "at least 55", value["pm_deg"] >= 55),
+        ("load damping", f"{value['load_zeta']:.2f}", "0.7 to 1.4", 0.7 <= value["load_zeta"] <= 1.4),
+        ("load natural frequency (MHz)", f"{value['load_fn_mhz']:.1f}", "none", True),
+        ("step overshoot (%)", f"{value['overshoot_pct']:.1f}", "none", True),
+        ("step ringing (mV)", f"{value['ringing_mv']:.3f}", "at most 1", value["ringing_mv"] <= 1.0),
+    ]
+    lines = ["## Slow and cold crossing on the extracted netlist", "",
+             f"The window, loop, load and step benches ran once at {crossing['corner']} (ss, the lowest temperature and"
+             " supply of the limits file) on sign-off's extracted netlist, outside CI. The crossing is not a sign-off"
+             " corner, so a row that misses here is listed in signoff/pending and not sized for.", "",
+             "| figure | extracted | specification | holds |", "| --- | --- | --- | --- |"]
+    lines += [f"| {name} | {text} | {limit} | {'yes' if holds else 'no'} |" for name, text, limit, holds in rows]
     return lines + [""]
 
 

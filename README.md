@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the first four cells are built.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -14,7 +14,9 @@ On SKY130 the tables, the sizing of the amplifier and its unhardened reference w
 | `load_mirror` | the 4-transistor load MN1 to MN4 with the matched cascodes MN1C and MN4C, C1 on node a and C2 on node b as MIM arrays, inside a p-tap ring on vss | a, c, casc, vdd, vss |
 | `filter_resistor` | the filter resistor RF1 from inp to inp_f, res_high_po segments inside a p-tap ring on vss | inp, inp_f, vss |
 | `nulling_resistor` | the nulling resistor RZ from c to cz, res_high_po segments inside a p-tap ring on vss | c, cz, vss |
-| `emi_opamp` | schematic only: filter, tail-node capacitors, the two cells above, bias, cascoded second stage and Miller compensation | inp, inn, out, ibias, vdd, vss |
+| `pmos_mirror` | MPB (the ibias diode), the tail source MPT, the cascode-bias source MPC and the second-stage load MP7 in an n-well on vdd, an n-tap ring on vdd and a p-tap ring on vss | ibias, tail, casc, out, vdd, vss |
+| `second_stage` | MN6 and its cascode MN6C, and the cascode bias MNC over MND, inside a p-tap ring on vss | c, casc, out, vss |
+| `emi_opamp` | the top cell: RF1, RF2, CF1, CF2, CT1, CT2, the pair, the PMOS mirror, the load, the second stage, RZ and CC, each a block of its own | inp, inn, out, ibias, vdd, vss |
 | `reference` | schematic only: the unhardened reference of equal supply current | inp, inn, out, ibias, vdd, vss |
 
 Node b of the load is labelled in its cell, so a bench can probe it. Every device is a whole number of 5 um fingers, and the schematic gives the same finger count (`nf`) as the layout draws. The pair and MN1 with MN4 are each drawn as one row of two-finger units, each unit a drain strip between two source strips, in the order A B B A, so both devices of a row have one drain strip for every two fingers and the dummies at the ends sit between source strips. MN4 may differ from MN1, and its extra units are placed symmetrically about the row's centre, an odd one at the centre itself.
@@ -44,7 +46,9 @@ make test   # runs the tests and every sign-off configuration, as CI does
 | `build/sky130/gds/` | layouts |
 | `build/sky130/extracted.json` | the extracted tail capacitance of `input_pair` |
 
-The schematics and the sizing report are also committed, in `xschem/sky130/` and `doc/sizing_sky130.md`. After a change that moves them, run `make views` and commit the copies. Sign-off checks that the committed views equal the ones just built.
+The schematics, the LEF abstracts and the sizing report are also committed, in `xschem/sky130/`, `lef/sky130/` and `doc/sizing_sky130.md`. After a change that moves them, run `make views` and commit the copies. Sign-off checks that the committed views equal the ones just built.
+
+The sizing report also shows figures of the extracted amplifier that only a sign-off run gives: the EMI margins beside those of the schematic, the tail's capacitance to vss and the slow and cold crossing. After a change that moves them, run `signoff run signoff/opamp_sky130.toml`, then `hodemir extracted --kit sky130` (a few minutes, outside CI), and commit `doc/extracted_sky130.json` with the report that `make views` then writes. The file names the sign-off run that it was read from.
 
 ## Command line
 
@@ -55,8 +59,10 @@ The schematics and the sizing report are also committed, in `xschem/sky130/` and
 | `hodemir schematic --kit sky130` | writes the xschem schematics and symbols from the sizing result |
 | `hodemir netlist --kit sky130` | runs xschem on the schematics and writes their SPICE netlists |
 | `hodemir layout --kit sky130` | draws every cell from the sizing result |
+| `hodemir lef --kit sky130` | writes the LEF abstract of every drawn cell: its size, a pin on the metal under each port's label, and every other metal as obstruction |
 | `hodemir extract --kit sky130` | extracts `input_pair` with `signoff extract` and keeps its tail-to-vss capacitance and n-well area |
 | `hodemir report --kit sky130` | writes the sizing report again from the stored result, with the extracted figures (`make report` runs both) |
+| `hodemir extracted --kit sky130` | after a sign-off run, keeps the extracted amplifier's EMI margins and tail capacitance and runs the slow and cold crossing on its extracted netlist, into `doc/extracted_sky130.json` (outside CI) |
 | `hodemir emi --kit sky130 --frequency F` | the EMI threshold bench of the amplifier against its reference |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 
@@ -90,7 +96,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 
 The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 20 transients, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header.
 
-Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml`. Until the top cell is drawn, every row is measured on the schematic.
+Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml`. Every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level.
 
 ## Sign-off
 
@@ -106,15 +112,21 @@ The configuration plants three faults, each a patch in `tests/faults/` that sign
 
 | fault | patch | must fail |
 | --- | --- | --- |
-| `no_guard_ring` | deletes the p-tap ring around the load from the layout generator | the guard-ring check |
-| `no_tail_cap` | leaves CT1 and CT2 out of the schematic writer | the 100 MHz EMI margin |
-| `half_filter_r` | puts a second, equal chain beside RF1 and RF2 in the schematic writer | the 100 MHz EMI margin |
+| `no_guard_ring` | deletes the p-tap ring around the load from the layout generator, in load_mirror and so in the top cell | the guard-ring check |
+| `no_tail_cap` | leaves CT1 and CT2 out of the schematic writer and the top cell | the 100 MHz EMI margin |
+| `half_filter_r` | puts a second, equal resistor beside RF1 and RF2 in the schematic writer and the top cell | the 100 MHz EMI margin |
+
+`tests/faults/make_patches.py` writes the patches from the present sources, and a test fails when a committed patch differs from what it writes.
 
 A fault can only be judged where its row passes without it, so a fault whose row already fails stands in the pending list with the clean margins.
 
+## Top cell
+
+`emi_opamp` places its blocks in one column, from the bottom RF1, RF2, CF1, CF2, CT1, CT2, the pair, the PMOS mirror, the load, the second stage, RZ and CC, 1.5 um apart. Each block carries every net that it shares with the rest of the amplifier on a met2 track to its left edge. Beside the column runs a channel of met3 lines, one a net, and each track goes on to its net's line and up a via stack. The ports are labelled on their lines. The pair and the PMOS mirror each have their own n-well inside their own rings, and the MIM arrays and the resistors lie clear of both. CT1 and CT2 have their top plates on the tail, so that the bottom plates' capacitance to the substrate falls on the filtered inputs rather than on the tail.
+
 ## Guard-ring check
 
-R-C extraction cannot see a missing guard ring, so the project checks its rings itself. `hodemir check-rings` reads the GDS and requires every ring that the cell lists to be a closed loop of tap of its kind (p-tap outside the n-well, or n-tap inside it), covered by met1 over all of its tap and contacted, connected through licon, li, mcon, met1, via1 and met2 to a label of its net, and enclosing every gate of its device type, or every resistor body for a resistor's ring. A gap of one grid step in the tap opens the ring.
+R-C extraction cannot see a missing guard ring, so the project checks its rings itself. `hodemir check-rings` reads the GDS and requires every ring that the cell lists to be a closed loop of tap of its kind (p-tap outside the n-well, or n-tap inside it), covered by met1 over all of its tap and contacted, connected through licon, li, mcon, met1, via1 and met2 to a label of its net, and enclosing every gate of its device type, or every resistor body for a resistor's ring. A gap of one grid step in the tap opens the ring. For `emi_opamp` the check runs on each block inside the top cell, against the rings of the cell that the block was drawn as.
 
 ## Layout
 
@@ -122,12 +134,13 @@ R-C extraction cannot see a missing guard ring, so the project checks its rings 
 | --- | --- |
 | `hodemir/kits/` | one module a kit: devices, models, passives, layers, rules, grid, finger widths and table grids |
 | `hodemir/sizing/` | design choices and targets, the operating point and small-signal figures from the tables, the procedure and its report |
-| `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, matched pair, guard ring, MIM array, via stack, poly resistor) and the cells |
+| `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, matched pair, guard ring, MIM array, via stack, poly resistor), the cells and blocks, the top cell and the LEF writer |
 | `hodemir/checks/` | the guard-ring check |
-| `hodemir/extraction.py` | reads the tail capacitance of the extracted input pair for the sizing report |
+| `hodemir/extraction.py` | reads the extracted tail capacitance, and the extracted amplifier's figures from a sign-off run, for the sizing report |
 | `designs/` | design choices per block and kit |
 | `signoff/` | sign-off configurations, locked limits copies and the pending list |
 | `xschem/` | committed schematics and symbols |
+| `lef/` | committed LEF abstracts |
 | `benches/` | ngspice benches |
-| `doc/` | the sizing report and the design-review table |
+| `doc/` | the sizing report, the figures of the extracted amplifier and the design-review table |
 | `tests/` | pytest, planted cases in `cases/`, fault patches in `faults/` |

@@ -1,4 +1,4 @@
-<!-- Written by 'hodemir size --kit sky130' from designs/opamp_sky130.toml, the limits file and the lookup tables, and again by 'hodemir report --kit sky130' with the extracted cells. Do not edit. -->
+<!-- Written by 'hodemir size --kit sky130' from designs/opamp_sky130.toml, the limits file and the lookup tables, and again by 'hodemir report --kit sky130' with the extracted cells and doc/extracted_sky130.json. Do not edit. -->
 
 # Sizing of the SKY130 amplifier
 
@@ -166,6 +166,16 @@ Each cell gives the margin of the amplifier's 100 mV threshold over the referenc
 | 300 MHz | 6.70 dB (3602 / 1666) | at least 12.04 dB (3826 / 957) | failed: reference: the search needs more than 20 transients (after 20 transients) |
 | 1000 MHz | at least 12.04 dB (3471 / 868) | at least 12.04 dB (3302 / 826) | at least 12.04 dB (4000 / 1000) |
 
+## EMI margins after extraction
+
+Each cell gives the schematic's margin from step 9 above, then the extracted amplifier's margin from sign-off's EMI benches, as hodemir extracted --kit sky130, from the sign-off run of 2026-12-24 04:46 UTC in build/signoff/opamp_sky130 (SIGNOFF OPEN) read them. The reference stays at schematic level in both.
+
+| frequency | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| 100 MHz | 0.51 dB / -0.46 dB | failed / failed | 0.12 dB / -1.35 dB |
+| 300 MHz | 6.70 dB / 6.22 dB | at least 12.04 dB / at least 12.04 dB | failed / failed |
+| 1000 MHz | at least 12.04 dB / at least 12.04 dB | at least 12.04 dB / at least 12.04 dB | at least 12.04 dB / at least 12.04 dB |
+
 ## Predicted figures of the reference
 
 | figure | tt | ss_hot | ff_cold |
@@ -196,9 +206,26 @@ Sign-off's extraction of input_pair (`signoff extract`) puts this capacitance fr
 
 | figure | extracted input_pair | the sizing |
 | --- | --- | --- |
-| tail to vss | 93.8 fF | 0 fF |
+| tail to vss | 94.1 fF | 0 fF |
 | n-well of the pair | 88.2 fF (735.2 um2) | none |
+| tail to vss in the extracted emi_opamp (sign-off's netlist) | 97.7 fF | 0 fF |
 | tail-node capacitors CT1, CT2 (tail to the filtered inputs) | | 318 fF, 318 fF |
+
+## Slow and cold crossing on the extracted netlist
+
+The window, loop, load and step benches ran once at slow_cold (ss, the lowest temperature and supply of the limits file) on sign-off's extracted netlist, outside CI. The crossing is not a sign-off corner, so a row that misses here is listed in signoff/pending and not sized for.
+
+| figure | extracted | specification | holds |
+| --- | --- | --- | --- |
+| window low edge (V) | 0.267 | at most 0.380 | yes |
+| window high edge (V) | 0.954 | at least 0.620 | yes |
+| DC gain (dB) | 111.3 | at least 65 | yes |
+| unity-gain frequency (MHz) | 4.02 | at least 5 | no |
+| phase margin (deg) | 67.6 | at least 55 | yes |
+| load damping | 1.09 | 0.7 to 1.4 | yes |
+| load natural frequency (MHz) | 24.8 | none | yes |
+| step overshoot (%) | 1.1 | none | yes |
+| step ringing (mV) | 0.000 | at most 1 | yes |
 
 ## Rounds
 
