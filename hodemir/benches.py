@@ -1,10 +1,9 @@
 # Bench runs of the sizing
 
-import os
 import pathlib
 import re
 
-from hodemir import lut
+from hodemir import kits, lut
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -15,18 +14,10 @@ class BenchError(RuntimeError):
 
 def header(kit, corner, seed=None):
     """Models at the corner's process and passive corner, its temperature, vdd and parameters, and a mismatch seed."""
-    section = corner.process + ("_mm" if seed is not None else "")
-    library = pathlib.Path(os.path.expandvars(kit.MODEL_LIBRARY))
-    lines = list(_section(library, section))
-
-    # The kit pairs its passive corners with typical transistors only, so they are swapped in here
-    if corner.res != "typ" or corner.cap != "typ":
-        text = "\n".join(lines)
-        if "res_nom" not in text or "cap_nom" not in text:
-            raise BenchError(f"section {section} of {library} names no passive corner to replace")
-        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
-        lines = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}").split("\n")
-
+    try:
+        lines = list(kit.model_cards(corner, mismatch=seed is not None))
+    except kits.ModelError as error:
+        raise BenchError(str(error)) from None
     lines += [f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in corner.params]
     return "\n".join(lines) + "\n"
@@ -53,7 +44,7 @@ def run(kit, corner, deck, netlists, folder, expect, seed=None, flat=False):
     if flat:
         text = flatten_probes(text)
     try:
-        log = lut.run(text, pathlib.Path(folder), deck.stem)
+        log = lut.run(text, pathlib.Path(folder), deck.stem, kit)
     except lut.TableError as error:
         raise BenchError(f"{deck.name} at {corner.name}: {error}") from None
     return figures(log, expect, f"{deck.name} at {corner.name}")
@@ -81,22 +72,3 @@ def figures(log, expect, where):
     if missing:
         raise BenchError(f"{where}: the bench printed no {', '.join(missing)}")
     return found
-
-
-def _section(path, name):
-    """The cards of a model library's section, with whole paths, and the sections that it calls written out."""
-    try:
-        text = path.read_text()
-    except OSError:
-        raise BenchError(f"{path}: the kit's model library cannot be read") from None
-    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise BenchError(f"{path}: no section {name}")
-    for line in match[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from _section(path.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {path.parent / words[1]}"
-        elif line.startswith("."):
-            yield line

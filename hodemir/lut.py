@@ -14,6 +14,8 @@ import zipfile
 
 import numpy as np
 
+from hodemir import kits
+
 FORMAT = "hodemir-lut-1"
 TYPES = ("nmos", "pmos")
 
@@ -21,10 +23,6 @@ TYPES = ("nmos", "pmos")
 # overlaps: cgs, cgd and cgb are the gate's to each terminal, cdd is the whole
 # drain node, cdb and csb are the junctions of drain and source to bulk.
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "cdb", "csb")
-
-# BSIM4 outputs saved for each finger
-OUTPUTS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "capbd", "capbs",
-           "cgso", "cgdo", "cgbo")
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 TIME_LIMIT_MINUTES = 15
@@ -46,6 +44,7 @@ def build(kit, corners, folder, jobs=2):
     """Sweep every corner in its own ngspice process and write folder/KIT/CORNER.npz for each."""
     _settings(kit)
     _library(kit)
+    _compiled_models(kit)
     if shutil.which("ngspice") is None:
         raise TableError("ngspice is not on PATH")
     out = pathlib.Path(folder) / kit.NAME
@@ -310,17 +309,20 @@ class Table:
 def fingerprint(kit, corner):
     """Hash of the deck, the table format and the size and time of every model file the deck loads."""
     text = deck(kit, corner)
-    library, section = _library(kit), corner.process
-    stamps = [f"{path} {path.stat().st_size} {path.stat().st_mtime_ns}" for path in _model_files(library, section)]
+    files = [path for library, section in _libraries(kit, corner) for path in _model_files(library, section)]
+    files += _compiled_models(kit)
+    stamps = [f"{path} {path.stat().st_size} {path.stat().st_mtime_ns}" for path in files]
     content = "\n".join([FORMAT, " ".join(QUANTITIES), text, *stamps])
     return f"{FORMAT}:{hashlib.sha256(content.encode()).hexdigest()}"
 
 
 def header(kit, corner):
     """Model and temperature cards of a corner, as the sign-off loads them."""
-    library = _library(kit)
-    _model_files(library, corner.process)
-    return f".lib {library} {corner.process}\n.temp {corner.temp:g}\n"
+    cards = []
+    for library, section in _libraries(kit, corner):
+        _model_files(library, section)
+        cards.append(f".lib {library} {section}\n")
+    return "".join(cards) + f".temp {corner.temp:g}\n"
 
 
 def deck(kit, corner):
@@ -336,14 +338,10 @@ def deck(kit, corner):
     # One finger of each type at each length
     saves = ["v(gate)", "v(drain)"]
     for kind, nodes in (("nmos", "drain gate 0 bulk"), ("pmos", "pdrain pgate 0 pbulk")):
-        width = kit.FINGER_WIDTH_UM[kind]
-        strip = kit.LUT_DIFFUSION_UM
-        area, perimeter = width * strip, 2 * (width + strip)
         for index, length in enumerate(settings["lengths"]):
             instance = _instance(kind, index)
-            lines.append(f"{instance} {nodes} {kit.DEVICES[kind]} w={width:g} l={length:g} nf=1 "
-                         f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-            saves += [_vector(kit, kind, index, output) for output in OUTPUTS]
+            lines.append(kit.finger(instance, nodes, kind, kit.FINGER_WIDTH_UM[kind], length))
+            saves += [kit.vector(instance, kind, output) for output in kit.LUT_OUTPUTS]
     lines += [f".save {name}" for name in saves]
 
     # Sweep Vgs inside Vds once per body bias
@@ -357,11 +355,12 @@ def deck(kit, corner):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, folder, name="deck"):
-    """Run a deck with ngspice in its own folder and start-up file. Returns the log text."""
+def run(deck_text, folder, name="deck", kit=None):
+    """Run a deck with ngspice in its own folder and start-up file, with the kit's compiled models. Returns the log."""
     folder = pathlib.Path(folder)
+    startup = startup_file(kit) if kit is not None else SPICEINIT
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(startup)
     (folder / f"{name}.sp").write_text(deck_text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
@@ -378,6 +377,13 @@ def run(deck_text, folder, name="deck"):
         shown = "; ".join(flagged[:3]) or f"exit code {done.returncode}"
         raise TableError(f"ngspice failed on {folder / name}.sp: {shown[:300]}")
     return log
+
+
+def startup_file(kit):
+    """The ngspice start-up file of a kit, which loads its compiled models by whole path."""
+    # Build the paths from PDK_ROOT alone, because the kit's own .spiceinit
+    # takes them from $PDK, which can name the other kit in the same shell
+    return SPICEINIT + "".join(f"osdi '{path}'\n" for path in _compiled_models(kit))
 
 
 def read_raw(path):
@@ -422,13 +428,13 @@ def _build_corner(kit, corner, out):
         shutil.rmtree(folder)
     text = deck(kit, corner)
     stamp = fingerprint(kit, corner)
-    run(text, folder, "sweep")
+    run(text, folder, "sweep", kit)
 
     # Gather the sweeps into (length, vsb, vds, vgs)
     vgs, vds = _grid(settings["vgs_step"]), _grid(settings["vds_step"])
     lengths, vsbs = settings["lengths"], settings["vsb"]
     raw = {(kind, output): np.zeros((len(lengths), len(vsbs), len(vds), len(vgs)))
-           for kind in TYPES for output in OUTPUTS}
+           for kind in TYPES for output in kit.LUT_OUTPUTS}
     for vsb_index in range(len(vsbs)):
         names, values = read_raw(folder / f"sweep_{vsb_index}.raw")
         columns = {_bare(name): column for column, name in enumerate(names)}
@@ -445,8 +451,8 @@ def _build_corner(kit, corner, out):
 
         for kind in TYPES:
             for index in range(len(lengths)):
-                for output in OUTPUTS:
-                    name = _vector(kit, kind, index, output).lower()
+                for output in kit.LUT_OUTPUTS:
+                    name = kit.vector(_instance(kind, index), kind, output).lower()
                     if name not in columns:
                         raise TableError(f"{folder}: sweep {vsb_index} has no {name}")
                     raw[kind, output][index, vsb_index] = values[:, columns[name]].reshape(len(vds), len(vgs))
@@ -456,7 +462,7 @@ def _build_corner(kit, corner, out):
               "corner": np.array(corner.name), "lengths_um": np.array(lengths), "vgs": vgs, "vds": vds,
               "vsb": np.array(vsbs)}
     for kind in TYPES:
-        for quantity, values in _quantities(raw, kind).items():
+        for quantity, values in kit.lut_quantities(lambda output: raw[kind, output]).items():
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{folder}: {kind} {quantity} holds values that are not finite")
             arrays[f"{kind}.{quantity}"] = values.astype(np.float32)
@@ -470,23 +476,6 @@ def _build_corner(kit, corner, out):
     return path
 
 
-def _quantities(raw, kind):
-    """Stored quantities from the BSIM4 outputs, overlaps added to the intrinsic capacitances."""
-    def get(output):
-        return raw[kind, output]
-    return {
-        "id": get("id"), "gm": get("gm"), "gds": get("gds"), "gmbs": get("gmbs"),
-        "vth": np.abs(get("vth")), "vdsat": np.abs(get("vdsat")),
-        "cgg": get("cgg") + get("cgso") + get("cgdo") + get("cgbo"),
-        "cgs": get("cgso") - get("cgs"),
-        "cgd": get("cgdo") - get("cgd"),
-        "cgb": get("cgbo") - get("cgb"),
-        "cdd": get("cdd") + get("capbd") + get("cgdo"),
-        "cdb": get("capbd"),
-        "csb": get("capbs"),
-    }
-
-
 def _settings(kit):
     try:
         return {"lengths": tuple(float(length) for length in kit.LUT_LENGTHS_UM),
@@ -497,13 +486,25 @@ def _settings(kit):
 
 
 def _library(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TableError("PDK_ROOT is not set, so the model library cannot be found")
-    library = pathlib.Path(kit.MODEL_LIBRARY.replace("$PDK_ROOT", root))
-    if not library.is_file():
-        raise TableError(f"{library}: no such model library")
-    return library
+    return _kit_file(kit.MODEL_LIBRARY, "model library")
+
+
+def _libraries(kit, corner):
+    return [(_kit_file(library, "model library"), section) for library, section in kit.libraries(corner)]
+
+
+def _compiled_models(kit):
+    return [_kit_file(path, "compiled model") for path in kit.OSDI]
+
+
+def _kit_file(path, what):
+    try:
+        path = kits.expand(path)
+    except kits.ModelError as error:
+        raise TableError(str(error)) from None
+    if not path.is_file():
+        raise TableError(f"{path}: no such {what}")
+    return path
 
 
 def _model_files(library, section):
@@ -533,10 +534,6 @@ def _bare(name):
 
 def _instance(kind, index):
     return f"x{kind[0]}{index + 1}"
-
-
-def _vector(kit, kind, index, output):
-    return f"@m.{_instance(kind, index)}.m{kit.DEVICES[kind]}[{output}]"
 
 
 def _grid(step):

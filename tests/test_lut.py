@@ -43,9 +43,9 @@ def table(kit, sign_off, folder):
 
 def copy_of(kit, **changes):
     """A stand-in for the kit module, with some constants changed."""
-    constants = {name: getattr(kit, name) for name in dir(kit) if name.isupper()}
-    constants.update(changes)
-    return types.SimpleNamespace(**constants)
+    members = {name: getattr(kit, name) for name in dir(kit) if not name.startswith("_")}
+    members.update(changes)
+    return types.SimpleNamespace(**members)
 
 
 def simulate_op(kit, corner, instances, folder):

@@ -1,5 +1,10 @@
 # SKY130 1.8 V kit
 
+import os
+import pathlib
+
+from hodemir.kits import ModelError, library_section
+
 NAME = "sky130"
 
 # Models, one library with a section for each process corner
@@ -211,3 +216,70 @@ LUT_VSB_V = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 # Drain and source strip of the swept finger (um from the gate edge). The
 # tables hold the junction capacitances of an unshared finger.
 LUT_DIFFUSION_UM = 0.29
+
+# BSIM4 outputs saved for each finger
+LUT_OUTPUTS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "capbd", "capbs",
+               "cgso", "cgdo", "cgbo")
+
+# Compiled models to load at start-up
+OSDI = ()
+
+
+def libraries(corner):
+    """Model library sections that the lookup tables load at a corner, as (library, section)."""
+    return [(MODEL_LIBRARY, corner.process)]
+
+
+def model_cards(corner, mismatch=False):
+    """Cards of the corner's process section written out, with the passive corner swapped in."""
+    section = corner.process + ("_mm" if mismatch else "")
+    library = pathlib.Path(os.path.expandvars(MODEL_LIBRARY))
+    lines = list(_section(library, section))
+
+    # The kit pairs its passive corners with typical transistors only, so they are swapped in here
+    if corner.res != "typ" or corner.cap != "typ":
+        text = "\n".join(lines)
+        if "res_nom" not in text or "cap_nom" not in text:
+            raise ModelError(f"section {section} of {library} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+        lines = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}").split("\n")
+    return lines
+
+
+def finger(name, nodes, kind, width_um, length_um):
+    """Instance line of one unshared finger."""
+    area, perimeter = width_um * LUT_DIFFUSION_UM, 2 * (width_um + LUT_DIFFUSION_UM)
+    return (f"{name} {nodes} {DEVICES[kind]} w={width_um:g} l={length_um:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def vector(name, kind, output):
+    """ngspice name of one output of the BSIM4 device inside the subcircuit instance name."""
+    return f"@m.{name}.m{DEVICES[kind]}[{output}]"
+
+
+def lut_quantities(get):
+    """Stored quantities from the BSIM4 outputs, overlaps added to the intrinsic capacitances."""
+    return {
+        "id": get("id"), "gm": get("gm"), "gds": get("gds"), "gmbs": get("gmbs"),
+        "vth": abs(get("vth")), "vdsat": abs(get("vdsat")),
+        "cgg": get("cgg") + get("cgso") + get("cgdo") + get("cgbo"),
+        "cgs": get("cgso") - get("cgs"),
+        "cgd": get("cgdo") - get("cgd"),
+        "cgb": get("cgbo") - get("cgb"),
+        "cdd": get("cdd") + get("capbd") + get("cgdo"),
+        "cdb": get("capbd"),
+        "csb": get("capbs"),
+    }
+
+
+def _section(path, name):
+    """The cards of a model library's section, with whole paths, and the sections that it calls written out."""
+    for line in library_section(path, name).split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
