@@ -25,10 +25,12 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $(STAMP)
 
-# Lookup tables, one ngspice process a corner
-tables: $(TABLES)
-$(TABLES): $(STAMP) $(LIMITS) hodemir/lut.py hodemir/corners.py hodemir/kits/$(KIT).py
+# Lookup tables of both kits, one ngspice process a corner
+tables: $(TABLES) build/lut/sg13g2/tt.npz
+$(TABLES): $(STAMP) $(LIMITS) hodemir/lut.py hodemir/corners.py hodemir/kits/__init__.py hodemir/kits/$(KIT).py
 	$(PY) -m hodemir lut --kit $(KIT)
+build/lut/sg13g2/tt.npz: $(STAMP) signoff/opamp_sg13g2.limits.toml hodemir/lut.py hodemir/corners.py hodemir/kits/__init__.py hodemir/kits/sg13g2.py
+	$(PY) -m hodemir lut --kit sg13g2
 
 # Sizing of the amplifier and its reference, with the simulation round of
 # its schematic, and the report

@@ -19,7 +19,8 @@ specification is measured on the extracted top cell. Figures quoted from the
 sizing come from the report that ``hodemir size --kit sky130`` and ``hodemir
 report --kit sky130`` write in every CI run (``doc/sizing_sky130.md``), and
 figures of the extracted amplifier from the sign-off run that
-``doc/extracted_sky130.json`` names.
+``doc/extracted_sky130.json`` names. On SG13G2 the kit module and its lookup
+tables are built.
 Every covering test that is not built yet stands in the pending list
 (``signoff/pending``) under the key given.
 
@@ -70,7 +71,7 @@ Findings of the design review
        fixed (on SG13G2 one sg13_lv_pmos at w = 64u carries 0.13 uA with one
        finger and 22.6 uA with eight).
      - serious
-     - One finger width per device type and kit (5 um on SKY130). The tables
+     - One finger width per device type and kit (5 um on both kits). The tables
        sweep one finger, every device is a whole number of fingers, and the
        schematic writes W = fingers x 5 um with nf = fingers, as the layout
        draws.
@@ -79,8 +80,10 @@ Findings of the design review
        tt; a test that xschem's netlist holds the devices, sizes and finger
        counts of the sizing device by device; and a test that counts the
        drawn gates of each device in the GDS against that netlist, because
-       LVS merges parallel devices. SG13G2 is a later issue, held in the
-       pending list as brief:lut_sg13g2.
+       LVS merges parallel devices. On SG13G2 the tables sweep one 5 um
+       finger too, and tests/test_lut_sg13g2.py holds a 16-finger
+       sg13_lv_nmos and sg13_lv_pmos within 5 % of 16 times the table in ID
+       and gm at tt, and a single 80 um finger out of it.
    * - 4
      - A 2 V search ceiling caps the printable margin at 3.9 dB over a
        reference that first fails near 1.28 V, so every margin row fails.

@@ -35,20 +35,15 @@ PORTS = {
 
 def build(design, cell):
     """Return a klayout.db layout holding the named cell."""
-    from hodemir.layout import blocks
+    from hodemir.layout import blocks, top
 
     builders = {"input_pair": input_pair, "load_mirror": load_mirror,
                 "filter_resistor": resistor.filter_resistor, "nulling_resistor": resistor.nulling_resistor,
-                "pmos_mirror": blocks.pmos_mirror, "second_stage": blocks.second_stage}
-    if cell != "emi_opamp" and cell not in builders:
-        raise designs.DesignError(f"no cell '{cell}'; cells are {', '.join([*builders, 'emi_opamp'])}")
+                "pmos_mirror": blocks.pmos_mirror, "second_stage": blocks.second_stage, "emi_opamp": top.emi_opamp}
+    if cell not in builders:
+        raise designs.DesignError(f"no cell '{cell}'; cells are {', '.join(builders)}")
     layout = new_layout(design.kit)
-    if cell == "emi_opamp":
-        from hodemir.layout import top
-
-        top.emi_opamp(Canvas(design.kit, layout, cell), design)
-    else:
-        builders[cell](Canvas(design.kit, layout, cell), design)
+    builders[cell](Canvas(design.kit, layout, cell), design)
     return layout
 
 

@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module and its lookup tables are built, with the kit's PSP models loaded from its compiled OSDI files.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -27,7 +27,7 @@ Everything that the specification asks for and that is not built yet is listed i
 
 ## Set-up
 
-You need Python 3.11 or newer, ngspice, xschem, the kits under `$PDK_ROOT` (sky130A today), and the `signoff` command, which runs the kit's DRC, LVS, extraction and the benches. These two commands do all the rest:
+You need Python 3.11 or newer, ngspice, xschem, the kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), and the `signoff` command, which runs the kit's DRC, LVS, extraction and the benches. These two commands do all the rest:
 
 ```
 make        # creates .venv, builds the tables, sizes the amplifier and builds every view
@@ -38,7 +38,7 @@ make test   # runs the tests and every sign-off configuration, as CI does
 
 | path | contents |
 | --- | --- |
-| `build/lut/sky130/CORNER.npz` | lookup tables, one file a corner |
+| `build/lut/KIT/CORNER.npz` | lookup tables, one file a corner, for sky130 and sg13g2 |
 | `build/sky130/sizing.json` | the sizing result that both views read |
 | `build/sky130/sizing_sky130.md` | the sizing report |
 | `build/sky130/xschem/` | schematics and symbols |
@@ -54,7 +54,7 @@ The sizing report also shows figures of the extracted amplifier that only a sign
 
 | command | what it does |
 | --- | --- |
-| `hodemir lut --kit sky130` | sweeps one finger of each device type at every corner of the limits file and at the slow and cold crossing, one ngspice process a corner |
+| `hodemir lut --kit sky130` | sweeps one finger of each device type at every corner of the limits file and at the slow and cold crossing, one ngspice process a corner (`--kit sg13g2` for SG13G2) |
 | `hodemir size --kit sky130` | sizes the amplifier and its reference, and writes the sizing result and its report |
 | `hodemir schematic --kit sky130` | writes the xschem schematics and symbols from the sizing result |
 | `hodemir netlist --kit sky130` | runs xschem on the schematics and writes their SPICE netlists |
