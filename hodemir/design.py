@@ -39,12 +39,20 @@ class Capacitor:
 
 
 @dataclasses.dataclass(frozen=True)
+class Resistor:
+    name: str
+    width_um: float
+    segment_length_um: float
+    segments: int
+
+
+@dataclasses.dataclass(frozen=True)
 class Design:
     kit: object
     devices: dict
     capacitors: dict
     dummy_fingers: int
-    resistors: dict = dataclasses.field(default_factory=dict)  # sizing entries, checked where they are drawn
+    resistors: dict = dataclasses.field(default_factory=dict)
 
 
 def read_sizing(path, kit_name=None):
@@ -103,16 +111,26 @@ def from_sizing(sizing, block="amplifier", path="sizing"):
             raise DesignError(f"{path}: {cap_name} needs rows and columns of at least 1 and a unit on grid of at least {kit.RULES['capm.width']} um")
         capacitors[cap_name] = Capacitor(cap_name, rows, columns, unit)
 
+    # Resistors, each a chain of equal segments
+    resistors = {}
+    for res_name, entry in _table(path, data, "resistors").items():
+        segments = entry.get("segments") if isinstance(entry, dict) else None
+        if not isinstance(segments, int) or isinstance(segments, bool) or segments < 1:
+            raise DesignError(f"{path}: {block} {res_name}.segments is missing or below 1")
+        width, length = (_number(path, res_name, entry, key) for key in ("width_um", "segment_length_um"))
+        if width <= 0 or length <= 0:
+            raise DesignError(f"{path}: {block} {res_name} needs a positive width_um and segment_length_um")
+        resistors[res_name] = Resistor(res_name, width, length, segments)
+
     dummy = sizing.get("dummy_fingers")
     if not isinstance(dummy, int) or isinstance(dummy, bool) or dummy < 1:
         raise DesignError(f"{path}: dummy_fingers is missing or below 1")
-    resistors = data.get("resistors")
-    return Design(kit, devices, capacitors, dummy, dict(resistors) if isinstance(resistors, dict) else {})
+    return Design(kit, devices, capacitors, dummy, resistors)
 
 
 def require(design, names, what="device"):
-    """Return the named entries, or end with the first one missing."""
-    table = design.devices if what == "device" else design.capacitors
+    """Return the named entries (devices, or a capacitor or resistor), or end with the first one missing."""
+    table = {"device": design.devices, "capacitor": design.capacitors, "resistor": design.resistors}[what]
     missing = [name for name in names if name not in table]
     if missing:
         raise DesignError(f"the design has no {what} {', '.join(missing)}")

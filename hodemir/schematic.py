@@ -200,20 +200,8 @@ def _block(sizing, block):
     """Return the checked Design of one block, its resistors (width_um, length_um, segments) and an empty set
     that collects the names placed."""
     design = designs.from_sizing(sizing, block)
-
-    # Check the resistors, which the Design leaves out
-    resistors = {}
-    table = sizing[block].get("resistors")
-    if not isinstance(table, dict) or not table:
-        raise designs.DesignError(f"sizing: no [resistors.NAME] tables in '{block}'")
-    for name, entry in table.items():
-        segments = entry.get("segments") if isinstance(entry, dict) else None
-        if not isinstance(segments, int) or isinstance(segments, bool) or segments < 1:
-            raise designs.DesignError(f"sizing: {block} {name}.segments is missing or below 1")
-        sizes = [entry.get(key) for key in ("width_um", "segment_length_um")]
-        if not all(isinstance(size, (int, float)) and not isinstance(size, bool) and size > 0 for size in sizes):
-            raise designs.DesignError(f"sizing: {block} {name} needs a positive width_um and segment_length_um")
-        resistors[name] = (float(sizes[0]), float(sizes[1]), segments)
+    resistors = {name: (entry.width_um, entry.segment_length_um, entry.segments)
+                 for name, entry in design.resistors.items()}
     return design, resistors, set()
 
 

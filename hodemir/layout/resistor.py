@@ -107,21 +107,9 @@ def nulling_resistor(canvas, design):
     return _ringed(canvas, design, "RZ", "c", "cz")
 
 
-def _sizes(design, name):
-    """The width_um, segment_length_um and segments of one resistor of the design."""
-    entry = design.resistors.get(name)
-    if not isinstance(entry, dict):
-        raise designs.DesignError(f"the design has no resistor {name}")
-    width, length, segments = (entry.get(key) for key in ("width_um", "segment_length_um", "segments"))
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in (width, length)):
-        raise designs.DesignError(f"{name} needs a positive width_um and segment_length_um")
-    if not isinstance(segments, int) or isinstance(segments, bool) or segments < 1:
-        raise designs.DesignError(f"{name}.segments is missing or below 1")
-    return float(width), float(length), segments
-
-
 def _ringed(canvas, design, name, start, end):
-    resistor = poly_resistor(canvas, *_sizes(design, name))
+    entry, = designs.require(design, [name], "resistor")
+    resistor = poly_resistor(canvas, entry.width_um, entry.segment_length_um, entry.segments)
 
     # Ring clear of the resistor's implant by an implant space, beyond the poly.9 space to tap
     rule = canvas.rule
