@@ -30,10 +30,12 @@ PORTS = {
     "reference": [("inp", "in"), ("inn", "in"), ("out", "out"), ("ibias", "inout"), ("vdd", "inout"), ("vss", "inout")],
 }
 
-# Kit setup for xschem: rc file, PDK variant and the resistor model
+# Kit setup for xschem: rc file, PDK variant, symbol library, resistor model and netlist format
 XSCHEM = {
-    "sky130": {"rcfile": "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc", "pdk": "sky130A",
-               "resistor": "sky130_fd_pr__res_high_po"},
+    "sky130": {"rcfile": "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc", "pdk": "sky130A", "library": "sky130_fd_pr",
+               "resistor": "sky130_fd_pr__res_high_po", "lvs_netlist": 1},
+    "sg13g2": {"rcfile": "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc", "pdk": "ihp-sg13g2", "library": "sg13g2_pr",
+               "resistor": "rppd", "lvs_netlist": 0},
 }
 
 VERSION = "xschem version=3.4.7 file_version=1.2"
@@ -42,12 +44,20 @@ AUTO_NET = re.compile(r"\snet\d+(\s|$)")
 HEADER = "* {cell}, written by 'hodemir schematic --kit {kit}' from the sizing result"
 PIN_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
-# Pin positions of the kit symbols, unrotated
+# Pin positions of the kit symbols, unrotated. The SG13G2 rppd has no body pin but a body property.
 PINS = {
-    "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-    "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
-    "mim": {"c0": (0, -30), "c1": (0, 30)},
-    "resistor": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+    "sky130": {
+        "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+        "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+        "mim": {"c0": (0, -30), "c1": (0, 30)},
+        "resistor": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+    },
+    "sg13g2": {
+        "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+        "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+        "mim": {"c0": (0, -30), "c1": (0, 30)},
+        "resistor": {"P": (0, -30), "M": (0, 30)},
+    },
 }
 
 # The bulk label sits at the end of a short wire, clear of the size texts beside the MOS symbols
@@ -122,7 +132,10 @@ def netlist(kit, folder="build/sky130/xschem", out="build/sky130/netlist", cells
     with tempfile.TemporaryDirectory(prefix="hodemir_xschem_") as scratch:
         scratch = pathlib.Path(scratch)
         (scratch / "home" / ".xschem").mkdir(parents=True)
-        environment = dict(os.environ, HOME=str(scratch / "home"), PDK=XSCHEM[kit.NAME]["pdk"])
+
+        # The SG13G2 xschemrc takes its symbol path and its DRC and menu scripts from $PDK, which a shell
+        # may set to the other kit, and its netlist folder from $PWD, so both are set for this run.
+        environment = dict(os.environ, HOME=str(scratch / "home"), PWD=str(scratch), PDK=XSCHEM[kit.NAME]["pdk"])
         for cell in cells:
             texts[cell] = _run_xschem(command, folder, cell, scratch, environment)
 
@@ -151,10 +164,13 @@ def xschem_command(kit, folder):
     if re.search(r"[{}\s\\]", str(folder)):
         raise SchematicError(f"{folder}: the schematic folder must not hold spaces, braces or backslashes")
 
-    # Take the LVS format of the kit symbols (W, L, nf and m only) and make the top a subcircuit.
-    # The kit's xschemrc opens TCP port 2022 for bespice, which is cleared to let runs overlap.
-    settings = ("set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1; "
-                f"append XSCHEM_LIBRARY_PATH :{folder}")
+    # Make the top a subcircuit. The SKY130 symbols take their LVS format (W, L, nf and m only), while
+    # the SG13G2 symbols keep their simulation format, because their LVS format writes M, C and R cards
+    # that ngspice cannot match to the kit's subcircuit models.
+    # The SKY130 xschemrc opens TCP port 2022 for bespice, which is cleared to let runs overlap.
+    lvs_netlist = XSCHEM[kit.NAME]["lvs_netlist"]
+    settings = (f"set undo_type memory; set bespice_listen_port {{}}; set lvs_netlist {lvs_netlist}; "
+                f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{folder}")
     return ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", settings]
 
 
@@ -226,10 +242,16 @@ def _mos(block, name, drain, gate, source, bulk):
 
 
 def _transistor(design, name, kind, width_um, length_um, fingers, nets):
-    model = design.kit.DEVICES[kind].split("__", 1)[1]
+    kit_name = design.kit.NAME
+    symbol, model = _kit_symbol(kit_name, design.kit.DEVICES[kind])
+    if kit_name == "sg13g2":
+        properties = [("name", name), ("l", f"{_size(length_um)}u"), ("w", f"{_size(width_um)}u"),
+                      ("ng", str(fingers)), ("m", "1"), ("model", model), ("spiceprefix", "X")]
+        # Name the pins in capitals, as the SG13G2 symbols do
+        return (symbol, kind, properties, {pin.upper(): net for pin, net in nets.items()})
     properties = [("name", name), ("L", _size(length_um)), ("W", _size(width_um)), ("nf", str(fingers)),
                   ("mult", "1"), ("model", model), ("spiceprefix", "X")]
-    return (_kit_symbol(design.kit.DEVICES[kind]), kind, properties, nets)
+    return (symbol, kind, properties, nets)
 
 
 def _dummies(block, prefix, like, source):
@@ -246,27 +268,38 @@ def _mim(block, name, top, bottom):
     design, _, placed = block
     (capacitor,) = designs.require(design, [name], "capacitor")
     placed.add(name)
-    model = design.kit.DEVICES["mim"]
-    size = _size(capacitor.unit_um)
-    return [(_kit_symbol(model), "mim",
-             [("name", f"{name}_{index + 1}"), ("model", model.split("__", 1)[1]), ("W", size), ("L", size),
-              ("MF", "1"), ("spiceprefix", "X")],
-             {"c0": top, "c1": bottom})
+    symbol, model = _kit_symbol(design.kit.NAME, design.kit.DEVICES["mim"])
+    if design.kit.NAME == "sg13g2":
+        size = _metres(capacitor.unit_um)
+        properties = [("model", model), ("w", size), ("l", size), ("m", "1"), ("spiceprefix", "X")]
+    else:
+        size = _size(capacitor.unit_um)
+        properties = [("model", model), ("W", size), ("L", size), ("MF", "1"), ("spiceprefix", "X")]
+    return [(symbol, "mim", [("name", f"{name}_{index + 1}")] + properties, {"c0": top, "c1": bottom})
             for index in range(capacitor.units)]
 
 
 def _resistor(block, name, start, end, body="vss"):
-    """Segments in series from start to end, each its own instance. The symbol lists pin M first."""
+    """Segments in series from start to end, each its own instance. The SKY130 symbol lists pin M first,
+    the SG13G2 rppd pin P."""
     design, resistors, placed = block
     if name not in resistors:
         raise designs.DesignError(f"the design has no resistor {name}")
     placed.add(name)
     width_um, length_um, segments = resistors[name]
-    model = XSCHEM[design.kit.NAME]["resistor"]
+    symbol, model = _kit_symbol(design.kit.NAME, XSCHEM[design.kit.NAME]["resistor"])
     nodes = [start] + [f"{name.lower()}_{index + 1}" for index in range(segments - 1)] + [end]
-    return [(_kit_symbol(model), "resistor",
+
+    # Write the rppd without bends, its body on the property
+    if design.kit.NAME == "sg13g2":
+        return [(symbol, "resistor",
+                 [("name", f"{name}_{index + 1}"), ("w", _metres(width_um)), ("l", _metres(length_um)),
+                  ("model", model), ("body", body), ("b", "0"), ("m", "1"), ("spiceprefix", "X")],
+                 {"P": nodes[index], "M": nodes[index + 1]})
+                for index in range(segments)]
+    return [(symbol, "resistor",
              [("name", f"{name}_{index + 1}"), ("W", _size(width_um)), ("L", _size(length_um)),
-              ("model", model.split("__", 1)[1]), ("spiceprefix", "X"), ("mult", "1")],
+              ("model", model), ("spiceprefix", "X"), ("mult", "1")],
              {"M": nodes[index], "P": nodes[index + 1], "B": body})
             for index in range(segments)]
 
@@ -275,14 +308,22 @@ def _subcell(cell, name, nets):
     return (f"{cell}.sym", cell, [("name", name)], nets)
 
 
-def _kit_symbol(model):
-    library, symbol = model.split("__", 1)
-    return f"{library}/{symbol}.sym"
+def _kit_symbol(kit_name, model):
+    """Symbol path of a kit device and its model property, which the SKY130 symbols prefix with the library."""
+    library = XSCHEM[kit_name]["library"]
+    name = model.removeprefix(f"{library}__")
+    return f"{library}/{name}.sym", name
 
 
 def _size(value_um):
     """Print a size on the 1 nm grid without trailing zeros."""
     return f"{round(value_um, 3):.3f}".rstrip("0").rstrip(".")
+
+
+def _metres(value_um):
+    """Print a size in metres, as the SG13G2 templates of the MIM and rppd do, so that their C and R texts
+    evaluate in xschem."""
+    return f"{_size(value_um)}e-6"
 
 
 # Cells
@@ -431,10 +472,11 @@ def _schematic_text(kit_name, cell, rows):
             for column, (symbol, kind, properties, nets) in enumerate(row):
                 x = DEVICE_X + column * COLUMN_PITCH
                 lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{_properties(properties)}}}")
-                pins = PINS[kind] if kind in PINS else _cell_pins(kind)
+                pins = PINS[kit_name][kind] if kind in PINS[kit_name] else _cell_pins(kind)
                 for pin, net in nets.items():
                     pin_x, pin_y = pins[pin]
-                    label_x, label_y = BULK_LABEL[kind] if pin == "b" and kind in BULK_LABEL else (pin_x, pin_y)
+                    bulk = pin.lower() == "b" and kind in BULK_LABEL
+                    label_x, label_y = BULK_LABEL[kind] if bulk else (pin_x, pin_y)
                     if (label_x, label_y) != (pin_x, pin_y):
                         lines.append(f"N {x + pin_x} {y + pin_y} {x + label_x} {y + label_y} {{lab={net}}}")
                     labels += 1
