@@ -1,0 +1,271 @@
+# SG13G2 xschem schematics and their netlists
+
+import copy
+import json
+import pathlib
+import re
+
+import pytest
+
+from hodemir import benches, corners, design, kits, lut, schematic
+from tests.test_schematic import OWN_CELLS, TOPOLOGY, compare, parse
+
+ROOT = pathlib.Path(__file__).parents[1]
+SIZING = ROOT / "tests" / "cases" / "sizing_sg13g2.json"
+LIMITS = ROOT / "signoff" / "opamp_sg13g2.limits.toml"
+
+MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MIM_MODEL = "cap_cmim"
+RESISTOR_MODEL = "rppd"
+
+# Least cmim side and rppd width (um), from the kit's sg13g2_tech.json (cmim_minLW, rppd_minW)
+MIM_MIN_UM = 1.14
+RPPD_MIN_WIDTH_UM = 0.5
+
+
+@pytest.fixture(scope="module")
+def kit():
+    """The SG13G2 kit, with the MIM rule that design.from_sizing reads.
+
+    from_sizing checks every MIM unit against the kit's capm.width, which the
+    SG13G2 kit module does not list, so the cmim least side is set here for the
+    run of this file and taken away after it.
+    """
+    module = kits.load("sg13g2")
+    with pytest.MonkeyPatch.context() as patch:
+        if "capm.width" not in getattr(module, "RULES", {}):
+            patch.setattr(module, "RULES", {**getattr(module, "RULES", {}), "capm.width": MIM_MIN_UM}, raising=False)
+        yield module
+
+
+def load():
+    return json.loads(SIZING.read_text())
+
+
+def size(value):
+    return round(float(value), 6)
+
+
+def micrometres(text):
+    """A netlist size in um: the MOS sizes end in u, the MIM and rppd sizes are in metres."""
+    if text.endswith("u"):
+        return size(text[:-1])
+    return size(float(text) * 1e6)
+
+
+def build(sizing, folder, kit, cells=None):
+    schematic.write(sizing, folder / "xschem")
+    return schematic.netlist(kit, folder / "xschem", folder / "netlist", cells)
+
+
+@pytest.fixture(scope="module")
+def built(kit, tmp_path_factory):
+    """Every cell written and netlisted from a shell whose PDK names the SKY130 kit."""
+    folder = tmp_path_factory.mktemp("schematic_sg13g2")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK", "sky130A")
+        paths = build(design.read_sizing(SIZING, "sg13g2"), folder, kit)
+    print(f"\nschematic: sg13g2 netlisted {', '.join(path.name for path in paths)} with PDK=sky130A")
+    return folder
+
+
+def expected(sizing, cell):
+    """Devices of one cell as the sizing and the topology give them."""
+    topology = TOPOLOGY[cell]
+    block = sizing[topology["block"]]
+    table = {}
+
+    # Transistors and dummies, w the whole width over ng fingers
+    for name, nets in topology["mos"].items():
+        device = block["devices"][name]
+        table[name] = ("mos", MOS_MODELS[device["type"]], nets, size(device["width_um"]), size(device["length_um"]),
+                       device["fingers"], 1)
+    for prefix, like, nets in topology["dummies"]:
+        device = block["devices"][like]
+        for index in range(2 * sizing["dummy_fingers"]):
+            table[f"{prefix}{index + 1}"] = ("mos", MOS_MODELS[device["type"]], nets, size(device["finger_width_um"]),
+                                             size(device["length_um"]), 1, 1)
+
+    # Capacitor units and unbent resistor segments
+    for name, nets in topology["capacitors"].items():
+        capacitor = block["capacitors"][name]
+        unit = size(capacitor["unit_um"])
+        table[name] = ("mim", [nets], capacitor["units"], [(unit, unit, 1)])
+    for name, (start, end) in topology["resistors"].items():
+        resistor = block["resistors"][name]
+        table[name] = ("resistor", start, end, ["vss"], resistor["segments"],
+                       [(size(resistor["width_um"]), size(resistor["segment_length_um"]), 0, 1)])
+
+    # Sub-cells
+    for name, (child, nets) in topology["cells"].items():
+        table[name] = ("cell", child, nets)
+    return table
+
+
+def found(instances):
+    """Devices of one subcircuit in the form that expected() gives."""
+    table = {}
+    units = {}
+    segments = {}
+    for name, nets, model, params in instances:
+        if model in MOS_MODELS.values():
+            table[name[1:]] = ("mos", model, nets, micrometres(params["w"]), micrometres(params["l"]),
+                               int(params["ng"]), int(params["m"]))
+        elif model == MIM_MODEL:
+            base, index = re.fullmatch(r"X(\w+)_(\d+)", name).groups()
+            sizes = (micrometres(params["w"]), micrometres(params["l"]), int(params["m"]))
+            units.setdefault(base, []).append((int(index), nets, sizes))
+        elif model == RESISTOR_MODEL:
+            base, index = re.fullmatch(r"X(\w+)_(\d+)", name).groups()
+            sizes = (micrometres(params["w"]), micrometres(params["l"]), int(params["b"]), int(params["m"]))
+            segments.setdefault(base, []).append((int(index), nets, sizes))
+        elif model in OWN_CELLS:
+            table[name] = ("cell", model, nets, params) if params else ("cell", model, nets)
+        else:
+            table[name] = ("unknown model", model)
+
+    # Units: one pair of nets and one size, numbered 1..n
+    for base, entries in units.items():
+        entries.sort()
+        numbered = [index for index, _, _ in entries] == list(range(1, len(entries) + 1))
+        table[base] = ("mim", sorted({nets for _, nets, _ in entries}), len(entries) if numbered else "misnumbered",
+                       sorted({sizes for _, _, sizes in entries}))
+
+    # Segments: a chain from P of the first to M of the last, the body on one net
+    for base, entries in segments.items():
+        entries.sort()
+        chained = all(entries[index][1][1] == entries[index + 1][1][0] for index in range(len(entries) - 1))
+        numbered = [index for index, _, _ in entries] == list(range(1, len(entries) + 1))
+        table[base] = ("resistor", entries[0][1][0], entries[-1][1][1], sorted({nets[2] for _, nets, _ in entries}),
+                       len(entries) if chained and numbered else "broken chain",
+                       sorted({sizes for _, _, sizes in entries}))
+    return table
+
+
+def check(sizing, netlists, cell):
+    """Compare one netlist, its sub-cells included, with the sizing; return the differences."""
+    subckts = parse((netlists / f"{cell}.spice").read_text())
+    children = [child for child, _ in TOPOLOGY[cell]["cells"].values()]
+    problems = []
+    for name in [cell] + children:
+        if name not in subckts:
+            problems.append(f"{cell}: no .subckt {name}")
+            continue
+        ports, instances = subckts[name]
+        if ports != TOPOLOGY[name]["ports"]:
+            problems.append(f"{name}: ports {ports}")
+        problems += [f"{name} {line}" for line in compare(expected(sizing, name), found(instances))]
+    problems += [f"{cell}: unexpected .subckt {name}" for name in sorted(set(subckts) - {cell} - set(children))]
+    return problems
+
+
+# Test case
+
+
+def test_case_sizes_are_legal_on_the_kit(kit):
+    """The case keeps the SKY130 case's finger counts and lengths (0.5 and 1 um, both table lengths), with
+    5 um cmim units of 38.3 fF and 1 um rppd strips of 15 um (filter) and 10 um (nulling resistor)."""
+    sizing = load()
+    lengths, widths, units, strips = set(), set(), set(), set()
+    for block in ("amplifier", "reference"):
+        for device in sizing[block]["devices"].values():
+            lengths.add(device["length_um"])
+            widths.add(device["finger_width_um"])
+            assert device["width_um"] == device["finger_width_um"] * device["fingers"]
+        units |= {capacitor["unit_um"] for capacitor in sizing[block]["capacitors"].values()}
+        strips |= {resistor["width_um"] for resistor in sizing[block]["resistors"].values()}
+    print(f"schematic: sg13g2 case lengths {sorted(lengths)} um, fingers {sorted(widths)} um, MIM units "
+          f"{sorted(units)} um, rppd widths {sorted(strips)} um")
+    assert sizing["kit"] == "sg13g2"
+    assert lengths <= set(kit.LUT_LENGTHS_UM)
+    assert widths == {kit.FINGER_WIDTH_UM["nmos"]} == {kit.FINGER_WIDTH_UM["pmos"]}
+    assert min(units) >= MIM_MIN_UM and min(strips) >= RPPD_MIN_WIDTH_UM
+
+
+# Netlists
+
+
+@pytest.mark.parametrize("cell", OWN_CELLS)
+def test_netlist_matches_the_sizing(built, cell):
+    problems = check(load(), built / "netlist", cell)
+    print(f"schematic: sg13g2 {cell} {len(problems)} differences {problems}")
+    assert problems == []
+
+
+def test_files_name_their_command(built):
+    heads = [path.read_text().splitlines()[1] for path in sorted((built / "xschem").iterdir())]
+    heads += [path.read_text().splitlines()[0] for path in sorted((built / "netlist").iterdir())]
+    print(f"schematic: sg13g2 {len(heads)} files, first {heads[0]}")
+    assert len(heads) == 3 * len(schematic.CELLS)
+    assert all("--kit sg13g2'" in head for head in heads)
+
+
+def test_kit_devices_take_the_kit_parameter_names(built):
+    subckts = parse((built / "netlist" / "emi_opamp.spice").read_text())
+    keys = {}
+    for _, instances in subckts.values():
+        for _, _, model, params in instances:
+            keys.setdefault(model, set()).add(tuple(sorted(params)))
+    print(f"schematic: sg13g2 parameters {keys}")
+    assert keys[MOS_MODELS["nmos"]] == keys[MOS_MODELS["pmos"]] == {("l", "m", "ng", "w")}
+    assert keys[MIM_MODEL] == {("l", "m", "w")}
+    assert keys[RESISTOR_MODEL] == {("b", "l", "m", "w")}
+    assert all(keys[cell] == {()} for cell in ("input_pair", "load_mirror", "pmos_mirror", "second_stage"))
+
+
+@pytest.mark.parametrize("name, fingers", [("MN4", 20), ("MN4", 16)])
+def test_changed_finger_count_fails(kit, tmp_path, name, fingers):
+    sizing = load()
+    edited = copy.deepcopy(sizing)
+    edited["amplifier"]["devices"][name].update(fingers=fingers, width_um=5.0 * fingers)
+    build(edited, tmp_path, kit, ["load_mirror"])
+    problems = check(sizing, tmp_path / "netlist", "load_mirror")
+    print(f"schematic: sg13g2 {name} with {fingers} fingers: {problems}")
+    assert len(problems) == 1 and problems[0].startswith(f"load_mirror {name}:")
+
+
+def test_kit_without_xschem_setup_fails(tmp_path):
+    sizing = load()
+    sizing["kit"] = "nokit"
+    with pytest.raises(design.DesignError, match="no xschem setup for kit 'nokit'"):
+        schematic.write(sizing, tmp_path / "xschem")
+    print("schematic: nokit is refused")
+    assert not (tmp_path / "xschem").exists()
+
+
+# Follower operating point
+
+
+def test_follower_operating_point(kit, built, tmp_path):
+    corner = next(corner for corner in corners.load(LIMITS) if corner.name == "tt")
+    nodes = {"out": "out", "tail": "xamplifier.tail", "a": "xamplifier.a", "c": "xamplifier.c",
+             "casc": "xamplifier.casc"}
+    vectors = [f"v({node})" for node in nodes.values()] + ["i(vdd)"]
+    deck = "\n".join([
+        "* emi_opamp as a follower on SG13G2, operating point",
+        benches.header(kit, corner).rstrip(),
+        f".include {built / 'netlist' / 'emi_opamp.spice'}",
+        "Xamplifier inp out out ibias vdd vss emi_opamp",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vinp inp 0 {vcm}",
+        "Ibias ibias vss 5u",
+        ".control",
+        "op",
+        *[f"print {vector}" for vector in vectors],
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = lut.run(deck, tmp_path, "follower", kit)
+
+    # Read every node and the supply current
+    values = {}
+    for vector in vectors:
+        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.MULTILINE)
+        assert match, f"{vector} is not in the log:\n{log[-2000:]}"
+        values[vector] = float(match.group(1))
+    supply_ua = -1e6 * values["i(vdd)"]
+    shown = ", ".join(f"{name} {values[f'v({node})']:.4f}" for name, node in nodes.items())
+    print(f"schematic: sg13g2 follower at {corner.name} {shown} V, supply {supply_ua:.1f} uA")
+    assert supply_ua > 0
