@@ -164,7 +164,8 @@ def check(sizing, netlists, cell):
 
 def test_case_sizes_are_legal_on_the_kit(kit):
     """The case keeps the SKY130 case's finger counts and lengths (0.5 and 1 um, both table lengths), with
-    5 um cmim units of 38.3 fF and 1 um rppd strips of 15 um (filter) and 10 um (nulling resistor)."""
+    5 um cmim units of 38.3 fF, and 1 um rppd strips of two 15 um segments for RF1 and RF2 (7847.5 ohm)
+    and one 10 um segment for RZ (2639.2 ohm)."""
     sizing = load()
     lengths, widths, units, strips = set(), set(), set(), set()
     for block in ("amplifier", "reference"):
@@ -233,11 +234,68 @@ def test_kit_without_xschem_setup_fails(tmp_path):
     assert not (tmp_path / "xschem").exists()
 
 
-# Follower operating point
+# Runs on the kit's models
+
+
+def typical():
+    return next(corner for corner in corners.load(LIMITS) if corner.name == "tt")
+
+
+def printed(log, vectors):
+    """Values that an ngspice log prints as 'vector = number'; a missing one fails."""
+    values = {}
+    for vector in vectors:
+        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.MULTILINE)
+        assert match, f"{vector} is not in the log:\n{log[-2000:]}"
+        values[vector] = float(match.group(1))
+    return values
+
+
+def test_passives_give_the_case_values(kit, built, tmp_path):
+    """RF1 and RZ as netlisted, and one C1 unit line, against the case's ohm and value_ff at tt."""
+    sizing = load()
+    netlists = built / "netlist"
+    unit = next(line for line in (netlists / "load_mirror.spice").read_text().splitlines() if line.startswith("XC1_1 "))
+    assert unit.split()[1:3] == ["a", "vss"]
+
+    # Measure both resistors and one unit
+    deck = "\n".join([
+        "* rppd and cmim values on SG13G2",
+        benches.header(kit, typical()).rstrip(),
+        f".include {netlists / 'filter_resistor.spice'}",
+        f".include {netlists / 'nulling_resistor.spice'}",
+        "Xfilter rf 0 0 filter_resistor",
+        "Xnulling rz 0 0 nulling_resistor",
+        "Vrf rf 0 1",
+        "Vrz rz 0 1",
+        "Vc c 0 dc 0 ac 1",
+        re.sub(r"^XC1_1 a vss ", "XC1_1 c 0 ", unit),
+        ".control",
+        "op",
+        "print -1/i(vrf)",
+        "print -1/i(vrz)",
+        "ac lin 1 1e6 1e6",
+        "print -imag(i(vc))/6.283185307e6",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = lut.run(deck, tmp_path, "passives", kit)
+    vectors = {"RF1": "-1/i(vrf)", "RZ": "-1/i(vrz)", "C1 unit": "-imag(i(vc))/6.283185307e6"}
+    values = printed(log, vectors.values())
+    got = {name: values[vector] for name, vector in vectors.items()}
+    got["C1 unit"] *= 1e15
+
+    # Compare with the case
+    amplifier = sizing["amplifier"]
+    want = {"RF1": amplifier["resistors"]["RF1"]["ohm"], "RZ": amplifier["resistors"]["RZ"]["ohm"],
+            "C1 unit": amplifier["capacitors"]["C1"]["value_ff"] / amplifier["capacitors"]["C1"]["units"]}
+    print(f"schematic: sg13g2 passives {', '.join(f'{name} {got[name]:.1f} (case {want[name]:.1f})' for name in want)}")
+    assert all(abs(got[name] / want[name] - 1) < 0.005 for name in want)
 
 
 def test_follower_operating_point(kit, built, tmp_path):
-    corner = next(corner for corner in corners.load(LIMITS) if corner.name == "tt")
+    corner = typical()
     nodes = {"out": "out", "tail": "xamplifier.tail", "a": "xamplifier.a", "c": "xamplifier.c",
              "casc": "xamplifier.casc"}
     vectors = [f"v({node})" for node in nodes.values()] + ["i(vdd)"]
@@ -260,11 +318,7 @@ def test_follower_operating_point(kit, built, tmp_path):
     log = lut.run(deck, tmp_path, "follower", kit)
 
     # Read every node and the supply current
-    values = {}
-    for vector in vectors:
-        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.MULTILINE)
-        assert match, f"{vector} is not in the log:\n{log[-2000:]}"
-        values[vector] = float(match.group(1))
+    values = printed(log, vectors)
     supply_ua = -1e6 * values["i(vdd)"]
     shown = ", ".join(f"{name} {values[f'v({node})']:.4f}" for name, node in nodes.items())
     print(f"schematic: sg13g2 follower at {corner.name} {shown} V, supply {supply_ua:.1f} uA")
