@@ -25,17 +25,7 @@ RPPD_MIN_WIDTH_UM = 0.5
 
 @pytest.fixture(scope="module")
 def kit():
-    """The SG13G2 kit, with the MIM rule that design.from_sizing reads.
-
-    from_sizing checks every MIM unit against the kit's capm.width, which the
-    SG13G2 kit module does not list, so the cmim least side is set here for the
-    run of this file and taken away after it.
-    """
-    module = kits.load("sg13g2")
-    with pytest.MonkeyPatch.context() as patch:
-        if "capm.width" not in getattr(module, "RULES", {}):
-            patch.setattr(module, "RULES", {**getattr(module, "RULES", {}), "capm.width": MIM_MIN_UM}, raising=False)
-        yield module
+    return kits.load("sg13g2")
 
 
 def load():

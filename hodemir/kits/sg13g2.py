@@ -41,6 +41,12 @@ MIN_LENGTH_UM = {"nmos": 0.13, "pmos": 0.13}
 GRID_UM = 0.005
 DBU_UM = 0.001
 
+# Rules that the sizing reads (um): the least side of a cap_cmim unit, the
+# kit's cmim_minLW in its sg13g2_tech.json
+RULES = {
+    "capm.width": 1.14,
+}
+
 # Lookup tables
 # One finger of each type is swept at every length (um), up to the models'
 # longest. Bias grids are (start, stop, step) in V, except the body bias,
