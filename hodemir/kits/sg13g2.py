@@ -21,13 +21,44 @@ DEVICES = {
     "mim": "cap_cmim",
 }
 
-# Resistor of the filter and the nulling resistor
+# Resistor of the filter and the nulling resistor. The kit sets only a least
+# rppd width (Rppd.a, 0.5 um), so the sizing picks from a short list that
+# starts there and doubles, to keep the resistor cells to a few drawn widths.
 RESISTOR = "rppd"
+RESISTOR_WIDTHS_UM = (0.5, 1.0, 2.0, 4.0)
+
+# Passive models as the kit writes them, for each passive corner (typ, wcs,
+# bcs): cmim's area capacitance (cornerCAP.lib) with its fixed edge term, and
+# rppd's sheet resistance (cornerRES.lib) with its width growth and the head
+# resistance of each end, which has its own temperature coefficient
+MIM_AREA_F_UM2 = {"typ": 1.5e-15, "wcs": 1.65e-15, "bcs": 1.35e-15}
+MIM_EDGE_F_UM = 40e-18
+RES_SHEET_OHM = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RES_WIDTH_GROWTH_UM = 0.012
+RES_HEAD_OHM_UM = 35.0
+RES_TC1 = 170e-6
+RES_TC2 = 0.4e-6
+RES_HEAD_TC1 = -950e-6
+RES_TNOM = 27.0
 
 # Mismatch of the threshold voltage (V um), sigma = value / sqrt(W L), read
 # from the kit's mismatch parameters
 MISMATCH_FILE = f"{MODELS}/sg13g2_moslv_mismatch.lib"
 MISMATCH_PARAMETERS = {"nmos": "sg13g2_lv_nmos_delvto_mm", "pmos": "sg13g2_lv_pmos_delvto_mm"}
+
+
+def mim_farad(unit_um, corner="typ"):
+    """One square cmim unit, at 27 C (its temperature coefficients move it by 0.03 % over the corners)."""
+    return MIM_AREA_F_UM2[corner] * unit_um * unit_um + MIM_EDGE_F_UM * 4 * unit_um
+
+
+def resistor_ohm(width_um, length_um, corner="typ", temp=27.0):
+    """One rppd segment: the body and both heads."""
+    delta = temp - RES_TNOM
+    body = RES_SHEET_OHM[corner] * length_um / (width_um + RES_WIDTH_GROWTH_UM) * (1 + RES_TC1 * delta + RES_TC2 * delta * delta)
+    heads = 2 * RES_HEAD_OHM_UM / width_um * (1 + RES_HEAD_TC1 * delta)
+    return body + heads
+
 
 # Every device is a whole number of fingers of this width (um), because the
 # current per width is not constant across widths. 5 um lies inside the
