@@ -128,8 +128,8 @@ def _settle(circuit, nodes, vin, vsg_bias, vdd, cascode_current):
     first = look("MN1", "id", b, drain_a)
     fourth = tail_current - first
     if cascoded:
-        new["na"] = _relax(nodes["na"], casc - vgs("MN1C", first, nodes["a"] - nodes["na"], nodes["na"]))
-        new["nc"] = _relax(nodes["nc"], casc - vgs("MN4C", fourth, nodes["c"] - nodes["nc"], nodes["nc"]))
+        new["na"] = _relax(nodes["na"], casc - vgs("MN1C", first, max(nodes["a"] - nodes["na"], 0.01), nodes["na"]))
+        new["nc"] = _relax(nodes["nc"], casc - vgs("MN4C", fourth, max(nodes["c"] - nodes["nc"], 0.01), nodes["nc"]))
     follower = 0.0
     if circuit.load == "4t":
         follower = look("MN3", "id", b, b)

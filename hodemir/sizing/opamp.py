@@ -359,7 +359,7 @@ class Sizer:
                 "value_ff": round(units * self.kit.mim_farad(unit) * 1e15, 2)}
 
     def resistor(self, ohm):
-        """Equal res_high_po segments of the chosen width, each at most the chosen length."""
+        """Equal segments of the kit's resistor at the chosen width, each at most the chosen length."""
         width = self.choices.units["resistor_width_um"]
         longest = self.choices.units["resistor_segment_max_um"]
         segments = 1

@@ -3,6 +3,8 @@
 import json
 import pathlib
 
+from hodemir import kits
+
 ORDER = ("MP1", "MP2", "MPT", "MPB", "MPC", "MP7", "MN1", "MN4", "MN1C", "MN4C", "MN2", "MN3", "MN6", "MN6C", "MNC", "MND")
 ROLES = {
     "MP1": "pair, inverting input (node A)",
@@ -109,7 +111,7 @@ def render(result, extracted=None, signoff=None):
 
     # Devices and passives
     for block, title in (("amplifier", "Amplifier"), ("reference", "Reference")):
-        lines += devices_table(result[block], title)
+        lines += devices_table(result[block], title, kits.load(kit).RESISTOR.rpartition("__")[2])
     order = result["corner_names"]
     lines += corner_table(result["corners"], "Predicted figures of the amplifier", order)
     if "simulated" in result:
@@ -148,7 +150,7 @@ def bare_load(bare, amplifier, order):
             f" a spread of {spread:.1f} mV. One step of MN4 (two fingers) moves the ratio by {200 / load_fingers:.0f} %.")
 
 
-def devices_table(block, title):
+def devices_table(block, title, resistor_name):
     lines = [f"## {title}", "", "Each device's gm/ID, current and region are those of the follower at vcm at the typical corner.", "",
              "| device | role | fingers | W (um) | L (um) | gm/ID (1/V) | ID (uA) | region |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -163,7 +165,7 @@ def devices_table(block, title):
         lines.append(f"| {name} | {capacitor['value_ff']:.0f} fF | {capacitor['units']} MIM units of "
                      f"{capacitor['unit_um']:g} x {capacitor['unit_um']:g} um ({capacitor['rows']} x {capacitor['columns']}) |")
     for name, resistor in sorted(block["resistors"].items()):
-        lines.append(f"| {name} | {resistor['ohm'] / 1e3:.2f} kOhm | {resistor['segments']} res_high_po segments of "
+        lines.append(f"| {name} | {resistor['ohm'] / 1e3:.2f} kOhm | {resistor['segments']} {resistor_name} segments of "
                      f"{resistor['width_um']:g} x {resistor['segment_length_um']:g} um |")
     return lines + [""]
 
