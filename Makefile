@@ -5,8 +5,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 KIT := sky130
+KITS := sky130 sg13g2
 CELLS := input_pair load_mirror filter_resistor nulling_resistor pmos_mirror second_stage emi_opamp
-CONFIGS := signoff/opamp_sky130.toml
+CONFIGS := signoff/opamp_sky130.toml signoff/opamp_sg13g2.toml
 
 LIMITS := signoff/opamp_$(KIT).limits.toml
 TABLES := build/lut/$(KIT)/tt.npz
@@ -15,9 +16,9 @@ REPORT := build/$(KIT)/sizing_$(KIT).md
 SCHEMATICS := build/$(KIT)/xschem/emi_opamp.sch
 NETLISTS := build/$(KIT)/netlist/emi_opamp.spice
 
-.PHONY: all tables sizing schematic netlist rewrite-schematics layout lef report views check-rings test lock clean
+.PHONY: all tables sizing sg13g2 schematic netlist rewrite-schematics layout lef report views check-rings test lock clean
 
-all: sizing layout lef netlist report
+all: sizing layout lef netlist report sg13g2
 
 # Python environment, with only what the package and its tests import
 $(STAMP): pyproject.toml
@@ -26,17 +27,15 @@ $(STAMP): pyproject.toml
 	touch $(STAMP)
 
 # Lookup tables of both kits, one ngspice process a corner
-tables: $(TABLES) build/lut/sg13g2/tt.npz
-$(TABLES): $(STAMP) $(LIMITS) hodemir/lut.py hodemir/corners.py hodemir/kits/__init__.py hodemir/kits/$(KIT).py
-	$(PY) -m hodemir lut --kit $(KIT)
-build/lut/sg13g2/tt.npz: $(STAMP) signoff/opamp_sg13g2.limits.toml hodemir/lut.py hodemir/corners.py hodemir/kits/__init__.py hodemir/kits/sg13g2.py
-	$(PY) -m hodemir lut --kit sg13g2
+tables: $(foreach kit,$(KITS),build/lut/$(kit)/tt.npz)
+build/lut/%/tt.npz: $(STAMP) signoff/opamp_%.limits.toml hodemir/lut.py hodemir/corners.py hodemir/kits/__init__.py hodemir/kits/%.py
+	$(PY) -m hodemir lut --kit $*
 
 # Sizing of the amplifier and its reference, with the simulation round of
 # its schematic, and the report
 sizing: $(SIZING)
 $(SIZING): $(TABLES) designs/opamp_$(KIT).toml $(wildcard hodemir/sizing/*.py) hodemir/schematic.py hodemir/benches.py $(wildcard benches/*.sp)
-	$(PY) -m hodemir size --kit $(KIT) --report $(REPORT)
+	$(PY) -m hodemir size --kit $(KIT) --report $(REPORT) $(SIZE_OPTIONS)
 
 # xschem schematics, and the netlists that xschem writes from them
 schematic: $(SCHEMATICS)
@@ -46,6 +45,12 @@ $(SCHEMATICS): $(SIZING) hodemir/schematic.py
 netlist: $(NETLISTS)
 $(NETLISTS): $(SCHEMATICS)
 	$(PY) -m hodemir netlist --kit $(KIT)
+
+# The SG13G2 amplifier, sized and netlisted at schematic level until its layout
+# exists. Step 9 leaves its EMI benches to sign-off here, which measures the
+# same rows, to keep CI within its budget.
+sg13g2:
+	$(MAKE) KIT=sg13g2 SIZE_OPTIONS=--without-emi sizing netlist
 
 # Schematics and netlists written again from the present sizing, so that a
 # fault's patch of the writer always reaches them
@@ -69,11 +74,13 @@ report: layout
 	$(PY) -m hodemir report --kit $(KIT) --out $(REPORT)
 
 # Copy the generated views that are committed
-views: $(SCHEMATICS) lef report
-	mkdir -p xschem/$(KIT) lef/$(KIT) doc
+views: $(SCHEMATICS) lef report sg13g2
+	mkdir -p xschem/$(KIT) xschem/sg13g2 lef/$(KIT) doc
 	cp build/$(KIT)/xschem/*.sch build/$(KIT)/xschem/*.sym xschem/$(KIT)/
 	cp build/$(KIT)/lef/*.lef lef/$(KIT)/
 	cp $(REPORT) doc/sizing_$(KIT).md
+	cp build/sg13g2/xschem/*.sch build/sg13g2/xschem/*.sym xschem/sg13g2/
+	cp build/sg13g2/sizing_sg13g2.md doc/sizing_sg13g2.md
 
 check-rings: $(STAMP)
 	set -e; for cell in $(CELLS); do $(PY) -m hodemir check-rings --kit $(KIT) --cell $$cell build/$(KIT)/gds/$$cell.gds; done

@@ -19,8 +19,10 @@ specification is measured on the extracted top cell. Figures quoted from the
 sizing come from the report that ``hodemir size --kit sky130`` and ``hodemir
 report --kit sky130`` write in every CI run (``doc/sizing_sky130.md``), and
 figures of the extracted amplifier from the sign-off run that
-``doc/extracted_sky130.json`` names. On SG13G2 the kit module and its lookup
-tables are built.
+``doc/extracted_sky130.json`` names. On SG13G2 the kit module, the lookup
+tables, the sizing with the simulation round of its schematic
+(``doc/sizing_sg13g2.md``) and the schematics are built, and sign-off measures
+the benches on the schematic.
 Every covering test that is not built yet stands in the pending list
 (``signoff/pending``) under the key given.
 
@@ -215,8 +217,10 @@ Findings of the second review
        target.
      - On SKY130 the sizing report's gain and cascode margins at every
        corner, and the dc_gain row by the loop bench at every corner in
-       sign-off and in step 9. The SG13G2 sizing is a later issue, held in the
-       pending list as brief:sizing_sg13g2.
+       sign-off and in step 9. On SG13G2 the same figures in
+       ``doc/sizing_sg13g2.md`` (85.8 dB at ss_hot in step 9 on the
+       schematic) and the dc_gain row of ``signoff/opamp_sg13g2.toml`` on the
+       schematic.
    * - 15
      - The 2 dB scan can step over a hump narrower than 2 dB.
      - serious

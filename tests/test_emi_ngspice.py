@@ -325,3 +325,18 @@ def test_scan_below_the_threshold_at_100mhz(tmp_path, built):
     assert all(abs(shift_v) < SHIFT_V for shift_v in scanned[:-1])
     assert abs(scanned[-1]) == pytest.approx(SHIFT_V, rel=0.05)
     assert math.copysign(1, scanned[-1]) == math.copysign(1, seen)
+
+
+# Warnings that ngspice clears by itself
+@pytest.mark.parametrize("following, recovered", [
+    (["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"], True),
+    (["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"], False),
+    (["Note: Starting dynamic gmin stepping"], False),
+    ([], False),
+])
+def test_singular_matrix_passes_only_when_gmin_stepping_completes(following, recovered):
+    line = "stderr Warning: singular matrix:  check node n.xdut.xrz_2.nr1#i1"
+    found = ngspice._recovered(line, [f"stderr {text}" for text in following])
+    print(f"emi ngspice: singular matrix followed by {following} counts as recovered: {found}")
+    assert found is recovered
+    assert ngspice._recovered("stderr Error: singular matrix", [f"stderr {text}" for text in following]) is False

@@ -8,7 +8,7 @@ import pathlib
 import sys
 import time
 
-from hodemir import benches, corners, kits
+from hodemir import benches, corners, kits, lut
 from hodemir.emi import ngspice, search
 
 REFERENCE_CEILING_V = 4.0
@@ -31,6 +31,7 @@ class Setup:
     reference: pathlib.Path
     folder: pathlib.Path
     shift_v: float
+    startup: str = None  # ngspice start-up file, with the kit's compiled models
 
 
 def add_arguments(parser):
@@ -90,7 +91,8 @@ def main(arguments):
 
 def measure(setup, frequency_hz, points_per_cycle=ngspice.POINTS_PER_CYCLE):
     """Both searches, the reference first; the figures and each design's samples, or SearchError."""
-    common = dict(header=setup.header, frequency_hz=frequency_hz, points_per_cycle=points_per_cycle, limit=LIMIT)
+    common = dict(header=setup.header, frequency_hz=frequency_hz, points_per_cycle=points_per_cycle, limit=LIMIT,
+                  startup=setup.startup)
 
     # Search the reference up to the fixed ceiling
     reference = ngspice.threshold("reference", netlists=[setup.reference], folder=setup.folder / "reference",
@@ -133,7 +135,7 @@ def signoff_setup(arguments):
     reference = pathlib.Path(arguments.reference or f"build/{arguments.kit}/netlist/reference.spice")
     return Setup(environment["SIGNOFF_CORNER"], about, pathlib.Path(environment["SIGNOFF_HEADER"]),
                  pathlib.Path(environment["SIGNOFF_NETLIST"]), reference, pathlib.Path(environment["SIGNOFF_DIR"]),
-                 shift_v)
+                 shift_v, lut.startup_file(kits.load(arguments.kit)))
 
 
 def own_setup(arguments):
@@ -160,7 +162,8 @@ def own_setup(arguments):
              f"vcm {corner.param('vcm'):g} V, cload {corner.param('cload') * 1e12:g} pF)")
     netlist = pathlib.Path(arguments.netlist or f"build/{arguments.kit}/netlist/emi_opamp.spice")
     reference = pathlib.Path(arguments.reference or f"build/{arguments.kit}/netlist/reference.spice")
-    return Setup(corner.name, about, header, netlist, reference, folder, float(corner.param("shift_v")))
+    return Setup(corner.name, about, header, netlist, reference, folder, float(corner.param("shift_v")),
+                 lut.startup_file(kit))
 
 
 if __name__ == "__main__":

@@ -59,10 +59,19 @@ def circuit(design, header, netlists, frequency_hz):
             ".end"]
 
 
+def _recovered(line, following):
+    """Whether a singular matrix warning was cleared by the gmin stepping that ngspice starts at once after it."""
+    if "singular matrix" not in line.lower() or "warning" not in line.lower():
+        return False
+    notes = [text.lower() for text in following[:2]]
+    return len(notes) == 2 and "starting dynamic gmin stepping" in notes[0] and "dynamic gmin stepping completed" in notes[1]
+
+
 class Driver:
     """One design at one frequency and corner, in the single ngspice that libngspice allows a process."""
 
-    def __init__(self, design, header, netlists, frequency_hz, folder, counter, points_per_cycle=POINTS_PER_CYCLE):
+    def __init__(self, design, header, netlists, frequency_hz, folder, counter, points_per_cycle=POINTS_PER_CYCLE,
+                 startup=None):
         if _loaded:
             raise SimulationError(f"libngspice already holds {_loaded[0]} in this process; run {design} in its own")
         self.design = design
@@ -84,11 +93,11 @@ class Driver:
             if not path.is_file():
                 raise SimulationError(f"{self.where}: no such file {path}")
 
-        # Work in the run folder with its own start-up file
+        # Work in the run folder with its own start-up file, which also loads a kit's compiled models
         # libngspice reads .spiceinit from the working folder, or else from the home folder, and ignores
         # SPICE_USERINIT_DIR, so this process moves into the run folder (ngSpice_nospiceinit crashes in ngspice 45)
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("".join(setting + "\n" for setting in SETTINGS))
+        (self.folder / ".spiceinit").write_text(startup or "".join(setting + "\n" for setting in SETTINGS))
         os.chdir(self.folder)
 
         # Load the library, with callbacks that keep its output
@@ -125,7 +134,9 @@ class Driver:
         return 0
 
     def _check(self, mark, failed, action):
-        flagged = list(dict.fromkeys(line.strip() for line in self.log[mark:] if _ERROR.search(line)))
+        lines = self.log[mark:]
+        flagged = list(dict.fromkeys(line.strip() for index, line in enumerate(lines)
+                                     if _ERROR.search(line) and not _recovered(line, lines[index + 1:])))
         if failed or flagged or self.exits:
             shown = "; ".join(flagged[:3] + self.exits[:1]) or f"return code {failed}"
             self.write_log()
@@ -196,16 +207,16 @@ class Driver:
 
 # Child processes, one a design
 def threshold(design, header, netlists, frequency_hz, folder, shift_v, ceiling_v, points_per_cycle=POINTS_PER_CYCLE,
-              limit=20):
+              limit=20, startup=None):
     """The search of one design in its own process: threshold_v (None without a crossing), samples, note, runs, stop_s."""
-    job = {"action": "threshold", "shift_v": shift_v, "ceiling_v": ceiling_v}
+    job = {"action": "threshold", "shift_v": shift_v, "ceiling_v": ceiling_v, "startup": startup}
     return _child(job, design, header, netlists, frequency_hz, folder, points_per_cycle, limit)
 
 
 def shifts(design, header, netlists, frequency_hz, folder, amplitudes_v, points_per_cycle=POINTS_PER_CYCLE,
-           limit=20):
+           limit=20, startup=None):
     """The shifts at the given amplitudes, of one design in its own process: shifts_v, runs, stop_s."""
-    job = {"action": "shifts", "amplitudes_v": list(amplitudes_v)}
+    job = {"action": "shifts", "amplitudes_v": list(amplitudes_v), "startup": startup}
     return _child(job, design, header, netlists, frequency_hz, folder, points_per_cycle, limit)
 
 
@@ -250,7 +261,7 @@ def _serve(request):
     driver = None
     try:
         driver = Driver(job["design"], job["header"], job["netlists"], job["frequency_hz"], job["folder"], counter,
-                        job["points_per_cycle"])
+                        job["points_per_cycle"], job.get("startup"))
         if job["action"] == "threshold":
             found = search.threshold(driver.measure, job["shift_v"], job["ceiling_v"], counter)
             result = {"threshold_v": found.threshold_v, "bounded": found.bounded, "note": found.note,

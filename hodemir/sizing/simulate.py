@@ -4,7 +4,7 @@ import concurrent.futures
 import pathlib
 import time
 
-from hodemir import benches, schematic
+from hodemir import benches, lut, schematic
 from hodemir.emi import bench as emi_bench
 from hodemir.emi import search
 
@@ -92,7 +92,8 @@ def emi_margins(kit, signoff_corners, folder, frequencies=(100e6, 300e6, 1e9), j
         run.mkdir(parents=True, exist_ok=True)
         header = run / "header.spice"
         header.write_text(benches.header(kit, corner))
-        setup = emi_bench.Setup(corner.name, corner.name, header, netlist, reference, run, float(corner.param("shift_v")))
+        setup = emi_bench.Setup(corner.name, corner.name, header, netlist, reference, run, float(corner.param("shift_v")),
+                                lut.startup_file(kit))
         try:
             figures = emi_bench.measure(setup, frequency)
             found = {"margin_db": round(figures["margin_db"], 3), "threshold_mv": round(figures["threshold_v"] * 1e3, 2),

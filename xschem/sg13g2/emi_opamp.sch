@@ -1,0 +1,364 @@
+v {xschem version=3.4.7 file_version=1.2
+* emi_opamp, written by 'hodemir schematic --kit sg13g2' from the sizing result
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {emi_opamp} 0 -120 0 0 0.6 0.6 {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} 0 80 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=ibias}
+C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF1_1 w=1e-6 l=15.295e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l1 lab=inp}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l2 lab=inp_f}
+C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=RF2_1 w=1e-6 l=15.295e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l3 lab=inn}
+C {devices/lab_pin.sym} 540 30 0 0 {name=l4 lab=inn_f}
+C {input_pair.sym} 300 200 0 0 {name=xpair}
+C {devices/lab_pin.sym} 200 220 0 0 {name=l5 lab=inp_f}
+C {devices/lab_pin.sym} 200 240 0 0 {name=l6 lab=inn_f}
+C {devices/lab_pin.sym} 400 220 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 400 240 0 1 {name=l8 lab=a}
+C {devices/lab_pin.sym} 400 260 0 1 {name=l9 lab=c}
+C {devices/lab_pin.sym} 400 280 0 1 {name=l10 lab=vss}
+C {load_mirror.sym} 300 400 0 0 {name=xload}
+C {devices/lab_pin.sym} 400 420 0 1 {name=l11 lab=a}
+C {devices/lab_pin.sym} 400 440 0 1 {name=l12 lab=c}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l13 lab=casc}
+C {devices/lab_pin.sym} 400 460 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 400 480 0 1 {name=l15 lab=vss}
+C {pmos_mirror.sym} 300 600 0 0 {name=xmirror}
+C {devices/lab_pin.sym} 400 620 0 1 {name=l16 lab=ibias}
+C {devices/lab_pin.sym} 400 640 0 1 {name=l17 lab=tail}
+C {devices/lab_pin.sym} 400 660 0 1 {name=l18 lab=casc}
+C {devices/lab_pin.sym} 400 680 0 1 {name=l19 lab=out}
+C {devices/lab_pin.sym} 400 700 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 400 720 0 1 {name=l21 lab=vss}
+C {second_stage.sym} 300 800 0 0 {name=xstage}
+C {devices/lab_pin.sym} 200 820 0 0 {name=l22 lab=c}
+C {devices/lab_pin.sym} 200 840 0 0 {name=l23 lab=casc}
+C {devices/lab_pin.sym} 400 820 0 1 {name=l24 lab=out}
+C {devices/lab_pin.sym} 400 840 0 1 {name=l25 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RZ_1 w=1e-6 l=10.625e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 970 0 0 {name=l26 lab=c}
+C {devices/lab_pin.sym} 300 1030 0 0 {name=l27 lab=rz_1}
+C {sg13g2_pr/rppd.sym} 540 1000 0 0 {name=RZ_2 w=1e-6 l=10.625e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 970 0 0 {name=l28 lab=rz_1}
+C {devices/lab_pin.sym} 540 1030 0 0 {name=l29 lab=cz}
+C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CC_1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l30 lab=cz}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l31 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 1200 0 0 {name=CC_2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1170 0 0 {name=l32 lab=cz}
+C {devices/lab_pin.sym} 540 1230 0 0 {name=l33 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 1200 0 0 {name=CC_3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1170 0 0 {name=l34 lab=cz}
+C {devices/lab_pin.sym} 780 1230 0 0 {name=l35 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 1200 0 0 {name=CC_4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1170 0 0 {name=l36 lab=cz}
+C {devices/lab_pin.sym} 1020 1230 0 0 {name=l37 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=CC_5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1170 0 0 {name=l38 lab=cz}
+C {devices/lab_pin.sym} 1260 1230 0 0 {name=l39 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 1200 0 0 {name=CC_6 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1170 0 0 {name=l40 lab=cz}
+C {devices/lab_pin.sym} 1500 1230 0 0 {name=l41 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 1200 0 0 {name=CC_7 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1170 0 0 {name=l42 lab=cz}
+C {devices/lab_pin.sym} 1740 1230 0 0 {name=l43 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 1200 0 0 {name=CC_8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1170 0 0 {name=l44 lab=cz}
+C {devices/lab_pin.sym} 1980 1230 0 0 {name=l45 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=CC_9 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l46 lab=cz}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l47 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 1400 0 0 {name=CC_10 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1370 0 0 {name=l48 lab=cz}
+C {devices/lab_pin.sym} 540 1430 0 0 {name=l49 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 1400 0 0 {name=CC_11 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1370 0 0 {name=l50 lab=cz}
+C {devices/lab_pin.sym} 780 1430 0 0 {name=l51 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 1400 0 0 {name=CC_12 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1370 0 0 {name=l52 lab=cz}
+C {devices/lab_pin.sym} 1020 1430 0 0 {name=l53 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 1400 0 0 {name=CC_13 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1370 0 0 {name=l54 lab=cz}
+C {devices/lab_pin.sym} 1260 1430 0 0 {name=l55 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 1400 0 0 {name=CC_14 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1370 0 0 {name=l56 lab=cz}
+C {devices/lab_pin.sym} 1500 1430 0 0 {name=l57 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 1400 0 0 {name=CC_15 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1370 0 0 {name=l58 lab=cz}
+C {devices/lab_pin.sym} 1740 1430 0 0 {name=l59 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 1400 0 0 {name=CC_16 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1370 0 0 {name=l60 lab=cz}
+C {devices/lab_pin.sym} 1980 1430 0 0 {name=l61 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CC_17 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1570 0 0 {name=l62 lab=cz}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=l63 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 1600 0 0 {name=CC_18 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1570 0 0 {name=l64 lab=cz}
+C {devices/lab_pin.sym} 540 1630 0 0 {name=l65 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 1600 0 0 {name=CC_19 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1570 0 0 {name=l66 lab=cz}
+C {devices/lab_pin.sym} 780 1630 0 0 {name=l67 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 1600 0 0 {name=CC_20 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1570 0 0 {name=l68 lab=cz}
+C {devices/lab_pin.sym} 1020 1630 0 0 {name=l69 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 1600 0 0 {name=CC_21 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1570 0 0 {name=l70 lab=cz}
+C {devices/lab_pin.sym} 1260 1630 0 0 {name=l71 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CC_22 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1570 0 0 {name=l72 lab=cz}
+C {devices/lab_pin.sym} 1500 1630 0 0 {name=l73 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 1600 0 0 {name=CC_23 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1570 0 0 {name=l74 lab=cz}
+C {devices/lab_pin.sym} 1740 1630 0 0 {name=l75 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 1600 0 0 {name=CC_24 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1570 0 0 {name=l76 lab=cz}
+C {devices/lab_pin.sym} 1980 1630 0 0 {name=l77 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CC_25 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l78 lab=cz}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l79 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 1800 0 0 {name=CC_26 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1770 0 0 {name=l80 lab=cz}
+C {devices/lab_pin.sym} 540 1830 0 0 {name=l81 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=CC_27 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1770 0 0 {name=l82 lab=cz}
+C {devices/lab_pin.sym} 780 1830 0 0 {name=l83 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 1800 0 0 {name=CC_28 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1770 0 0 {name=l84 lab=cz}
+C {devices/lab_pin.sym} 1020 1830 0 0 {name=l85 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 1800 0 0 {name=CC_29 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1770 0 0 {name=l86 lab=cz}
+C {devices/lab_pin.sym} 1260 1830 0 0 {name=l87 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=CC_30 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1770 0 0 {name=l88 lab=cz}
+C {devices/lab_pin.sym} 1500 1830 0 0 {name=l89 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 1800 0 0 {name=CC_31 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1770 0 0 {name=l90 lab=cz}
+C {devices/lab_pin.sym} 1740 1830 0 0 {name=l91 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 1800 0 0 {name=CC_32 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1770 0 0 {name=l92 lab=cz}
+C {devices/lab_pin.sym} 1980 1830 0 0 {name=l93 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 2000 0 0 {name=CC_33 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1970 0 0 {name=l94 lab=cz}
+C {devices/lab_pin.sym} 300 2030 0 0 {name=l95 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 2000 0 0 {name=CC_34 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1970 0 0 {name=l96 lab=cz}
+C {devices/lab_pin.sym} 540 2030 0 0 {name=l97 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 2000 0 0 {name=CC_35 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1970 0 0 {name=l98 lab=cz}
+C {devices/lab_pin.sym} 780 2030 0 0 {name=l99 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 2000 0 0 {name=CC_36 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1970 0 0 {name=l100 lab=cz}
+C {devices/lab_pin.sym} 1020 2030 0 0 {name=l101 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 2000 0 0 {name=CC_37 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1970 0 0 {name=l102 lab=cz}
+C {devices/lab_pin.sym} 1260 2030 0 0 {name=l103 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CC_38 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1970 0 0 {name=l104 lab=cz}
+C {devices/lab_pin.sym} 1500 2030 0 0 {name=l105 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 2000 0 0 {name=CC_39 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 1970 0 0 {name=l106 lab=cz}
+C {devices/lab_pin.sym} 1740 2030 0 0 {name=l107 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 2000 0 0 {name=CC_40 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1970 0 0 {name=l108 lab=cz}
+C {devices/lab_pin.sym} 1980 2030 0 0 {name=l109 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CC_41 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2170 0 0 {name=l110 lab=cz}
+C {devices/lab_pin.sym} 300 2230 0 0 {name=l111 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 2200 0 0 {name=CC_42 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2170 0 0 {name=l112 lab=cz}
+C {devices/lab_pin.sym} 540 2230 0 0 {name=l113 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 2200 0 0 {name=CC_43 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2170 0 0 {name=l114 lab=cz}
+C {devices/lab_pin.sym} 780 2230 0 0 {name=l115 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 2200 0 0 {name=CC_44 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2170 0 0 {name=l116 lab=cz}
+C {devices/lab_pin.sym} 1020 2230 0 0 {name=l117 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 2200 0 0 {name=CC_45 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2170 0 0 {name=l118 lab=cz}
+C {devices/lab_pin.sym} 1260 2230 0 0 {name=l119 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 2200 0 0 {name=CC_46 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2170 0 0 {name=l120 lab=cz}
+C {devices/lab_pin.sym} 1500 2230 0 0 {name=l121 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 2200 0 0 {name=CC_47 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 2170 0 0 {name=l122 lab=cz}
+C {devices/lab_pin.sym} 1740 2230 0 0 {name=l123 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 2200 0 0 {name=CC_48 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 2170 0 0 {name=l124 lab=cz}
+C {devices/lab_pin.sym} 1980 2230 0 0 {name=l125 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 2400 0 0 {name=CC_49 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l126 lab=cz}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=l127 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 2400 0 0 {name=CC_50 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2370 0 0 {name=l128 lab=cz}
+C {devices/lab_pin.sym} 540 2430 0 0 {name=l129 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 2400 0 0 {name=CC_51 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2370 0 0 {name=l130 lab=cz}
+C {devices/lab_pin.sym} 780 2430 0 0 {name=l131 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 2400 0 0 {name=CC_52 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2370 0 0 {name=l132 lab=cz}
+C {devices/lab_pin.sym} 1020 2430 0 0 {name=l133 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 2400 0 0 {name=CC_53 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2370 0 0 {name=l134 lab=cz}
+C {devices/lab_pin.sym} 1260 2430 0 0 {name=l135 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 2400 0 0 {name=CC_54 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2370 0 0 {name=l136 lab=cz}
+C {devices/lab_pin.sym} 1500 2430 0 0 {name=l137 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 2400 0 0 {name=CC_55 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 2370 0 0 {name=l138 lab=cz}
+C {devices/lab_pin.sym} 1740 2430 0 0 {name=l139 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 2400 0 0 {name=CC_56 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 2370 0 0 {name=l140 lab=cz}
+C {devices/lab_pin.sym} 1980 2430 0 0 {name=l141 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=CC_57 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l142 lab=cz}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l143 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 2600 0 0 {name=CC_58 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2570 0 0 {name=l144 lab=cz}
+C {devices/lab_pin.sym} 540 2630 0 0 {name=l145 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 2600 0 0 {name=CC_59 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2570 0 0 {name=l146 lab=cz}
+C {devices/lab_pin.sym} 780 2630 0 0 {name=l147 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 2600 0 0 {name=CC_60 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2570 0 0 {name=l148 lab=cz}
+C {devices/lab_pin.sym} 1020 2630 0 0 {name=l149 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 2600 0 0 {name=CC_61 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2570 0 0 {name=l150 lab=cz}
+C {devices/lab_pin.sym} 1260 2630 0 0 {name=l151 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 2600 0 0 {name=CC_62 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2570 0 0 {name=l152 lab=cz}
+C {devices/lab_pin.sym} 1500 2630 0 0 {name=l153 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 2600 0 0 {name=CC_63 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 2570 0 0 {name=l154 lab=cz}
+C {devices/lab_pin.sym} 1740 2630 0 0 {name=l155 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 2600 0 0 {name=CC_64 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 2570 0 0 {name=l156 lab=cz}
+C {devices/lab_pin.sym} 1980 2630 0 0 {name=l157 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 2800 0 0 {name=CC_65 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2770 0 0 {name=l158 lab=cz}
+C {devices/lab_pin.sym} 300 2830 0 0 {name=l159 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 2800 0 0 {name=CC_66 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2770 0 0 {name=l160 lab=cz}
+C {devices/lab_pin.sym} 540 2830 0 0 {name=l161 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 2800 0 0 {name=CC_67 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2770 0 0 {name=l162 lab=cz}
+C {devices/lab_pin.sym} 780 2830 0 0 {name=l163 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 2800 0 0 {name=CC_68 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2770 0 0 {name=l164 lab=cz}
+C {devices/lab_pin.sym} 1020 2830 0 0 {name=l165 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 2800 0 0 {name=CC_69 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2770 0 0 {name=l166 lab=cz}
+C {devices/lab_pin.sym} 1260 2830 0 0 {name=l167 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 2800 0 0 {name=CC_70 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2770 0 0 {name=l168 lab=cz}
+C {devices/lab_pin.sym} 1500 2830 0 0 {name=l169 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 2800 0 0 {name=CC_71 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 2770 0 0 {name=l170 lab=cz}
+C {devices/lab_pin.sym} 1740 2830 0 0 {name=l171 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 2800 0 0 {name=CC_72 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 2770 0 0 {name=l172 lab=cz}
+C {devices/lab_pin.sym} 1980 2830 0 0 {name=l173 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 3000 0 0 {name=CC_73 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2970 0 0 {name=l174 lab=cz}
+C {devices/lab_pin.sym} 300 3030 0 0 {name=l175 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 540 3000 0 0 {name=CC_74 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2970 0 0 {name=l176 lab=cz}
+C {devices/lab_pin.sym} 540 3030 0 0 {name=l177 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 3000 0 0 {name=CC_75 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2970 0 0 {name=l178 lab=cz}
+C {devices/lab_pin.sym} 780 3030 0 0 {name=l179 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1020 3000 0 0 {name=CC_76 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2970 0 0 {name=l180 lab=cz}
+C {devices/lab_pin.sym} 1020 3030 0 0 {name=l181 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1260 3000 0 0 {name=CC_77 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2970 0 0 {name=l182 lab=cz}
+C {devices/lab_pin.sym} 1260 3030 0 0 {name=l183 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1500 3000 0 0 {name=CC_78 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2970 0 0 {name=l184 lab=cz}
+C {devices/lab_pin.sym} 1500 3030 0 0 {name=l185 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1740 3000 0 0 {name=CC_79 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 2970 0 0 {name=l186 lab=cz}
+C {devices/lab_pin.sym} 1740 3030 0 0 {name=l187 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1980 3000 0 0 {name=CC_80 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 2970 0 0 {name=l188 lab=cz}
+C {devices/lab_pin.sym} 1980 3030 0 0 {name=l189 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 300 3200 0 0 {name=CF1_1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3170 0 0 {name=l190 lab=inp_f}
+C {devices/lab_pin.sym} 300 3230 0 0 {name=l191 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 540 3200 0 0 {name=CF1_2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3170 0 0 {name=l192 lab=inp_f}
+C {devices/lab_pin.sym} 540 3230 0 0 {name=l193 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 3200 0 0 {name=CF1_3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 3170 0 0 {name=l194 lab=inp_f}
+C {devices/lab_pin.sym} 780 3230 0 0 {name=l195 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1020 3200 0 0 {name=CF1_4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3170 0 0 {name=l196 lab=inp_f}
+C {devices/lab_pin.sym} 1020 3230 0 0 {name=l197 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 3200 0 0 {name=CF1_5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3170 0 0 {name=l198 lab=inp_f}
+C {devices/lab_pin.sym} 1260 3230 0 0 {name=l199 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 3200 0 0 {name=CF1_6 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3170 0 0 {name=l200 lab=inp_f}
+C {devices/lab_pin.sym} 1500 3230 0 0 {name=l201 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 3400 0 0 {name=CF2_1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3370 0 0 {name=l202 lab=inn_f}
+C {devices/lab_pin.sym} 300 3430 0 0 {name=l203 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 540 3400 0 0 {name=CF2_2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3370 0 0 {name=l204 lab=inn_f}
+C {devices/lab_pin.sym} 540 3430 0 0 {name=l205 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 3400 0 0 {name=CF2_3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 3370 0 0 {name=l206 lab=inn_f}
+C {devices/lab_pin.sym} 780 3430 0 0 {name=l207 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1020 3400 0 0 {name=CF2_4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3370 0 0 {name=l208 lab=inn_f}
+C {devices/lab_pin.sym} 1020 3430 0 0 {name=l209 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 3400 0 0 {name=CF2_5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3370 0 0 {name=l210 lab=inn_f}
+C {devices/lab_pin.sym} 1260 3430 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 3400 0 0 {name=CF2_6 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3370 0 0 {name=l212 lab=inn_f}
+C {devices/lab_pin.sym} 1500 3430 0 0 {name=l213 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 3600 0 0 {name=CT1_1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3570 0 0 {name=l214 lab=tail}
+C {devices/lab_pin.sym} 300 3630 0 0 {name=l215 lab=inp_f}
+C {sg13g2_pr/cap_cmim.sym} 540 3600 0 0 {name=CT1_2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3570 0 0 {name=l216 lab=tail}
+C {devices/lab_pin.sym} 540 3630 0 0 {name=l217 lab=inp_f}
+C {sg13g2_pr/cap_cmim.sym} 780 3600 0 0 {name=CT1_3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 3570 0 0 {name=l218 lab=tail}
+C {devices/lab_pin.sym} 780 3630 0 0 {name=l219 lab=inp_f}
+C {sg13g2_pr/cap_cmim.sym} 1020 3600 0 0 {name=CT1_4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3570 0 0 {name=l220 lab=tail}
+C {devices/lab_pin.sym} 1020 3630 0 0 {name=l221 lab=inp_f}
+C {sg13g2_pr/cap_cmim.sym} 1260 3600 0 0 {name=CT1_5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3570 0 0 {name=l222 lab=tail}
+C {devices/lab_pin.sym} 1260 3630 0 0 {name=l223 lab=inp_f}
+C {sg13g2_pr/cap_cmim.sym} 1500 3600 0 0 {name=CT1_6 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3570 0 0 {name=l224 lab=tail}
+C {devices/lab_pin.sym} 1500 3630 0 0 {name=l225 lab=inp_f}
+C {sg13g2_pr/cap_cmim.sym} 300 3800 0 0 {name=CT2_1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3770 0 0 {name=l226 lab=tail}
+C {devices/lab_pin.sym} 300 3830 0 0 {name=l227 lab=inn_f}
+C {sg13g2_pr/cap_cmim.sym} 540 3800 0 0 {name=CT2_2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3770 0 0 {name=l228 lab=tail}
+C {devices/lab_pin.sym} 540 3830 0 0 {name=l229 lab=inn_f}
+C {sg13g2_pr/cap_cmim.sym} 780 3800 0 0 {name=CT2_3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 3770 0 0 {name=l230 lab=tail}
+C {devices/lab_pin.sym} 780 3830 0 0 {name=l231 lab=inn_f}
+C {sg13g2_pr/cap_cmim.sym} 1020 3800 0 0 {name=CT2_4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3770 0 0 {name=l232 lab=tail}
+C {devices/lab_pin.sym} 1020 3830 0 0 {name=l233 lab=inn_f}
+C {sg13g2_pr/cap_cmim.sym} 1260 3800 0 0 {name=CT2_5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3770 0 0 {name=l234 lab=tail}
+C {devices/lab_pin.sym} 1260 3830 0 0 {name=l235 lab=inn_f}
+C {sg13g2_pr/cap_cmim.sym} 1500 3800 0 0 {name=CT2_6 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3770 0 0 {name=l236 lab=tail}
+C {devices/lab_pin.sym} 1500 3830 0 0 {name=l237 lab=inn_f}

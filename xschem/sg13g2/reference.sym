@@ -1,0 +1,35 @@
+v {xschem version=3.4.7 file_version=1.2
+* reference, written by 'hodemir schematic --kit sg13g2' from the sizing result
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 0 80 0 {}
+L 4 -80 100 80 100 {}
+L 4 -80 0 -80 100 {}
+L 4 80 0 80 100 {}
+L 4 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=inp dir=in}
+T {inp} -75 14 0 0 0.2 0.2 {}
+L 4 -80 40 -100 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=inn dir=in}
+T {inn} -75 34 0 0 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=out dir=out}
+T {out} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=ibias dir=inout}
+T {ibias} 75 34 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout}
+T {vdd} 75 54 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
+T {vss} 75 74 0 1 0.2 0.2 {}
+T {@symname} -80 -30 0 0 0.3 0.3 {}
+T {@name} -80 105 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module and its lookup tables are built, with the kit's PSP models loaded from its compiled OSDI files.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module, its lookup tables, the sizing of the amplifier and its reference with the simulation round of its schematic, and the schematics are built, and sign-off measures every bench on the schematic (`signoff/opamp_sg13g2.toml`). Its PSP models are loaded from the kit's compiled OSDI files through the project's own ngspice start-up file in each run folder, because the kit's own builds its paths from `$PDK`, which can name the other kit.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -70,7 +70,7 @@ Each command names its inputs and outputs with options (`--design`, `--limits`, 
 
 ## Sizing
 
-You choose the design in `designs/opamp_sky130.toml`: the gm/ID and length of each device that sets the others, the compensation and load ratios, the guard bands, the loop counts and, until the immunity sizing exists, the filter and tail-node capacitors. The targets come from the limits file in `signoff/`, so the tool and sign-off share one specification. Each target is the specification's limit tightened by its guard band, and the input window must hold vcm - 70 mV to vcm + 170 mV at every corner and at the slow and cold crossing (ss, -40 C, the lowest supply).
+You choose the design in `designs/opamp_sky130.toml` or `designs/opamp_sg13g2.toml`: the gm/ID and length of each device that sets the others, the compensation and load ratios, the guard bands, the loop counts and, until the immunity sizing exists, the filter and tail-node capacitors. The targets come from the limits file in `signoff/`, so the tool and sign-off share one specification. Each target is the specification's limit tightened by its guard band, and the input window must hold vcm - 70 mV to vcm + 170 mV at every corner and at the slow and cold crossing (ss, -40 C, the lowest supply).
 
 The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, keeps the best round and prints every shortfall as `size: SHORT ...`. The report lists the rounds, and each shortfall stands in `signoff/pending`.
 
@@ -96,14 +96,15 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 
 The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 20 transients, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header.
 
-Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml`. Every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level.
+Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml` (vcm is 0.45 V on SKY130 and 0.40 V on SG13G2). On SKY130 every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level. On SG13G2 every row is measured on the schematic until its top cell is drawn.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project needs and configures in `signoff/opamp_sky130.toml`. Run it from the project's root:
+Sign-off is the machine's `signoff` command, which the project needs and configures in `signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml`. Run it from the project's root:
 
 ```
 signoff run signoff/opamp_sky130.toml
+signoff run signoff/opamp_sg13g2.toml
 ```
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, and `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI. The locked limits files under `signoff/*.limits.toml` are unchanged copies of the specification, and `make lock` copies them again. Never edit them.
