@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import numpy as np
 import pytest
 
 from hodemir import corners, kits, lut
+from tests.conftest import printed
 
 ROOT = pathlib.Path(__file__).parents[1]
 LIMITS = ROOT / "signoff" / "opamp_sky130.limits.toml"
@@ -54,13 +54,7 @@ def simulate_op(kit, corner, instances, folder):
     body = [f"* multi-finger check at {corner.name}", lut.header(kit, corner).rstrip()]
     body += [line for _, _, line in instances]
     body += [".control", "op", *[f"print {vector}" for vector in vectors], "quit", ".endc", ".end"]
-    log = lut.run("\n".join(body) + "\n", folder, "op")
-    found = {}
-    for vector in vectors:
-        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.M)
-        assert match, f"{vector} is not in the log"
-        found[vector] = float(match.group(1))
-    return found
+    return printed(lut.run("\n".join(body) + "\n", folder, "op"), vectors)
 
 
 # Whole devices against the table

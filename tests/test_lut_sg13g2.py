@@ -8,6 +8,7 @@ import types
 import pytest
 
 from hodemir import benches, corners, kits, lut
+from tests import conftest
 
 ROOT = pathlib.Path(__file__).parents[1]
 LIMITS = ROOT / "signoff" / "opamp_sg13g2.limits.toml"
@@ -42,13 +43,7 @@ def printed(kit, corner, lines, analysis, vectors, folder):
     """Run one analysis of the instance lines and return {vector: value} of what the deck prints."""
     body = [f"* sg13g2 check at {corner.name}", lut.header(kit, corner).rstrip(), *lines]
     body += [".control", analysis, *[f"print {vector}" for vector in vectors], "quit", ".endc", ".end"]
-    log = lut.run("\n".join(body) + "\n", folder, "check", kit)
-    found = {}
-    for vector in vectors:
-        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.M)
-        assert match, f"{vector} is not in the log"
-        found[vector] = float(match.group(1))
-    return found
+    return conftest.printed(lut.run("\n".join(body) + "\n", folder, "check", kit), vectors)
 
 
 # Kit and corners

@@ -121,7 +121,13 @@ def size(value):
     return round(float(value), 6)
 
 
-def expected(sizing, cell):
+# How a kit's netlist spells its devices: models, the finger key, the unit of its sizes, and the integer
+# parameters of a resistor segment after w and l with the values that the writer gives them
+SKY130 = {"mos": MOS_MODELS, "mim": MIM_MODEL, "resistor": RESISTOR_MODEL, "fingers": "nf", "micrometres": size,
+          "resistor_keys": ("m",), "resistor_values": (1,)}
+
+
+def expected(sizing, cell, view=SKY130):
     """Devices of one cell as the sizing and the topology give them."""
     topology = TOPOLOGY[cell]
     block = sizing[topology["block"]]
@@ -130,12 +136,12 @@ def expected(sizing, cell):
     # Transistors and dummies
     for name, nets in topology["mos"].items():
         device = block["devices"][name]
-        table[name] = ("mos", MOS_MODELS[device["type"]], nets, size(device["width_um"]), size(device["length_um"]),
+        table[name] = ("mos", view["mos"][device["type"]], nets, size(device["width_um"]), size(device["length_um"]),
                        device["fingers"], 1)
     for prefix, like, nets in topology["dummies"]:
         device = block["devices"][like]
         for index in range(2 * sizing["dummy_fingers"]):
-            table[f"{prefix}{index + 1}"] = ("mos", MOS_MODELS[device["type"]], nets, size(device["finger_width_um"]),
+            table[f"{prefix}{index + 1}"] = ("mos", view["mos"][device["type"]], nets, size(device["finger_width_um"]),
                                              size(device["length_um"]), 1, 1)
 
     # Capacitor units and resistor segments
@@ -146,7 +152,7 @@ def expected(sizing, cell):
     for name, (start, end) in topology["resistors"].items():
         resistor = block["resistors"][name]
         table[name] = ("resistor", start, end, ["vss"], resistor["segments"],
-                       [(size(resistor["width_um"]), size(resistor["segment_length_um"]), 1)])
+                       [(size(resistor["width_um"]), size(resistor["segment_length_um"]), *view["resistor_values"])])
 
     # Sub-cells
     for name, (child, nets) in topology["cells"].items():
@@ -180,19 +186,25 @@ def parse(text):
     return subckts
 
 
-def found(instances):
+def found(instances, view=SKY130):
     """Devices of one subcircuit in the form that expected() gives."""
     table = {}
     units = {}
     segments = {}
+    micrometres = view["micrometres"]
     for name, nets, model, params in instances:
-        if model in MOS_MODELS.values():
-            table[name[1:]] = ("mos", model, nets, size(params["w"]), size(params["l"]), int(params["nf"]),
-                               int(params["m"]))
-        elif model in (MIM_MODEL, RESISTOR_MODEL):
+        if model in view["mos"].values():
+            table[name[1:]] = ("mos", model, nets, micrometres(params["w"]), micrometres(params["l"]),
+                               int(params[view["fingers"]]), int(params["m"]))
+        elif model == view["mim"]:
             base, index = re.fullmatch(r"X(\w+)_(\d+)", name).groups()
-            sizes = (size(params["w"]), size(params["l"]), int(params["m"]))
-            (units if model == MIM_MODEL else segments).setdefault(base, []).append((int(index), nets, sizes))
+            sizes = (micrometres(params["w"]), micrometres(params["l"]), int(params["m"]))
+            units.setdefault(base, []).append((int(index), nets, sizes))
+        elif model == view["resistor"]:
+            base, index = re.fullmatch(r"X(\w+)_(\d+)", name).groups()
+            sizes = (micrometres(params["w"]), micrometres(params["l"]),
+                     *(int(params[key]) for key in view["resistor_keys"]))
+            segments.setdefault(base, []).append((int(index), nets, sizes))
         elif model in OWN_CELLS:
             table[name] = ("cell", model, nets, params) if params else ("cell", model, nets)
         else:
@@ -228,7 +240,7 @@ def compare(want, got):
     return problems
 
 
-def check(sizing, netlists, cell):
+def check(sizing, netlists, cell, view=SKY130):
     """Compare one netlist, its sub-cells included, with the sizing; return the differences."""
     subckts = parse((netlists / f"{cell}.spice").read_text())
     problems = []
@@ -239,7 +251,7 @@ def check(sizing, netlists, cell):
         ports, instances = subckts[name]
         if ports != TOPOLOGY[name]["ports"]:
             problems.append(f"{name}: ports {ports}")
-        problems += [f"{name} {line}" for line in compare(expected(sizing, name), found(instances))]
+        problems += [f"{name} {line}" for line in compare(expected(sizing, name, view), found(instances, view))]
     extra = set(subckts) - {cell} - {child for child, _ in TOPOLOGY[cell]["cells"].values()}
     problems += [f"{cell}: unexpected .subckt {name}" for name in sorted(extra)]
     return problems

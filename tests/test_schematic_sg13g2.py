@@ -8,15 +8,13 @@ import re
 import pytest
 
 from hodemir import benches, corners, design, kits, lut, schematic
-from tests.test_schematic import OWN_CELLS, TOPOLOGY, compare, parse
+from tests.conftest import printed
+from tests.test_schematic import OWN_CELLS, check, parse
 
 ROOT = pathlib.Path(__file__).parents[1]
 SIZING = ROOT / "tests" / "cases" / "sizing_sg13g2.json"
 LIMITS = ROOT / "signoff" / "opamp_sg13g2.limits.toml"
 
-MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-MIM_MODEL = "cap_cmim"
-RESISTOR_MODEL = "rppd"
 
 # Least cmim side and rppd width (um), from the kit's sg13g2_tech.json (cmim_minLW, rppd_minW)
 MIM_MIN_UM = 1.14
@@ -43,6 +41,12 @@ def micrometres(text):
     return size(float(text) * 1e6)
 
 
+# The SG13G2 netlist's spelling: ng fingers, sizes in metres but for the MOS sizes in u, and rppd segments
+# with b=0 (no bends) before m
+SG13G2 = {"mos": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}, "mim": "cap_cmim", "resistor": "rppd",
+          "fingers": "ng", "micrometres": micrometres, "resistor_keys": ("b", "m"), "resistor_values": (0, 1)}
+
+
 def build(sizing, folder, kit, cells=None):
     schematic.write(sizing, folder / "xschem")
     return schematic.netlist(kit, folder / "xschem", folder / "netlist", cells)
@@ -57,96 +61,6 @@ def built(kit, tmp_path_factory):
         paths = build(design.read_sizing(SIZING, "sg13g2"), folder, kit)
     print(f"\nschematic: sg13g2 netlisted {', '.join(path.name for path in paths)} with PDK=sky130A")
     return folder
-
-
-def expected(sizing, cell):
-    """Devices of one cell as the sizing and the topology give them."""
-    topology = TOPOLOGY[cell]
-    block = sizing[topology["block"]]
-    table = {}
-
-    # Transistors and dummies, w the whole width over ng fingers
-    for name, nets in topology["mos"].items():
-        device = block["devices"][name]
-        table[name] = ("mos", MOS_MODELS[device["type"]], nets, size(device["width_um"]), size(device["length_um"]),
-                       device["fingers"], 1)
-    for prefix, like, nets in topology["dummies"]:
-        device = block["devices"][like]
-        for index in range(2 * sizing["dummy_fingers"]):
-            table[f"{prefix}{index + 1}"] = ("mos", MOS_MODELS[device["type"]], nets, size(device["finger_width_um"]),
-                                             size(device["length_um"]), 1, 1)
-
-    # Capacitor units and unbent resistor segments
-    for name, nets in topology["capacitors"].items():
-        capacitor = block["capacitors"][name]
-        unit = size(capacitor["unit_um"])
-        table[name] = ("mim", [nets], capacitor["units"], [(unit, unit, 1)])
-    for name, (start, end) in topology["resistors"].items():
-        resistor = block["resistors"][name]
-        table[name] = ("resistor", start, end, ["vss"], resistor["segments"],
-                       [(size(resistor["width_um"]), size(resistor["segment_length_um"]), 0, 1)])
-
-    # Sub-cells
-    for name, (child, nets) in topology["cells"].items():
-        table[name] = ("cell", child, nets)
-    return table
-
-
-def found(instances):
-    """Devices of one subcircuit in the form that expected() gives."""
-    table = {}
-    units = {}
-    segments = {}
-    for name, nets, model, params in instances:
-        if model in MOS_MODELS.values():
-            table[name[1:]] = ("mos", model, nets, micrometres(params["w"]), micrometres(params["l"]),
-                               int(params["ng"]), int(params["m"]))
-        elif model == MIM_MODEL:
-            base, index = re.fullmatch(r"X(\w+)_(\d+)", name).groups()
-            sizes = (micrometres(params["w"]), micrometres(params["l"]), int(params["m"]))
-            units.setdefault(base, []).append((int(index), nets, sizes))
-        elif model == RESISTOR_MODEL:
-            base, index = re.fullmatch(r"X(\w+)_(\d+)", name).groups()
-            sizes = (micrometres(params["w"]), micrometres(params["l"]), int(params["b"]), int(params["m"]))
-            segments.setdefault(base, []).append((int(index), nets, sizes))
-        elif model in OWN_CELLS:
-            table[name] = ("cell", model, nets, params) if params else ("cell", model, nets)
-        else:
-            table[name] = ("unknown model", model)
-
-    # Units: one pair of nets and one size, numbered 1..n
-    for base, entries in units.items():
-        entries.sort()
-        numbered = [index for index, _, _ in entries] == list(range(1, len(entries) + 1))
-        table[base] = ("mim", sorted({nets for _, nets, _ in entries}), len(entries) if numbered else "misnumbered",
-                       sorted({sizes for _, _, sizes in entries}))
-
-    # Segments: a chain from P of the first to M of the last, the body on one net
-    for base, entries in segments.items():
-        entries.sort()
-        chained = all(entries[index][1][1] == entries[index + 1][1][0] for index in range(len(entries) - 1))
-        numbered = [index for index, _, _ in entries] == list(range(1, len(entries) + 1))
-        table[base] = ("resistor", entries[0][1][0], entries[-1][1][1], sorted({nets[2] for _, nets, _ in entries}),
-                       len(entries) if chained and numbered else "broken chain",
-                       sorted({sizes for _, _, sizes in entries}))
-    return table
-
-
-def check(sizing, netlists, cell):
-    """Compare one netlist, its sub-cells included, with the sizing; return the differences."""
-    subckts = parse((netlists / f"{cell}.spice").read_text())
-    children = [child for child, _ in TOPOLOGY[cell]["cells"].values()]
-    problems = []
-    for name in [cell] + children:
-        if name not in subckts:
-            problems.append(f"{cell}: no .subckt {name}")
-            continue
-        ports, instances = subckts[name]
-        if ports != TOPOLOGY[name]["ports"]:
-            problems.append(f"{name}: ports {ports}")
-        problems += [f"{name} {line}" for line in compare(expected(sizing, name), found(instances))]
-    problems += [f"{cell}: unexpected .subckt {name}" for name in sorted(set(subckts) - {cell} - set(children))]
-    return problems
 
 
 # Test case
@@ -178,7 +92,7 @@ def test_case_sizes_are_legal_on_the_kit(kit):
 
 @pytest.mark.parametrize("cell", OWN_CELLS)
 def test_netlist_matches_the_sizing(built, cell):
-    problems = check(load(), built / "netlist", cell)
+    problems = check(load(), built / "netlist", cell, SG13G2)
     print(f"schematic: sg13g2 {cell} {len(problems)} differences {problems}")
     assert problems == []
 
@@ -198,9 +112,9 @@ def test_kit_devices_take_the_kit_parameter_names(built):
         for _, _, model, params in instances:
             keys.setdefault(model, set()).add(tuple(sorted(params)))
     print(f"schematic: sg13g2 parameters {keys}")
-    assert keys[MOS_MODELS["nmos"]] == keys[MOS_MODELS["pmos"]] == {("l", "m", "ng", "w")}
-    assert keys[MIM_MODEL] == {("l", "m", "w")}
-    assert keys[RESISTOR_MODEL] == {("b", "l", "m", "w")}
+    assert keys[SG13G2["mos"]["nmos"]] == keys[SG13G2["mos"]["pmos"]] == {("l", "m", "ng", "w")}
+    assert keys[SG13G2["mim"]] == {("l", "m", "w")}
+    assert keys[SG13G2["resistor"]] == {("b", "l", "m", "w")}
     assert all(keys[cell] == {()} for cell in ("input_pair", "load_mirror", "pmos_mirror", "second_stage"))
 
 
@@ -210,7 +124,7 @@ def test_changed_finger_count_fails(kit, tmp_path, name, fingers):
     edited = copy.deepcopy(sizing)
     edited["amplifier"]["devices"][name].update(fingers=fingers, width_um=5.0 * fingers)
     build(edited, tmp_path, kit, ["load_mirror"])
-    problems = check(sizing, tmp_path / "netlist", "load_mirror")
+    problems = check(sizing, tmp_path / "netlist", "load_mirror", SG13G2)
     print(f"schematic: sg13g2 {name} with {fingers} fingers: {problems}")
     assert len(problems) == 1 and problems[0].startswith(f"load_mirror {name}:")
 
@@ -229,16 +143,6 @@ def test_kit_without_xschem_setup_fails(tmp_path):
 
 def typical():
     return next(corner for corner in corners.load(LIMITS) if corner.name == "tt")
-
-
-def printed(log, vectors):
-    """Values that an ngspice log prints as 'vector = number'; a missing one fails."""
-    values = {}
-    for vector in vectors:
-        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.MULTILINE)
-        assert match, f"{vector} is not in the log:\n{log[-2000:]}"
-        values[vector] = float(match.group(1))
-    return values
 
 
 def test_passives_give_the_case_values(kit, built, tmp_path):

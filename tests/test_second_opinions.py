@@ -1,13 +1,12 @@
 # Sizing figures against ngspice
 
 import json
-import re
 
 import pytest
 
 from hodemir import benches, corners, kits, lut
 
-from tests.conftest import LIMITS, ROOT
+from tests.conftest import LIMITS, ROOT, printed
 
 KIT = kits.load("sky130")
 SIZING = ROOT / "build" / "sky130" / "sizing.json"
@@ -16,16 +15,6 @@ NETLIST = ROOT / "build" / "sky130" / "netlist" / "emi_opamp.spice"
 
 # Nodes of the follower, in the order of the tables' node names
 PROBES = ["xdut.a", "xdut.xload.b", "xdut.c", "xdut.casc", "xdut.xstage.nd", "xdut.xstage.x", "xdut.tail", "out"]
-
-
-def printed(log, names):
-    """{name: value} of every 'name = value' line that ngspice printed, failing on any that is missing."""
-    values = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-        assert match, f"ngspice printed no {name}"
-        values[name] = float(match[1])
-    return values
 
 
 @pytest.mark.parametrize("section, corner, temp", [("tt", "typ", 27.0), ("hh", "high", 85.0)])

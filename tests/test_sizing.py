@@ -1,12 +1,11 @@
 # Sizing of the amplifier
 
 import json
-import pathlib
 import re
 
 import pytest
 
-from hodemir import cli, kits, lut
+from hodemir import cli, kits
 from hodemir.design import DesignError
 from hodemir.sizing import choices, opamp
 from hodemir.sizing import report as sizing_report

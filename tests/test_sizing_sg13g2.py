@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import re
 
 import pytest
 
@@ -11,7 +10,7 @@ from hodemir.design import DesignError
 from hodemir.sizing import choices, opamp
 from hodemir.sizing import report as sizing_report
 
-from tests.conftest import ROOT
+from tests.conftest import ROOT, fresh_tables, printed
 
 DESIGN = ROOT / "designs" / "opamp_sg13g2.toml"
 LIMITS = ROOT / "signoff" / "opamp_sg13g2.limits.toml"
@@ -29,19 +28,7 @@ def edited(tmp_path, old, new):
 
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory):
-    """The sg13g2 tables of every corner that the lut command built, when they are fresh, or new ones."""
-    every_corner = corners.with_crossing(corners.load(LIMITS))
-    built = ROOT / "build" / "lut"
-    try:
-        for corner in every_corner:
-            lut.load(KIT, corner, built)
-        print(f"\ntables: using the fresh sg13g2 tables in {built}")
-        return built
-    except lut.TableError as error:
-        out = tmp_path_factory.mktemp("tables_sg13g2")
-        print(f"\ntables: {error}; building every sg13g2 corner in {out}")
-        lut.build(KIT, every_corner, out, jobs=2)
-        return out
+    return fresh_tables("sg13g2", tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
@@ -72,11 +59,7 @@ def test_passive_formulas_match_the_kit_models(tmp_path, name, temp):
         ".end",
     ]) + "\n"
     log = lut.run(deck, tmp_path, "passives", KIT)
-    values = {}
-    for vector in ("-i(vr)", "imag(-i(vc))"):
-        match = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.M)
-        assert match, f"ngspice printed no {vector}"
-        values[vector] = float(match[1])
+    values = printed(log, ("-i(vr)", "imag(-i(vc))"))
     farad = values["imag(-i(vc))"] / (2 * math.pi * 1e6)
     ohm = 0.1 / values["-i(vr)"]
     print(f"passives: {name} cmim {farad * 1e15:.2f} fF against {KIT.mim_farad(unit, corner.cap) * 1e15:.2f} fF, "
