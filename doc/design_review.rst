@@ -21,8 +21,9 @@ report --kit sky130`` write in every CI run (``doc/sizing_sky130.md``), and
 figures of the extracted amplifier from the sign-off run that
 ``doc/extracted_sky130.json`` names. On SG13G2 the kit module, the lookup
 tables, the sizing with the simulation round of its schematic
-(``doc/sizing_sg13g2.md``) and the schematics are built, and sign-off measures
-the benches on the schematic.
+(``doc/sizing_sg13g2.md``) and the schematics are built, sign-off measures
+the benches on the schematic, and the immunity split by hand ran three
+recorded attempts (``hodemir split --kit sg13g2``, ``doc/split_sg13g2.json``).
 Every covering test that is not built yet stands in the pending list
 (``signoff/pending``) under the key given.
 
@@ -205,9 +206,18 @@ Findings of the second review
      - Step 8 checks both faults in transient and moves the split at most
        three times.
      - On SKY130 the no_tail_cap and half_filter_r fault entries of sign-off,
-       judged on the 100 MHz row's schematic item. Step 8 and SG13G2 are
-       later issues, held in the pending list as brief:sizing_step_8 and
-       brief:sizing_sg13g2.
+       judged on the 100 MHz row's schematic item. On SG13G2 the same fault
+       entries in ``signoff/opamp_sg13g2.toml``, which cannot judge them yet
+       because the reference's 100 MHz search needs more than 20 transients,
+       and the hand split of ``hodemir split --kit sg13g2``, whose clean and
+       faulted margins the sizing report prints: in the one attempt of three
+       that reaches 8 dB (the pair at 1 um with RF four times, 11.36 dB at
+       ff_cold), neither fault is caught (no_tail_cap 10.61 dB and
+       half_filter_r 5.73 dB at ff_cold), and that attempt misses the
+       unity-gain frequency at ss_hot (``doc/split_sg13g2.json``). Held in
+       the pending list as sizing:sg13g2_split_reach and
+       sizing:sg13g2_split_faults. Step 8 itself is a later issue, held as
+       brief:sizing_step_8.
    * - 14
      - A trial SG13G2 sizing reaches only 51 to 54 dB of DC gain.
      - serious

@@ -75,6 +75,17 @@ def main(argv=None):
     extracted.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
     extracted.add_argument("--run", help="sign-off run folder (default build/signoff/opamp_KIT)")
     extracted.add_argument("--out", help="figures (default doc/extracted_KIT.json)")
+    split = commands.add_parser("split", help="run the attempts of an immunity split by hand and keep their EMI margins "
+                                "(step 8 until it is built, outside CI)")
+    split.add_argument("--kit", required=True)
+    split.add_argument("--split", help="attempts (default designs/split_KIT.toml)")
+    split.add_argument("--config", help="sign-off configuration whose faults are planted (default signoff/opamp_KIT.toml)")
+    split.add_argument("--design", help="design choices that the attempts change (default designs/opamp_KIT.toml)")
+    split.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
+    split.add_argument("--tables", default="build/lut", help="table folder (default build/lut)")
+    split.add_argument("--out", help="margins (default doc/split_KIT.json)")
+    split.add_argument("--folder", help="run folder (default build/KIT/split)")
+    split.add_argument("--jobs", type=int, default=2, help="EMI searches at a time (default 2)")
     report = commands.add_parser("report", help="write the sizing report again, with the extracted figures")
     report.add_argument("--kit", required=True)
     report.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
@@ -128,11 +139,24 @@ def _size(arguments):
     except (lut.TableError, benches.BenchError) as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
-    report.write(result, out, document)
+    report.write(result, out, document, split=_split_figures(arguments.kit))
     print(f"size: {out}, {document}")
     for line in result["shortfalls"]:
         print(f"size: SHORT {line}")
     return 0
+
+
+def _split_figures(kit):
+    """The committed margins of the immunity split by hand, where a study was run for the kit."""
+    import json
+
+    path = pathlib.Path(f"doc/split_{kit}.json")
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise designs.DesignError(f"{path} is not a readable split study ({error})") from None
 
 
 def _schematic(arguments):
@@ -223,8 +247,25 @@ def _report(arguments):
     out = pathlib.Path(arguments.out or f"doc/sizing_{arguments.kit}.md")
     result = json.loads(sizing.read_text())
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report.render(result, json.loads(extracted.read_text()), json.loads(signoff.read_text())))
+    out.write_text(report.render(result, json.loads(extracted.read_text()), json.loads(signoff.read_text()),
+                                 _split_figures(arguments.kit)))
     print(f"report: {out}")
+    return 0
+
+
+def _split(arguments):
+    from hodemir.sizing import split
+
+    kit = kits.load(arguments.kit).NAME
+    try:
+        split.run(arguments.split or f"designs/split_{kit}.toml", arguments.config or f"signoff/opamp_{kit}.toml",
+                  arguments.design or f"designs/opamp_{kit}.toml", _limits(arguments), pathlib.Path(arguments.tables),
+                  pathlib.Path(arguments.out or f"doc/split_{kit}.json"),
+                  pathlib.Path(arguments.folder or f"build/{kit}/split"), arguments.jobs)
+    except split.SplitError as error:
+        print(f"hodemir: {error}", file=sys.stderr)
+        return 2
+    print(f"split: {arguments.out or f'doc/split_{kit}.json'}")
     return 0
 
 
@@ -248,4 +289,4 @@ def _check_rings(arguments):
 
 
 COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout, "lef": _lef,
-            "extract": _extract, "extracted": _extracted, "report": _report, "emi": _emi, "check-rings": _check_rings}
+            "extract": _extract, "extracted": _extracted, "report": _report, "split": _split, "emi": _emi, "check-rings": _check_rings}

@@ -6,6 +6,7 @@ import contextlib
 import io
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -201,6 +202,22 @@ def test_margin_of_stand_ins_is_the_hand_value(tmp_path, outside_signoff):
     assert found["margin_db"][0] == pytest.approx(6.02, abs=0.1)
 
 
+def test_study_limit_holds_just_below_the_reference_count(tmp_path, outside_signoff, capsys):
+    """A study's --limit one below the transients that the reference's search used fails; the search's own count
+    is what the default run prints."""
+    reference = stand_in(tmp_path, "reference", square(2), design="reference")
+    amplifier = stand_in(tmp_path, "amplifier", square(0.5))
+    files = ["--frequency", "100e6", "--corner", "tt", "--netlist", str(amplifier), "--reference", str(reference)]
+    code, text = command(*files, "--folder", str(tmp_path / "default"))
+    used = int(re.search(r"^# reference: (\d+) transients", text, re.M).group(1))
+    assert code == 0 and "study outside sign-off" not in text
+    code, text = command(*files, "--folder", str(tmp_path / "study"), "--limit", str(used - 1))
+    error = capsys.readouterr().err
+    print(f"command: the reference used {used} transients; with --limit {used - 1}: {error.strip()}")
+    assert code == 1 and f"at most {used - 1} transients a design" in text
+    assert f"the search needs more than {used - 1} transients" in error
+
+
 def test_amplifier_without_a_crossing_prints_the_bound(tmp_path, outside_signoff):
     reference = stand_in(tmp_path, "reference", square(2), design="reference")
     amplifier = stand_in(tmp_path, "amplifier", "rout inp out 1k")
@@ -227,7 +244,8 @@ def test_reference_without_a_crossing_fails(tmp_path, outside_signoff, capsys):
 def test_wrong_settings_fail(tmp_path, outside_signoff, monkeypatch, capsys):
     cases = [(["--frequency", "100e6", "--corner", "nocorner"], "no corner nocorner"),
              (["--frequency", "100e6"], "--corner is needed"),
-             (["--frequency", "-1", "--corner", "tt"], "must be positive")]
+             (["--frequency", "-1", "--corner", "tt"], "must be positive"),
+             (["--frequency", "100e6", "--corner", "tt", "--limit", "1"], "leaves no room for the A = 0 run")]
     for words, match in cases:
         code, _ = command(*words, "--folder", str(tmp_path / "run"))
         error = capsys.readouterr().err
@@ -264,6 +282,10 @@ def test_signoff_setup_reads_the_environment(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_SHIFT_V", "0.1")
     assert command("--frequency", "100e6", "--corner", "tt")[0] == 2
     assert "cannot be given in sign-off" in capsys.readouterr().err
+
+    # A study's transient limit, which sign-off never takes
+    assert command("--frequency", "100e6", "--limit", "40")[0] == 2
+    assert "--limit cannot be given in sign-off" in capsys.readouterr().err
 
 
 # Sized amplifier and reference at tt

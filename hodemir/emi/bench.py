@@ -32,6 +32,7 @@ class Setup:
     folder: pathlib.Path
     shift_v: float
     startup: str = None  # ngspice start-up file, with the kit's compiled models
+    limit: int = LIMIT  # transients a design may use
 
 
 def add_arguments(parser):
@@ -44,6 +45,8 @@ def add_arguments(parser):
     parser.add_argument("--folder", help="run folder (default build/KIT/emi/CORNER_FREQUENCYmhz)")
     parser.add_argument("--points", type=int, default=ngspice.POINTS_PER_CYCLE,
                         help=f"time points a cycle (default {ngspice.POINTS_PER_CYCLE})")
+    parser.add_argument("--limit", type=int, help=f"transients a design may use, for a study outside sign-off "
+                        f"(default the EMI method's {LIMIT}; refused in sign-off)")
     return parser
 
 
@@ -55,6 +58,8 @@ def main(arguments):
         if not 0 < arguments.frequency < math.inf or arguments.points < 4:
             raise BenchError(f"frequency {arguments.frequency} Hz and {arguments.points} points a cycle "
                              "must be positive, with at least 4 points")
+        if arguments.limit is not None and arguments.limit < 2:
+            raise BenchError(f"a limit of {arguments.limit} transients leaves no room for the A = 0 run")
         setup = signoff_setup(arguments) if "SIGNOFF_DIR" in os.environ else own_setup(arguments)
     except (BenchError, kits.UnknownKit, corners.CornerError, benches.BenchError) as error:
         print(f"emi: {error}", file=sys.stderr)
@@ -63,6 +68,8 @@ def main(arguments):
     megahertz = arguments.frequency / 1e6
     print(f"# emi_opamp against the reference at {megahertz:g} MHz, {setup.about}, "
           f"shift {setup.shift_v * 1e3:g} mV, {arguments.points} points a cycle")
+    if setup.limit != LIMIT:
+        print(f"# study outside sign-off: at most {setup.limit} transients a design, against the EMI method's {LIMIT}")
     try:
         figures = measure(setup, arguments.frequency, arguments.points)
     except search.SearchError as error:
@@ -91,8 +98,8 @@ def main(arguments):
 
 def measure(setup, frequency_hz, points_per_cycle=ngspice.POINTS_PER_CYCLE):
     """Both searches, the reference first; the figures and each design's samples, or SearchError."""
-    common = dict(header=setup.header, frequency_hz=frequency_hz, points_per_cycle=points_per_cycle, limit=LIMIT,
-                  startup=setup.startup)
+    common = dict(header=setup.header, frequency_hz=frequency_hz, points_per_cycle=points_per_cycle,
+                  limit=setup.limit, startup=setup.startup)
 
     # Search the reference up to the fixed ceiling
     reference = ngspice.threshold("reference", netlists=[setup.reference], folder=setup.folder / "reference",
@@ -121,7 +128,8 @@ def signoff_setup(arguments):
     missing = [name for name in SIGNOFF if not os.environ.get(name)]
     if missing:
         raise BenchError(f"SIGNOFF_DIR is set, but not {', '.join(missing)}")
-    given = [f"--{name}" for name in ("corner", "limits", "netlist", "folder") if getattr(arguments, name)]
+    given = [f"--{name}" for name in ("corner", "limits", "netlist", "folder", "limit")
+             if getattr(arguments, name) is not None]
     if given:
         raise BenchError(f"{', '.join(given)} cannot be given in sign-off, which sets them")
     environment = os.environ
@@ -163,7 +171,7 @@ def own_setup(arguments):
     netlist = pathlib.Path(arguments.netlist or f"build/{arguments.kit}/netlist/emi_opamp.spice")
     reference = pathlib.Path(arguments.reference or f"build/{arguments.kit}/netlist/reference.spice")
     return Setup(corner.name, about, header, netlist, reference, folder, float(corner.param("shift_v")),
-                 lut.startup_file(kit))
+                 lut.startup_file(kit), LIMIT if arguments.limit is None else arguments.limit)
 
 
 if __name__ == "__main__":

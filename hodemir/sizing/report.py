@@ -2,6 +2,7 @@
 
 import json
 import pathlib
+import re
 
 from hodemir import kits
 
@@ -26,16 +27,16 @@ ROLES = {
 }
 
 
-def write(result, json_path, report_path, extracted=None, signoff=None):
+def write(result, json_path, report_path, extracted=None, signoff=None, split=None):
     """Write the sizing result and its report. Nothing is written when either cannot be formed."""
-    text = render(result, extracted, signoff)
+    text = render(result, extracted, signoff, split)
     data = json.dumps(result, indent=1, sort_keys=True) + "\n"
     for path, content in ((pathlib.Path(json_path), data), (pathlib.Path(report_path), text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(content)
 
 
-def render(result, extracted=None, signoff=None):
+def render(result, extracted=None, signoff=None, split=None):
     kit = result["kit"]
     targets = result["targets"]
     lines = [
@@ -121,6 +122,8 @@ def render(result, extracted=None, signoff=None):
         lines += emi_table(result["emi"], order)
     if signoff is not None:
         lines += extracted_emi_table(result.get("emi", {}), signoff, order)
+    if split is not None:
+        lines += split_table(split)
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
     lines += parasitics_table(extracted, result["amplifier"], signoff)
     if signoff is not None:
@@ -251,6 +254,74 @@ def emi_table(margins, order):
                 cells.append(f"{bound}{found['margin_db']:.2f} dB ({found['threshold_mv']:.0f} / {found['reference_mv']:.0f})")
         lines.append(f"| {megahertz} MHz | " + " | ".join(cells) + " |")
     return lines + [""]
+
+
+def split_table(split, guard_db=2.0, caught_db=1.0, limit_db=6.0):
+    """The attempts of the immunity split by hand: clean and faulted margins at every corner, and the outcome."""
+    corners = split["corners"]
+    megahertz = split["frequency_hz"] / 1e6
+    lines = ["## Immunity split by hand", "",
+             f"Sizing step 8 is not built, so the filter and tail-node capacitors are chosen by hand. '{split['written_by']}'"
+             f" ran each attempt of {split['split_file']}: it sized the amplifier with the attempt's choices (step 9"
+             " without its EMI benches), planted each fault of the sign-off configuration in a copy of the package,"
+             f" and ran the EMI bench at {megahertz:g} MHz at every sign-off corner on the schematic, against the"
+             f" attempt's own reference. The bench allowed a design {split['limit']} transients, against the EMI"
+             f" method's {split['method_limit']} that sign-off keeps. A cell gives the margin in dB, 'at least' where"
+             " the amplifier did not cross below its ceiling, and 'no value' with the bench's reason where a search"
+             " failed. The worst column is the least margin measured. The target is"
+             f" {limit_db + guard_db:g} dB clean at every corner. As in sign-off, the faults are judged only where the"
+             f" clean design holds {limit_db:g} dB at every corner, and a fault is caught where its margin is at least"
+             f" {caught_db:g} dB below {limit_db:g} dB at one corner or more.", "",
+             "| attempt | design | " + " | ".join(corners) + " | worst |", "| --- | --- |" + " --- |" * (len(corners) + 1)]
+    outcome = []
+    for attempt in split["attempts"]:
+        for design in ["clean"] + split["faults"]:
+            figures = attempt["margins"][design]
+            cells = []
+            for corner in corners:
+                found = figures.get(corner, {"error": "not run"})
+                if "error" in found:
+                    cells.append("no value: " + re.sub(r"^FAIL at [^:]*, corner [^:]*: ", "", found["error"]))
+                else:
+                    cells.append(f"{'at least ' if found['bound'] else ''}{found['margin_db']:.2f}")
+            least = _least(figures, corners)
+            cells.append("none" if least is None else f"{least[1]:.2f} ({least[0]})")
+            lines.append(f"| {attempt['name']} | {design} | " + " | ".join(cells) + " |")
+
+        # Judge the attempt's clean margin, then its faults where the clean design holds the limit everywhere
+        clean_figures = attempt["margins"]["clean"]
+        unmeasured = [corner for corner in corners if "margin_db" not in clean_figures.get(corner, {})]
+        least = _least(clean_figures, corners)
+        if least is None:
+            clean = "no clean margin was measured"
+        else:
+            reaches = not unmeasured and least[1] >= limit_db + guard_db
+            clean = (f"the least clean margin measured is {least[1]:.2f} dB at {least[0]}, "
+                     + ("which reaches" if reaches else "short of") + f" {limit_db + guard_db:g} dB")
+        if unmeasured:
+            clean += f", with no value at {', '.join(unmeasured)}"
+        if unmeasured or least[1] < limit_db:
+            faults = f"the faults are not judged, because the clean design does not hold {limit_db:g} dB at every corner"
+        else:
+            caught = [name for name in split["faults"] if any(
+                found.get("margin_db", limit_db) <= limit_db - caught_db and not found.get("bound")
+                for found in attempt["margins"][name].values())]
+            missed = [name for name in split["faults"] if name not in caught]
+            faults = f"caught {', '.join(caught) or 'no fault'}, not caught {', '.join(missed) or 'none'}"
+        shortfalls = "; ".join(attempt["shortfalls"]) or "none"
+        outcome.append(f"- {attempt['name']} ({attempt['about']}): {clean}; {faults}; sizing shortfalls: {shortfalls}")
+    return lines + ["", *outcome, ""]
+
+
+def _least(figures, corners):
+    """(corner, margin) of the least margin measured, or None where no corner has one."""
+    measured = [(corner, figures[corner]["margin_db"]) for corner in corners
+                if corner in figures and "margin_db" in figures[corner]]
+    if not measured:
+        return None
+
+    # Take the first corner in the file's order on a tie
+    return min(measured, key=lambda pair: pair[1])
 
 
 def parasitics_table(extracted, amplifier, signoff=None):

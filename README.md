@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module, its lookup tables, the sizing of the amplifier and its reference with the simulation round of its schematic, and the schematics are built, and sign-off measures every bench on the schematic (`signoff/opamp_sg13g2.toml`). Its PSP models are loaded from the kit's compiled OSDI files through the project's own ngspice start-up file in each run folder, because the kit's own builds its paths from `$PDK`, which can name the other kit.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module, its lookup tables, the sizing of the amplifier and its reference with the simulation round of its schematic, and the schematics are built, sign-off measures every bench on the schematic (`signoff/opamp_sg13g2.toml`), and the immunity split by hand has three recorded attempts, whose clean and faulted 100 MHz margins the sizing report prints. Its PSP models are loaded from the kit's compiled OSDI files through the project's own ngspice start-up file in each run folder, because the kit's own builds its paths from `$PDK`, which can name the other kit.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -64,6 +64,7 @@ The sizing report also shows figures of the extracted amplifier that only a sign
 | `hodemir report --kit sky130` | writes the sizing report again from the stored result, with the extracted figures (`make report` runs both) |
 | `hodemir extracted --kit sky130` | after a sign-off run, keeps the extracted amplifier's EMI margins and tail capacitance and runs the slow and cold crossing on its extracted netlist, into `doc/extracted_sky130.json` (outside CI) |
 | `hodemir emi --kit sky130 --frequency F` | the EMI threshold bench of the amplifier against its reference |
+| `hodemir split --kit sg13g2` | runs the attempts of the immunity split by hand in `designs/split_sg13g2.toml` and keeps their clean and faulted EMI margins in `doc/split_sg13g2.json` (outside CI) |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 
 Each command names its inputs and outputs with options (`--design`, `--limits`, `--tables`, `--sizing`, `--out`, `--report`), and `--cell` builds one cell. An unknown kit ends with an error that lists the known kits. A missing or stale table ends with an error that names the command that builds it, and a missing or garbled design or limits file ends with an error and writes nothing.
@@ -75,6 +76,8 @@ You choose the design in `designs/opamp_sky130.toml` or `designs/opamp_sg13g2.to
 The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, keeps the best round and prints every shortfall as `size: SHORT ...`. The report lists the rounds, and each shortfall stands in `signoff/pending`.
 
 Step 9 then simulates the schematic that xschem netlists with the benches below at every corner and the crossing, judges the simulated figures against the same targets, and sizes again from any shortfall, at most the number of simulation rounds that the design file gives. The report sets the tables' predictions beside the simulated figures, with the plan's tolerances at tt (gain 3 dB, unity-gain frequency 20 %, phase margin 8 deg, systematic offset 1 mV). Step 9 also runs the EMI benches on the chosen round's schematic at the sign-off corners. `--predict-only` leaves step 9 out and `--without-emi` its EMI benches, while you try choices.
+
+Step 8, the immunity split, is not built yet. Until it is, you choose the filter resistors and the filter and tail-node capacitors by hand and record each attempt in `designs/split_KIT.toml`, as changes to the design file's choices. `hodemir split --kit sg13g2` sizes each attempt (step 9 without its EMI benches), plants each fault of the sign-off configuration in a copy of the package, and runs the EMI bench at the file's frequency at every sign-off corner against the attempt's own reference, with the file's transient limit. Its run of this change took 12.5 minutes for four attempts with `--jobs 7` on a machine of 8 cores. Commit `doc/split_KIT.json`: the sizing report prints its table of clean and faulted margins, judged against 6 dB plus the 2 dB guard band, and a fault counts as caught where its margin is at least 1 dB below 6 dB at one corner or more.
 
 The reference has no filter, no tail-node capacitors and a plain two-transistor load. Its tail also takes the current of the load's follower branch, so that both amplifiers draw the same supply current within 2 %.
 
@@ -94,7 +97,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 | rejection | cmrr_db, psrr_db | AC at 1 MHz, the worse of the vdd and vss paths for psrr |
 | noise | vn_nv | input-referred noise density at 10 kHz |
 
-The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 20 transients, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header.
+The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 20 transients, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header. For a study outside sign-off, `--limit N` lets each design use N transients; the bench then says so in its first lines, and sign-off refuses the option, so its benches always keep 20.
 
 Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml` (vcm is 0.45 V on SKY130 and 0.40 V on SG13G2). On SKY130 every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level. On SG13G2 every row is measured on the schematic until its top cell is drawn.
 

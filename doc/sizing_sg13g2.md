@@ -155,6 +155,30 @@ The crossing slow_cold is ss at the lowest temperature and supply of the limits 
 | load natural frequency | 50.2 | 51.92 | 20 % | yes |
 | load damping | 1.069 | 0.995 | 20 % | yes |
 
+## Immunity split by hand
+
+Sizing step 8 is not built, so the filter and tail-node capacitors are chosen by hand. 'hodemir split --kit sg13g2' ran each attempt of designs/split_sg13g2.toml: it sized the amplifier with the attempt's choices (step 9 without its EMI benches), planted each fault of the sign-off configuration in a copy of the package, and ran the EMI bench at 100 MHz at every sign-off corner on the schematic, against the attempt's own reference. The bench allowed a design 40 transients, against the EMI method's 20 that sign-off keeps. A cell gives the margin in dB, 'at least' where the amplifier did not cross below its ceiling, and 'no value' with the bench's reason where a search failed. The worst column is the least margin measured. The target is 8 dB clean at every corner. As in sign-off, the faults are judged only where the clean design holds 6 dB at every corner, and a fault is caught where its margin is at least 1 dB below 6 dB at one corner or more.
+
+| attempt | design | tt | ss_hot | ff_cold | worst |
+| --- | --- | --- | --- | --- | --- |
+| design file | clean | -2.25 | -1.26 | -7.23 | -7.23 (ff_cold) |
+| design file | no_tail_cap | -0.70 | -0.70 | -5.38 | -5.38 (ff_cold) |
+| design file | half_filter_r | -1.84 | -3.28 | -5.15 | -5.15 (ff_cold) |
+| RF doubled | clean | 0.55 | 2.34 | no value: reference at 100 MHz: the last two windows at 2237.6 mV still disagree by more than 2 mV at 4 us (after 28 transients) | 0.55 (tt) |
+| RF doubled | no_tail_cap | -0.53 | 0.08 | no value: reference at 100 MHz: the last two windows at 2237.6 mV still disagree by more than 2 mV at 4 us (after 28 transients) | -0.53 (tt) |
+| RF doubled | half_filter_r | -3.83 | -0.98 | no value: reference at 100 MHz: the last two windows at 2237.6 mV still disagree by more than 2 mV at 4 us (after 28 transients) | -3.83 (tt) |
+| RF four times | clean | no value: reference at 100 MHz: the last two windows at 2509.7 mV still disagree by more than 2 mV at 4 us (after 32 transients) | 6.65 | no value: reference at 100 MHz: the last two windows at 2461.5 mV still disagree by more than 2 mV at 4 us (after 25 transients) | 6.65 (ss_hot) |
+| RF four times | no_tail_cap | no value: reference at 100 MHz: the last two windows at 2509.7 mV still disagree by more than 2 mV at 4 us (after 32 transients) | 7.73 | no value: reference at 100 MHz: the last two windows at 2461.5 mV still disagree by more than 2 mV at 4 us (after 25 transients) | 7.73 (ss_hot) |
+| RF four times | half_filter_r | no value: reference at 100 MHz: the last two windows at 2509.7 mV still disagree by more than 2 mV at 4 us (after 32 transients) | no value: emi_opamp at 100 MHz: the last two windows at 3000.5 mV still disagree by more than 2 mV at 4 us (after 11 transients) | no value: reference at 100 MHz: the last two windows at 2461.5 mV still disagree by more than 2 mV at 4 us (after 25 transients) | none |
+| short pair, RF four times | clean | at least 12.04 | at least 12.04 | 11.36 | 11.36 (ff_cold) |
+| short pair, RF four times | no_tail_cap | at least 12.04 | at least 12.04 | 10.61 | 10.61 (ff_cold) |
+| short pair, RF four times | half_filter_r | 7.49 | 7.91 | 5.73 | 5.73 (ff_cold) |
+
+- design file (RF 4 kOhm with 6 CF and 6 CT units of 38 fF, as the design file holds them): the least clean margin measured is -7.23 dB at ff_cold, short of 8 dB; the faults are not judged, because the clean design does not hold 6 dB at every corner; sizing shortfalls: none
+- RF doubled (the filter resistors doubled, the capacitors kept): the least clean margin measured is 0.55 dB at tt, short of 8 dB, with no value at ff_cold; the faults are not judged, because the clean design does not hold 6 dB at every corner; sizing shortfalls: tt: phase margin 56.95 deg misses 60.00 deg by 3.05 deg; ss_hot: unity-gain frequency 5.84 MHz misses 6.00 MHz by 0.16 MHz; ff_cold: phase margin 52.67 deg misses 60.00 deg by 7.33 deg
+- RF four times (the filter resistors four times the design file's, the capacitors kept): the least clean margin measured is 6.65 dB at ss_hot, short of 8 dB, with no value at tt, ff_cold; the faults are not judged, because the clean design does not hold 6 dB at every corner; sizing shortfalls: tt: unity-gain frequency 5.54 MHz misses 6.00 MHz by 0.46 MHz; tt: phase margin 53.13 deg misses 60.00 deg by 6.87 deg; tt: load natural frequency 32.44 MHz is below 6 times the unity-gain frequency (33.24 MHz); ss_hot: unity-gain frequency 4.37 MHz misses 6.00 MHz by 1.63 MHz; ss_hot: phase margin 55.49 deg misses 60.00 deg by 4.51 deg; ss_hot: load natural frequency 24.93 MHz is below 6 times the unity-gain frequency (26.23 MHz); ff_cold: phase margin 50.06 deg misses 60.00 deg by 9.94 deg; ff_cold: load natural frequency 43.47 MHz is below 6 times the unity-gain frequency (43.75 MHz)
+- short pair, RF four times (the pair at 1 um first, so that its smaller gate lifts the filter's pole in the loop, with RF four times): the least clean margin measured is 11.36 dB at ff_cold, which reaches 8 dB; caught no fault, not caught no_tail_cap, half_filter_r; sizing shortfalls: tt: input offset 6.53 mV misses 6.50 mV by 0.03 mV; tt: load natural frequency 31.71 MHz is below 6 times the unity-gain frequency (36.03 MHz); ss_hot: unity-gain frequency 4.65 MHz misses 6.00 MHz by 1.35 MHz; ss_hot: load natural frequency 24.30 MHz is below 6 times the unity-gain frequency (27.92 MHz); ff_cold: input offset 6.92 mV misses 6.50 mV by 0.42 mV; ff_cold: load natural frequency 42.42 MHz is below 6 times the unity-gain frequency (48.88 MHz)
+
 ## Predicted figures of the reference
 
 | figure | tt | ss_hot | ff_cold |
