@@ -42,10 +42,12 @@ def test_committed_split_file_reads():
 
 
 @pytest.mark.parametrize("text, match", [
-    (None, "no split file"),
-    ("kit = \"sg13g2\"\nlimit = [", "not a readable split file"),
+    (None, "no such split file"),
+    ("kit = \"sg13g2\"\nlimit = [", "not a readable TOML file"),
     (GOOD.replace("limit = 40", "limit = 19"), "limit 19 must be a whole number of at least 20"),
     (GOOD.replace("limit = 40\n", ""), "gives no limit"),
+    (GOOD.replace("100e6", '"100 MHz"'), "frequency_hz '100 MHz' must be positive"),
+    (GOOD.replace("100e6", "-1.0"), "frequency_hz -1.0 must be positive"),
     (GOOD.replace('name = "second"', 'name = "first"'), "a name of its own"),
     (GOOD.replace("rf_ohm", "rz_ohm"), "changes filter \\['rz_ohm'\\]"),
     (GOOD.replace("filter =", "load ="), "changes load"),
@@ -68,6 +70,8 @@ def test_config_without_faults_fails(tmp_path):
     path.write_text('include = "limits.toml"\n')
     with pytest.raises(split.SplitError, match="lists no \\[\\[fault\\]\\]"):
         split.faults(path)
+    with pytest.raises(split.SplitError, match="no such sign-off configuration"):
+        split.faults(tmp_path / "none.toml")
     found = split.faults(CONFIG)
     print(f"split: the SG13G2 configuration plants {sorted(found)}")
     assert sorted(found) == ["half_filter_r", "no_tail_cap"]

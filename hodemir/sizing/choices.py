@@ -63,7 +63,7 @@ class Targets:
 def load(path, kit_name):
     """Read the design choices. Every problem ends in DesignError."""
     path = pathlib.Path(path)
-    data = _toml(path, "design file")
+    data = read_toml(path, "design file")
     if data.get("kit") != kit_name:
         raise DesignError(f"{path}: the file is for kit '{data.get('kit')}', not '{kit_name}'")
     kit = kits.load(kit_name)
@@ -125,7 +125,7 @@ def load(path, kit_name):
 def targets(limits_path, choices):
     """The sizing targets: each specification row tightened by its guard band, and the window target."""
     path = pathlib.Path(limits_path)
-    data = _toml(path, "limits file")
+    data = read_toml(path, "limits file")
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     bounds = {}
     for name, (figure, side) in SPEC_ROWS.items():
@@ -154,7 +154,7 @@ def targets(limits_path, choices):
     )
 
 
-def _toml(path, what):
+def read_toml(path, what):
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:

@@ -17,10 +17,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 
 from hodemir import corners as corner_files
+from hodemir.design import DesignError
 from hodemir.emi import bench as emi_bench
+from hodemir.sizing import choices
 
 PACKAGE = pathlib.Path(__file__).parents[1]
 FIGURES = ("margin_db", "threshold_mv", "reference_mv", "runs")
@@ -36,17 +37,16 @@ def read(path):
     """The split file: kit, frequency, study limit and attempts, each with its overrides; a garbled one fails."""
     path = pathlib.Path(path)
     try:
-        study = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SplitError(f"no split file {path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SplitError(f"{path} is not a readable split file ({error})") from None
+        study = choices.read_toml(path, "split file")
+    except DesignError as error:
+        raise SplitError(str(error)) from None
     for key in ("kit", "frequency_hz", "limit", "attempt"):
         if key not in study:
             raise SplitError(f"{path} gives no {key}")
     if not isinstance(study["limit"], int) or study["limit"] < emi_bench.LIMIT:
         raise SplitError(f"{path}: limit {study['limit']!r} must be a whole number of at least {emi_bench.LIMIT}")
-    if not 0 < float(study["frequency_hz"]) < math.inf:
+    frequency_hz = study["frequency_hz"]
+    if isinstance(frequency_hz, bool) or not isinstance(frequency_hz, (int, float)) or not 0 < frequency_hz < math.inf:
         raise SplitError(f"{path}: frequency_hz {study['frequency_hz']!r} must be positive")
     names = [attempt.get("name") for attempt in study["attempt"]]
     if None in names or len(set(names)) != len(names):
@@ -84,7 +84,10 @@ def toml_value(value):
 
 def faults(config):
     """The planted faults of a sign-off configuration, {name: patch}."""
-    entries = tomllib.loads(pathlib.Path(config).read_text()).get("fault", [])
+    try:
+        entries = choices.read_toml(pathlib.Path(config), "sign-off configuration").get("fault", [])
+    except DesignError as error:
+        raise SplitError(str(error)) from None
     found = {entry["name"]: pathlib.Path(entry["patch"]) for entry in entries}
     if not found:
         raise SplitError(f"{config} lists no [[fault]]")
@@ -120,7 +123,8 @@ def run(split_path, config, design, limits, tables, out, folder, jobs=2, log=pri
     attempts = []
     for index, attempt in enumerate(study["attempt"]):
         where = folder / f"attempt{index}"
-        shutil.rmtree(where, ignore_errors=True)
+        if where.exists():
+            shutil.rmtree(where)
         where.mkdir(parents=True)
 
         # Write the attempt's design file and size it
