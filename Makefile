@@ -32,10 +32,12 @@ build/lut/%/tt.npz: $(STAMP) signoff/opamp_%.limits.toml hodemir/lut.py hodemir/
 	$(PY) -m hodemir lut --kit $*
 
 # Sizing of the amplifier and its reference, with the simulation round of
-# its schematic, and the report
+# its schematic, and the report. Step 9 runs no EMI bench here, because
+# sign-off measures the same rows and the 100 MHz figures of the sizing come
+# from the immunity file, which 'hodemir immunity' writes outside CI.
 sizing: $(SIZING)
-$(SIZING): $(TABLES) designs/opamp_$(KIT).toml $(wildcard hodemir/sizing/*.py) hodemir/schematic.py hodemir/benches.py $(wildcard benches/*.sp)
-	$(PY) -m hodemir size --kit $(KIT) --report $(REPORT) $(SIZE_OPTIONS)
+$(SIZING): $(TABLES) designs/opamp_$(KIT).toml $(wildcard designs/immunity_$(KIT).json) $(wildcard hodemir/sizing/*.py) hodemir/schematic.py hodemir/benches.py hodemir/tail.py $(wildcard hodemir/layout/*.py) $(wildcard benches/*.sp)
+	$(PY) -m hodemir size --kit $(KIT) --report $(REPORT) --without-emi
 
 # xschem schematics, and the netlists that xschem writes from them
 schematic: $(SCHEMATICS)
@@ -47,10 +49,9 @@ $(NETLISTS): $(SCHEMATICS)
 	$(PY) -m hodemir netlist --kit $(KIT)
 
 # The SG13G2 amplifier, sized and netlisted at schematic level until its layout
-# exists. Step 9 leaves its EMI benches to sign-off here, which measures the
-# same rows, to keep CI within its budget.
+# exists
 sg13g2:
-	$(MAKE) KIT=sg13g2 SIZE_OPTIONS=--without-emi sizing netlist
+	$(MAKE) KIT=sg13g2 sizing netlist
 
 # Schematics and netlists written again from the present sizing, so that a
 # fault's patch of the writer always reaches them

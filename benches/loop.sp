@@ -31,15 +31,18 @@ let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)
 
-* Read gain, crossover and margin
+* Read gain, crossover, margin and the gain at 1 MHz
 let gain_db = loop_db[0]
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_deg find loop_deg at=crossover_hz
 let ugf_mhz = crossover_hz / 1e6
 let pm_deg = 180 + crossover_deg
+meas ac loop_at_1mhz find loop_db at=1e6
+let loop_1mhz_db = loop_at_1mhz
 print gain_db
 print ugf_mhz
 print pm_deg
+print loop_1mhz_db
 quit
 .endc
 .end

@@ -18,7 +18,7 @@ vdrive drive 0 dc 0 ac 1
 .control
 ac dec 50 1 1g
 
-* Read gain, crossover and margin of the open loop
+* Read gain, crossover, margin and the gain at 1 MHz of the open loop
 let loop_gain = -v(out) / v(drive)
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)
@@ -27,9 +27,12 @@ meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_deg find loop_deg at=crossover_hz
 let ugf_mhz = crossover_hz / 1e6
 let pm_deg = 180 + crossover_deg
+meas ac loop_at_1mhz find loop_db at=1e6
+let loop_1mhz_db = loop_at_1mhz
 print gain_db
 print ugf_mhz
 print pm_deg
+print loop_1mhz_db
 quit
 .endc
 .end

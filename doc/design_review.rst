@@ -11,7 +11,8 @@ test or run that covers it. The figures in the failing cases come from their
 trial sizings on the installed kit models.
 
 On SKY130 the lookup tables, the sizing of the amplifier and its reference
-(steps 1 to 7 and 9 of the plan), the xschem schematics, the benches with the
+(steps 1 to 9 of the plan, step 8 as ``hodemir immunity`` outside CI with
+its result in ``designs/immunity_sky130.json``), the xschem schematics, the benches with the
 EMI benches, the blocks of the amplifier and its top cell ``emi_opamp`` are
 built. Every block and the top cell are clean in DRC, LVS (against xschem's
 netlists) and extraction in ``signoff run``, and every row of the
@@ -206,18 +207,19 @@ Findings of the second review
      - Step 8 checks both faults in transient and moves the split at most
        three times.
      - On SKY130 the no_tail_cap and half_filter_r fault entries of sign-off,
-       judged on the 100 MHz row's schematic item. On SG13G2 the same fault
+       and the fault copies of step 8, whose margins the candidates' table of
+       the sizing report prints. On SG13G2 the same fault
        entries in ``signoff/opamp_sg13g2.toml``, which cannot judge them yet
-       because the reference's 100 MHz search needs more than 20 transients,
-       and the hand split of ``hodemir split --kit sg13g2``, whose clean and
+       because the reference's 100 MHz search needed more than the 20
+       transients that the method then allowed, and the hand split of ``hodemir split --kit sg13g2``, whose clean and
        faulted margins the sizing report prints: in the one attempt of three
        that reaches 8 dB (the pair at 1 um with RF four times, 11.36 dB at
        ff_cold), neither fault is caught (no_tail_cap 10.61 dB and
        half_filter_r 5.73 dB at ff_cold), and that attempt misses the
        unity-gain frequency at ss_hot (``doc/split_sg13g2.json``). Held in
        the pending list as sizing:sg13g2_split_reach and
-       sizing:sg13g2_split_faults. Step 8 itself is a later issue, held as
-       brief:sizing_step_8.
+       sizing:sg13g2_split_faults. Step 8 on SG13G2 is a later issue, held as
+       brief:sizing_step_8_sg13g2.
    * - 14
      - A trial SG13G2 sizing reaches only 51 to 54 dB of DC gain.
      - serious
@@ -240,14 +242,19 @@ Findings of the second review
    * - 16
      - The sizing's EMI transients run without the pair's well capacitance.
      - serious
-     - The sizing adds the predictor's tail capacitance as an include that
-       the LVS netlist never contains.
-     - The EMI rows are measured on the extracted top cell in sign-off, and
-       the sizing report prints the schematic's and the extracted margins
-       side by side, with the extracted tail-to-vss capacitance. At 100 MHz
-       the extraction cost 0.97 dB at tt and 1.47 dB at ff_cold. The
-       predictor's tail capacitance is a later issue, held in the pending
-       list as brief:predictor_ct.
+     - The sizing adds an estimate of the tail's capacitance to vss (the
+       drawn pair's n-well at the kit's Magic area capacitance, the edge of
+       its n-tap ring and its tail wiring) as an include inside emi_opamp,
+       which the LVS netlist never contains, in step 9's benches and in every
+       candidate of step 8.
+     - The test of the estimate against sign-off's extraction of the same
+       input_pair within 20 % (``tests/test_tail.py``), the test that the
+       include sits inside emi_opamp and leaves xschem's netlist unchanged,
+       and the EMI rows on the extracted top cell in sign-off, which the
+       sizing report prints beside the schematic's with the extracted
+       tail-to-vss capacitance and the estimate. The predictor's own tail
+       capacitance is a later issue, held in the pending list as
+       brief:predictor_ct.
    * - 17
      - The interdigitated primitive cannot draw the MN4 to MN1 finger ratio.
      - serious
@@ -297,3 +304,123 @@ Findings of the second review
      - The connected bench applies a 1 V carrier for 10 us and requires the
        follower to recover within 20 us.
      - Later issue, held in the pending list as brief:envdet_interface.
+   * - 22
+     - The equal-current reference is robust, so the filter must carry the
+       100 MHz margin. With the design file's filter (RF 4 kOhm, a 125 MHz
+       corner) the SKY130 amplifier reached 0.51 dB at tt on the schematic
+       and -0.46 dB after extraction.
+     - serious
+     - Step 8 sizes the symmetric filter, the tail-node capacitors and the
+       compensation together, from ranges in the design file, and checks each
+       candidate in transient at tt, ss_hot and ff_cold with the tail's
+       parasitic estimate included.
+     - ``hodemir immunity --kit sky130`` and its committed result
+       ``designs/immunity_sky130.json``, whose candidates' table the sizing
+       report prints, and sign-off's 100 MHz row on the extracted amplifier
+       in CI.
+   * - 23
+     - The filter on the inverting input is inside the loop. RF1 at 16 kOhm
+       with the compensation as built gave 53 deg at ff_cold, and raising RZ
+       or CC alone broke the loop.
+     - serious
+     - The tables' loop model counts both filters and the inp_f path through
+       the tail-node capacitors, CC and RZ move as pairs in the ranges of
+       step 8, and every candidate is judged by the loop benches.
+     - The loop bench on every simulated candidate at every sign-off corner,
+       printed beside the model's figures in the candidates' table, and the
+       test of the model's filter term against the loop bench at tt
+       (``tests/test_loop_filter.py``).
+   * - 24
+     - Guard bands were ranked above the specification: the one SKY130
+       attempt that met the 100 MHz row was dropped for a guard band.
+     - serious
+     - Step 9 and step 8 keep the sizing that misses the fewest binding rows
+       at the specification's limit, then the one with the fewest guard-band
+       shortfalls.
+     - Tests with two rounds and two candidates in either order, one short of
+       a guard band and one missing a row (``test_step_9_keeps_the_round_that_meets_the_rows``
+       and ``test_a_row_outranks_a_guard_band``).
+   * - 25
+     - Shallow lobes of -53 to -63 mV exhausted the count of 20 transients,
+       so several rows had no value.
+     - serious
+     - The count is 40 transients a design, frequency and corner, and every
+       bench prints its count.
+     - The search tests with a -60 mV lobe before the crossing and with a
+       curve that needs one transient past the count, and the counts in the
+       candidates' table and the CI log.
+   * - 26
+     - An asymmetric filter trades CMRR for margin (34 dB on SKY130, 20 dB on
+       SG13G2 at 1 MHz).
+     - moderate
+     - Step 8 searches symmetric splits only (one list of RF and CF for both
+       inputs).
+     - The rejection bench on every simulated candidate, whose least CMRR at
+       1 MHz the candidates' table prints.
+   * - 27
+     - On SG13G2 the 8 dB split left the tail-node capacitor fault uncaught
+       (7.38 dB without CT at ff_cold).
+     - serious
+     - Step 8 may also move the pair's bias there, and a fault that the chosen
+       split survives stays listed.
+     - The SG13G2 immunity sizing is a later issue, held in the pending list
+       as brief:sizing_step_8_sg13g2.
+   * - 28
+     - Step 9 in CI without the figures that step 8 measured would steer by
+       stale extracted figures and fail [[rebuilt]].
+     - serious
+     - The immunity file holds the split, every candidate's figures and the
+       sizing that they were measured on. ``hodemir size`` holds its split,
+       takes its 100 MHz figures, and fails with the command to run when its
+       own sizing differs. ``make`` runs no EMI bench.
+     - Tests of a stale file (a device, a capacitor and a resistor changed
+       in turn), which must fail and name ``hodemir immunity``, and of a
+       missing and a garbled file.
+   * - 29
+     - Budget lines sat below the measured runs.
+     - serious
+     - The plan's budget lines carry measured figures, and CI prints the time
+       of every step.
+     - The step times in every CI log, and the closing note's report of any
+       step that outgrows its line (pending row brief:ci_budget).
+   * - 30
+     - Ordering the candidates by the weak-region prediction would spend the
+       count on large tail-node capacitors, which buy EMIRR and not threshold.
+     - moderate
+     - Candidates are ordered by the share of the drive that reaches inp_f at
+       100 MHz at the worst corner, one AC run each (``benches/share.sp``).
+     - The share column of the candidates' table, and the test of the order
+       by share, then area, in either order.
+   * - 31
+     - A loop gate at the limits would drop the only SG13G2 split, because
+       the model's tolerance is 20 % and 8 deg.
+     - moderate
+     - The loop model drops a candidate only below 4.0 MHz or 47 deg at a
+       sign-off corner, and its figures are printed beside the simulated ones
+       at every corner.
+     - The test of the drop just past each floor, and the candidates' table
+       with predicted and simulated loop figures at every corner.
+   * - 32
+     - EMIRR at 100 mV peak lies below the solver's resolution with a strong
+       filter.
+     - moderate
+     - The EMIRR bench raises the amplitude 6 dB at a time inside the
+       predictor's valid range and refers the shift back by the
+       amplitude-squared law.
+     - Later issue with the predictor, held in the pending list as
+       brief:predictor.
+   * - 33
+     - The corners of the two kits' splits were stated on different bases.
+     - minor
+     - Both corners are stated from RF and CF alone.
+     - The candidates' table gives RF and CF of each candidate, from which the
+       corner follows.
+   * - 34
+     - Steps 1, 2 and 8 all set CC and RZ, so step 9 could restore its own CC
+       with step 8's RZ.
+     - minor
+     - Step 8's CC and RZ are fixed inputs of steps 1 and 2, and a candidate
+       is sized whole with them held.
+     - A sizing test that holds CC and RZ from a split through three rounds
+       of step 9 that size the pair again
+       (``test_cc_and_rz_are_held_through_step_9``).

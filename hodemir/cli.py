@@ -34,6 +34,15 @@ def main(argv=None):
     size.add_argument("--runs", help="folder of the simulation round's runs (default build/KIT/sizing_runs)")
     size.add_argument("--predict-only", action="store_true", help="leave out step 9, the simulation of the schematic")
     size.add_argument("--without-emi", action="store_true", help="leave the EMI benches out of step 9")
+    size.add_argument("--immunity", help="immunity file of step 8 (default designs/immunity_KIT.json, where it exists)")
+    size.add_argument("--without-immunity", action="store_true", help="size from the design file's filter and steps 1 "
+                      "and 2 alone, without the immunity file, while you try choices")
+
+    # Immunity sizing, step 8
+    immunity = commands.add_parser("immunity", help="size the filter, the tail-node capacitors and the compensation "
+                                   "for immunity (step 8, outside CI)")
+    _study_arguments(immunity, "design choices with the [immunity] ranges", "immunity file (default "
+                     "designs/immunity_KIT.json)", "build/KIT/immunity", "candidates at a time")
 
     # Schematics
     schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols from the sizing")
@@ -76,16 +85,10 @@ def main(argv=None):
     extracted.add_argument("--run", help="sign-off run folder (default build/signoff/opamp_KIT)")
     extracted.add_argument("--out", help="figures (default doc/extracted_KIT.json)")
     split = commands.add_parser("split", help="run the attempts of an immunity split by hand and keep their EMI margins "
-                                "(step 8 until it is built, outside CI)")
-    split.add_argument("--kit", required=True)
+                                "(step 8 on a kit where it does not run yet, outside CI)")
     split.add_argument("--split", help="attempts (default designs/split_KIT.toml)")
-    split.add_argument("--config", help="sign-off configuration whose faults are planted (default signoff/opamp_KIT.toml)")
-    split.add_argument("--design", help="design choices that the attempts change (default designs/opamp_KIT.toml)")
-    split.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
-    split.add_argument("--tables", default="build/lut", help="table folder (default build/lut)")
-    split.add_argument("--out", help="margins (default doc/split_KIT.json)")
-    split.add_argument("--folder", help="run folder (default build/KIT/split)")
-    split.add_argument("--jobs", type=int, default=2, help="EMI searches at a time (default 2)")
+    _study_arguments(split, "design choices that the attempts change", "margins (default doc/split_KIT.json)",
+                     "build/KIT/split", "EMI searches at a time")
     report = commands.add_parser("report", help="write the sizing report again, with the extracted figures")
     report.add_argument("--kit", required=True)
     report.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
@@ -107,6 +110,18 @@ def main(argv=None):
         return 2
 
 
+def _study_arguments(parser, design, out, folder, jobs):
+    """The options of a study outside CI that sizes designs and plants the sign-off configuration's faults."""
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--design", help=f"{design} (default designs/opamp_KIT.toml)")
+    parser.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
+    parser.add_argument("--config", help="sign-off configuration whose faults are planted (default signoff/opamp_KIT.toml)")
+    parser.add_argument("--tables", default="build/lut", help="table folder (default build/lut)")
+    parser.add_argument("--out", help=out)
+    parser.add_argument("--folder", help=f"run folder (default {folder})")
+    parser.add_argument("--jobs", type=int, default=2, help=f"{jobs} (default 2)")
+
+
 def _limits(arguments):
     return pathlib.Path(arguments.limits or f"signoff/opamp_{arguments.kit}.limits.toml")
 
@@ -126,20 +141,33 @@ def _lut(arguments):
 
 def _size(arguments):
     from hodemir import benches, lut
-    from hodemir.sizing import opamp, report
+    from hodemir.sizing import immunity, opamp, report
 
     kit = kits.load(arguments.kit)
     choices = arguments.design or f"designs/opamp_{arguments.kit}.toml"
     out = pathlib.Path(arguments.out or f"build/{arguments.kit}/sizing.json")
     document = pathlib.Path(arguments.report or f"doc/sizing_{arguments.kit}.md")
+    if arguments.immunity and not pathlib.Path(arguments.immunity).is_file():
+        raise designs.DesignError(f"{arguments.immunity}: no such immunity file")
+    stored = None if arguments.without_immunity else immunity.read(arguments.immunity or f"designs/immunity_{kit.NAME}.json",
+                                                                   kit.NAME)
     try:
         runs = None if arguments.predict_only else pathlib.Path(arguments.runs or f"build/{arguments.kit}/sizing_runs")
         result = opamp.size(kit, choices, _limits(arguments), pathlib.Path(arguments.tables), runs,
-                            not arguments.without_emi)
+                            not arguments.without_emi, split=stored and stored["split"],
+                            emi_frequencies=(300e6, 1e9) if stored else (100e6, 300e6, 1e9))
     except (lut.TableError, benches.BenchError) as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
-    report.write(result, out, document, split=_split_figures(arguments.kit))
+
+    # Take the 100 MHz figures from the immunity file, whose sizing must be this one
+    if stored:
+        immunity.check(result, stored, kit.NAME, simulated=not arguments.predict_only)
+        emi = result.setdefault("emi", {})
+        for corner, figures in stored["margins"].items():
+            emi.setdefault(corner, {})["100"] = dict(figures, source=stored["path"])
+        result["immunity_file"] = stored["path"]
+    report.write(result, out, document, split=_split_figures(arguments.kit), immunity=stored and stored["data"])
     print(f"size: {out}, {document}")
     for line in result["shortfalls"]:
         print(f"size: SHORT {line}")
@@ -234,7 +262,7 @@ def _extracted(arguments):
 def _report(arguments):
     import json
 
-    from hodemir.sizing import report
+    from hodemir.sizing import immunity, report
 
     kits.load(arguments.kit)
     sizing = pathlib.Path(arguments.sizing or f"build/{arguments.kit}/sizing.json")
@@ -247,8 +275,9 @@ def _report(arguments):
     out = pathlib.Path(arguments.out or f"doc/sizing_{arguments.kit}.md")
     result = json.loads(sizing.read_text())
     out.parent.mkdir(parents=True, exist_ok=True)
+    stored = immunity.read(f"designs/immunity_{arguments.kit}.json", arguments.kit)
     out.write_text(report.render(result, json.loads(extracted.read_text()), json.loads(signoff.read_text()),
-                                 _split_figures(arguments.kit)))
+                                 _split_figures(arguments.kit), stored and stored["data"]))
     print(f"report: {out}")
     return 0
 
@@ -266,6 +295,22 @@ def _split(arguments):
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
     print(f"split: {arguments.out or f'doc/split_{kit}.json'}")
+    return 0
+
+
+def _immunity(arguments):
+    from hodemir.sizing import immunity
+
+    kit = kits.load(arguments.kit)
+    out = pathlib.Path(arguments.out or f"designs/immunity_{kit.NAME}.json")
+    try:
+        immunity.run(kit, arguments.design or f"designs/opamp_{kit.NAME}.toml", _limits(arguments),
+                     arguments.config or f"signoff/opamp_{kit.NAME}.toml", pathlib.Path(arguments.tables), out,
+                     pathlib.Path(arguments.folder or f"build/{kit.NAME}/immunity"), arguments.jobs)
+    except immunity.split_study.SplitError as error:
+        print(f"hodemir: {error}", file=sys.stderr)
+        return 2
+    print(f"immunity: {out}")
     return 0
 
 
@@ -289,4 +334,4 @@ def _check_rings(arguments):
 
 
 COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout, "lef": _lef,
-            "extract": _extract, "extracted": _extracted, "report": _report, "split": _split, "emi": _emi, "check-rings": _check_rings}
+            "extract": _extract, "extracted": _extracted, "report": _report, "split": _split, "immunity": _immunity, "emi": _emi, "check-rings": _check_rings}

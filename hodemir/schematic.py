@@ -125,13 +125,14 @@ def netlist(kit, folder="build/sky130/xschem", out="build/sky130/netlist", cells
     unknown = [cell for cell in cells if cell not in CELLS]
     if unknown:
         raise SchematicError(f"no cell {', '.join(unknown)}; cells are {', '.join(CELLS)}")
-    command = xschem_command(kit, folder)
+    xschem_command(kit, folder)
 
     # Netlist every cell under a scratch HOME before writing any
     texts = {}
     with tempfile.TemporaryDirectory(prefix="hodemir_xschem_") as scratch:
         scratch = pathlib.Path(scratch)
         (scratch / "home" / ".xschem").mkdir(parents=True)
+        command = xschem_command(kit, folder, scratch)
 
         # The SG13G2 xschemrc takes its symbol path and its DRC and menu scripts from $PDK, which a shell
         # may set to the other kit, and its netlist folder from $PWD, so both are set for this run.
@@ -150,7 +151,7 @@ def netlist(kit, folder="build/sky130/xschem", out="build/sky130/netlist", cells
     return paths
 
 
-def xschem_command(kit, folder):
+def xschem_command(kit, folder, scratch=None):
     """Return the xschem command line that netlists a schematic of the given folder, without the file."""
     if kit.NAME not in XSCHEM:
         raise SchematicError(f"no xschem setup for kit '{kit.NAME}'")
@@ -168,9 +169,15 @@ def xschem_command(kit, folder):
     # the SG13G2 symbols keep their simulation format, because their LVS format writes M, C and R cards
     # that ngspice cannot match to the kit's subcircuit models.
     # The SKY130 xschemrc opens TCP port 2022 for bespice, which is cleared to let runs overlap.
+    # xschem names its scratch folder in /tmp from a seed of the clock, so runs that start in one second
+    # can collide there and exit; each run gets a scratch folder of its own.
     lvs_netlist = XSCHEM[kit.NAME]["lvs_netlist"]
     settings = (f"set undo_type memory; set bespice_listen_port {{}}; set lvs_netlist {lvs_netlist}; "
                 f"set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{folder}")
+    if scratch is not None:
+        if re.search(r"[{}\s\\]", str(scratch)):
+            raise SchematicError(f"{scratch}: the scratch folder must not hold spaces, braces or backslashes")
+        settings = f"set XSCHEM_TMP_DIR {scratch}; " + settings
     return ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", settings]
 
 

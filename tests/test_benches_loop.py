@@ -15,8 +15,8 @@ KIT = kits.load("sky130")
 NETLIST = ROOT / "build" / "sky130" / "netlist" / "emi_opamp.spice"
 DECKS = ROOT / "benches"
 FIGURES = {
-    "loop": ("gain_db", "ugf_mhz", "pm_deg"),
-    "loop_open": ("gain_db", "ugf_mhz", "pm_deg"),
+    "loop": ("gain_db", "ugf_mhz", "pm_deg", "loop_1mhz_db"),
+    "loop_open": ("gain_db", "ugf_mhz", "pm_deg", "loop_1mhz_db"),
     "load": ("load_fn_mhz", "load_zeta"),
     "step": ("overshoot_pct", "ringing_mv"),
 }
@@ -196,12 +196,31 @@ def test_tian_probe_agrees_with_the_opened_loop(measured):
     assert only(probe, "gain_db") == pytest.approx(only(opened, "gain_db"), abs=1.0)
     assert only(probe, "ugf_mhz") == pytest.approx(only(opened, "ugf_mhz"), rel=0.05)
     assert only(probe, "pm_deg") == pytest.approx(only(opened, "pm_deg"), abs=5.0)
+    assert only(probe, "loop_1mhz_db") == pytest.approx(only(opened, "loop_1mhz_db"), abs=0.5)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the immunity split of designs/immunity_sky130.json the bench "
+                   "reads 15.74 dB at 1 MHz at tt against 17.58 dB for a one-pole roll-off (1.84 dB, past 1.5 dB), "
+                   "because the filter's pole sits inside the loop; the measure itself is checked by hand on a "
+                   "two-pole loop below")
+def test_loop_gain_at_1mhz_follows_the_roll_off(measured):
+    gain_db, ugf_mhz, loop_1mhz_db = (only(measured["loop"], name) for name in ("gain_db", "ugf_mhz", "loop_1mhz_db"))
+    print(f"loop: {loop_1mhz_db:.2f} dB at 1 MHz, {gain_db:.2f} dB at 1 Hz, crossover {ugf_mhz:.3f} MHz")
+    assert loop_1mhz_db < gain_db
+    assert (loop_1mhz_db > 0) == (ugf_mhz > 1)
+
+    # Compare with ugf / f of a one-pole roll-off
+    # The other poles and zeros move it by less than 1 dB at every corner, against 6 dB for a factor of 2.
+    one_pole_db = 20 * math.log10(ugf_mhz * 1e6 / 1e6)
+    print(f"loop: a one-pole roll-off gives {one_pole_db:.2f} dB at 1 MHz")
+    assert loop_1mhz_db == pytest.approx(one_pole_db, abs=1.5)
 
 
 # Tian's formula on a known loop
 
-def test_tian_probe_on_a_two_pole_loop(typical, tmp_path):
-    gain, input_ohm, output_ohm, pole_farad = 1e4, 10e3, 1e3, 120e-12
+@pytest.mark.parametrize("pole_farad", [120e-12, 3e-9])
+def test_tian_probe_on_a_two_pole_loop(typical, tmp_path, pole_farad):
+    gain, input_ohm, output_ohm = 1e4, 10e3, 1e3
     cload = typical.param("cload")
     cell = TWO_POLE.format(gain=gain, input_ohm=input_ohm, output_ohm=output_ohm, pole_farad=pole_farad)
     found = run_case(typical, DECKS / "loop.sp", cell, tmp_path, FIGURES["loop"])
@@ -214,11 +233,14 @@ def test_tian_probe_on_a_two_pole_loop(typical, tmp_path):
 
     crossover_hz = crossing(loop_gain, 1e3, 1e9)
     expected = {"gain_db": 20 * math.log10(abs(loop_gain(1.0))), "ugf_mhz": crossover_hz / 1e6,
-                "pm_deg": 180 + math.degrees(cmath.phase(loop_gain(crossover_hz)))}
+                "pm_deg": 180 + math.degrees(cmath.phase(loop_gain(crossover_hz))),
+                "loop_1mhz_db": 20 * math.log10(abs(loop_gain(1e6)))}
     print(f"two-pole loop: bench {found}, by hand {expected}")
     assert only(found, "gain_db") == pytest.approx(expected["gain_db"], abs=0.5)
     assert only(found, "ugf_mhz") == pytest.approx(expected["ugf_mhz"], rel=0.02)
     assert only(found, "pm_deg") == pytest.approx(expected["pm_deg"], abs=1.0)
+    assert only(found, "loop_1mhz_db") == pytest.approx(expected["loop_1mhz_db"], abs=0.05)
+    assert (only(found, "loop_1mhz_db") > 0) == (only(found, "ugf_mhz") > 1)
 
 
 def test_loop_without_crossover_fails(typical, tmp_path):

@@ -23,8 +23,11 @@ REFERENCE = ROOT / "build" / "sky130" / "netlist" / "reference.spice"
 TYPICAL = next(corner for corner in corners.load(LIMITS) if corner.name == "tt")
 SHIFT_V = TYPICAL.param("shift_v")
 
-# Weak-region or near-threshold amplitudes of emi_opamp at tt, where the shift is several mV
-SECOND_OPINION_V = {100e6: 1.45, 300e6: 2.6, 1000e6: 4.0}
+# Designs and amplitudes at tt where the shift is several mV. The 16 kOhm filter of the immunity split leaves
+# emi_opamp only -1.6 mV at 1.45 V and 100 MHz and under 3 mV up to 5.5 V at 300 MHz and 4 V at 1 GHz, so
+# 100 MHz runs it at 2.8 V (about -9 mV), and the higher frequencies run the reference at 0.4 V (about -24 mV).
+SECOND_OPINION = {100e6: ("emi_opamp", AMPLIFIER, 2.8), 300e6: ("reference", REFERENCE, 0.4),
+                  1000e6: ("reference", REFERENCE, 0.4)}
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +55,7 @@ def square(gain):
     return f"bout out vss v = vcm + {gain} * (v(inp) - vcm) * (v(inp) - vcm)"
 
 
-def shifts(tmp_path, name, cards, amplitudes_v, frequency_hz=100e6, limit=20):
+def shifts(tmp_path, name, cards, amplitudes_v, frequency_hz=100e6, limit=bench.LIMIT):
     netlist = stand_in(tmp_path, name, *cards)
     return ngspice.shifts("emi_opamp", header(tmp_path), [netlist], frequency_hz, tmp_path / name, amplitudes_v,
                           limit=limit)
@@ -294,15 +297,16 @@ def test_points_a_cycle_agree_within_five_percent(tmp_path, built):
     path.write_text("* tt header\n" + benches.header(KIT, TYPICAL))
 
     def run(frequency_hz, points):
-        return ngspice.shifts("emi_opamp", path, [AMPLIFIER], frequency_hz, tmp_path / f"{frequency_hz:g}_{points}",
-                              [SECOND_OPINION_V[frequency_hz]], points_per_cycle=points)["shifts_v"][0]
+        design, netlist, amplitude_v = SECOND_OPINION[frequency_hz]
+        return ngspice.shifts(design, path, [netlist], frequency_hz, tmp_path / f"{frequency_hz:g}_{points}",
+                              [amplitude_v], points_per_cycle=points)["shifts_v"][0]
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         found = {(frequency_hz, points): pool.submit(run, frequency_hz, points)
-                 for frequency_hz in SECOND_OPINION_V for points in (25, 40)}
-    for frequency_hz, amplitude_v in SECOND_OPINION_V.items():
+                 for frequency_hz in SECOND_OPINION for points in (25, 40)}
+    for frequency_hz, (design, _, amplitude_v) in SECOND_OPINION.items():
         coarse, fine = found[frequency_hz, 25].result(), found[frequency_hz, 40].result()
-        print(f"points: {frequency_hz / 1e6:g} MHz at {amplitude_v * 1e3:g} mV gives {coarse * 1e3:+.3f} mV "
+        print(f"points: {design} at {frequency_hz / 1e6:g} MHz and {amplitude_v * 1e3:g} mV gives {coarse * 1e3:+.3f} mV "
               f"with 25 and {fine * 1e3:+.3f} mV with 40 points a cycle")
         assert abs(fine) > 3e-3
         assert coarse == pytest.approx(fine, rel=0.05)
@@ -335,7 +339,7 @@ def test_scan_below_the_threshold_at_100mhz(tmp_path, built):
     samples = sorted(found["samples"])
     seen = next(shift_v for amplitude_v, shift_v in samples if abs(shift_v) >= SHIFT_V)
 
-    # Every 0.5 dB from the lowest sample, then the threshold itself, outside the count of 20
+    # Every 0.5 dB from the lowest sample, then the threshold itself, outside the method's count
     lowest_v = samples[0][0]
     steps = math.floor(40 * math.log10(threshold_v / lowest_v) - 1e-9)
     amplitudes_v = [lowest_v * 10 ** (step / 40) for step in range(steps + 1)] + [threshold_v]

@@ -68,7 +68,7 @@ def first_crossing(curve, ceiling_v, floor_v=1e-3):
     return None
 
 
-def run(name, curve, ceiling_v, limit=20):
+def run(name, curve, ceiling_v, limit=search.LIMIT):
     """Search a curve with each measure counted as one transient."""
     counter = search.Counter(limit)
 
@@ -166,6 +166,33 @@ def test_crossing_after_a_low_hump():
     assert result.threshold_v > 2.0
 
 
+def shallow_lobes(depths_v, first_v):
+    """Negative lobes an octave apart from first_v, dipping to -15 mV between them, then a sign change and a rise
+    through +100 mV, the shape of the references' curves."""
+    between = math.sqrt(2)
+    anchors = [(first_v / between, -0.015)]
+    for index, depth_v in enumerate(depths_v):
+        centre_v = first_v * 2**index
+        anchors += [(centre_v, -depth_v), (centre_v * between, -0.015)]
+    rise_v = anchors[-1][0]
+    return smooth(anchors + [(rise_v * between, 0.050), (rise_v * 2, 0.150), (rise_v * 2 * between, 0.300)])
+
+
+def test_shallow_lobe_before_the_crossing():
+    curve = shallow_lobes([0.060], 0.9)
+    result = run("shallow lobe of -60 mV at 0.9 V", curve, REFERENCE_CEILING_V)
+    print(f"search: shallow lobe: {len(result.samples)} of {search.LIMIT} transients")
+    assert len(result.samples) <= search.LIMIT
+    assert_found(result, curve, REFERENCE_CEILING_V)
+    assert curve(result.threshold_v) > 0
+
+    # Check that the lobe's peak was searched, and passed
+    deepest = min(result.samples, key=lambda sample: sample.shift_v)
+    print(f"search: deepest sample {deepest.shift_v * 1e3:+.2f} mV at {deepest.amplitude_v:.3f} V")
+    assert deepest.shift_v == pytest.approx(-0.060, abs=1e-3)
+    assert deepest.amplitude_v < result.threshold_v
+
+
 def test_start_past_a_quarter_is_halved():
     curve = lambda amplitude_v: SHIFT_V * amplitude_v**6
     result = run("sixth power", curve, REFERENCE_CEILING_V)
@@ -197,23 +224,42 @@ def test_flat_shift_just_past_the_limit(level_v, crosses):
 
 
 # Count
-def humps():
-    """Two 80 mV humps off the 2 dB points from the start at 0.5 V, each needing a peak search."""
+def humps(count):
+    """80 mV humps 4 dB apart off the 2 dB points from the start at 0.5 V, each needing a peak search."""
     anchors = [(0.1, 0.0002), (0.2, 0.0008), (0.5, 0.005)]
-    for offset_db in (2.7, 6.7):
-        centre_v = 0.5 * 10 ** (offset_db / 20)
+    for index in range(count):
+        centre_v = 0.5 * 10 ** ((2.7 + 4 * index) / 20)
         anchors += [(centre_v / 10 ** (2 / 20), 0.030), (centre_v, 0.080)]
     return smooth(anchors + [(centre_v * 10 ** (2 / 20), 0.030)])
 
 
-def test_search_past_twenty_transients_fails():
-    # Scan to 2.5 V in 20 transients, to 3 V in 21
-    result = run("two humps to 2.5 V", humps(), 2.5)
-    assert result.bounded and len(result.samples) == 20
+def test_search_past_the_limit_fails():
+    # Scan to 6 V in 40 transients, to 7 V in 41
+    result = run("five humps to 6 V", humps(5), 6.0)
+    assert result.bounded and len(result.samples) == search.LIMIT
 
-    with pytest.raises(search.SearchError, match="more than 20 transients") as error:
-        run("two humps to 3 V", humps(), 3.0)
-    print(f"search: two humps to 3 V: {error.value}")
+    with pytest.raises(search.SearchError, match=f"more than {search.LIMIT} transients") as error:
+        run("five humps to 7 V", humps(5), 7.0)
+    print(f"search: five humps to 7 V: {error.value}")
+
+
+def test_crossing_one_transient_past_the_limit_fails():
+    # Search four lobes of -53 to -63 mV for their peaks, then the crossing, in 41 transients
+    depths_v, first_v = [0.053, 0.063, 0.058, 0.055], 0.16
+    curve = shallow_lobes(depths_v, first_v)
+    with pytest.raises(search.SearchError, match=f"more than {search.LIMIT} transients") as error:
+        run("four shallow lobes", curve, REFERENCE_CEILING_V)
+    print(f"search: four shallow lobes: {error.value}")
+
+    # Check that one transient more finds the crossing past every lobe
+    result = run("four shallow lobes, one transient more", curve, REFERENCE_CEILING_V, limit=search.LIMIT + 1)
+    assert len(result.samples) == search.LIMIT + 1
+    assert_found(result, curve, REFERENCE_CEILING_V)
+    for index, depth_v in enumerate(depths_v):
+        deepest = min(sample.shift_v for sample in result.samples
+                      if first_v * 2 ** (index - 0.5) < sample.amplitude_v < first_v * 2 ** (index + 0.5))
+        print(f"search: lobe of {-depth_v * 1e3:.0f} mV sampled down to {deepest * 1e3:+.2f} mV")
+        assert deepest == pytest.approx(-depth_v, abs=1e-3)
 
 
 def test_uncounted_measure_fails():

@@ -177,7 +177,7 @@ def test_mismatch_is_read_from_the_kit():
 def run_size(tmp_path, table_folder, design=DESIGN, limits=LIMITS, simulate=False):
     out, report = tmp_path / "sizing.json", tmp_path / "sizing.md"
     arguments = ["size", "--kit", "sky130", "--design", str(design), "--limits", str(limits), "--tables", str(table_folder),
-                 "--out", str(out), "--report", str(report), "--runs", str(tmp_path / "runs")]
+                 "--out", str(out), "--report", str(report), "--runs", str(tmp_path / "runs"), "--without-immunity"]
     code = cli.main(arguments + (["--without-emi"] if simulate else ["--predict-only"]))
     return code, out, report
 

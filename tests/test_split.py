@@ -4,6 +4,7 @@ import copy
 
 import pytest
 
+from hodemir.emi import bench
 from hodemir.sizing import report, split
 
 from tests.conftest import ROOT
@@ -44,7 +45,8 @@ def test_committed_split_file_reads():
 @pytest.mark.parametrize("text, match", [
     (None, "no such split file"),
     ("kit = \"sg13g2\"\nlimit = [", "not a readable TOML file"),
-    (GOOD.replace("limit = 40", "limit = 19"), "limit 19 must be a whole number of at least 20"),
+    (GOOD.replace("limit = 40", f"limit = {bench.LIMIT - 1}"),
+     f"limit {bench.LIMIT - 1} must be a whole number of at least {bench.LIMIT}"),
     (GOOD.replace("limit = 40\n", ""), "gives no limit"),
     (GOOD.replace("100e6", '"100 MHz"'), "frequency_hz '100 MHz' must be positive"),
     (GOOD.replace("100e6", "-1.0"), "frequency_hz -1.0 must be positive"),
@@ -60,9 +62,9 @@ def test_bad_split_file_fails(tmp_path, text, match):
 
 
 def test_limit_of_the_method_itself_reads(tmp_path):
-    study = split.read(written(tmp_path, GOOD.replace("limit = 40", "limit = 20")))
+    study = split.read(written(tmp_path, GOOD.replace("limit = 40", f"limit = {bench.LIMIT}")))
     print(f"split: a limit of {study['limit']} reads")
-    assert study["limit"] == 20
+    assert study["limit"] == bench.LIMIT
 
 
 def test_config_without_faults_fails(tmp_path):
@@ -75,6 +77,16 @@ def test_config_without_faults_fails(tmp_path):
     found = split.faults(CONFIG)
     print(f"split: the SG13G2 configuration plants {sorted(found)}")
     assert sorted(found) == ["half_filter_r", "no_tail_cap"]
+
+
+def test_faults_of_one_item_leave_the_others_out(tmp_path):
+    sky130 = CONFIG.parent / "opamp_sky130.toml"
+    assert sorted(split.faults(sky130)) == ["half_filter_r", "no_guard_ring", "no_tail_cap"]
+    found = split.faults(sky130, fails="spec:emi_margin_100mhz")
+    print(f"split: the faults of the 100 MHz row are {sorted(found)}")
+    assert sorted(found) == ["half_filter_r", "no_tail_cap"]
+    with pytest.raises(split.SplitError, match="lists no \\[\\[fault\\]\\] that must fail spec:nothing"):
+        split.faults(sky130, fails="spec:nothing")
 
 
 # Overrides of the design file
@@ -153,7 +165,7 @@ def study(clean, no_tail_cap, half_filter_r):
                 for corner, margin in zip(corners, margins)}
 
     return {"written_by": "hodemir split --kit sg13g2", "split_file": "designs/split_sg13g2.toml", "kit": "sg13g2",
-            "frequency_hz": 100e6, "limit": 40, "method_limit": 20, "corners": corners,
+            "frequency_hz": 100e6, "limit": 40, "method_limit": bench.LIMIT, "corners": corners,
             "faults": ["no_tail_cap", "half_filter_r"],
             "attempts": [{"name": "one", "about": "a case", "choices": {}, "shortfalls": [],
                           "margins": {"clean": figures(clean), "no_tail_cap": figures(no_tail_cap),

@@ -207,14 +207,14 @@ class Driver:
 
 # Child processes, one a design
 def threshold(design, header, netlists, frequency_hz, folder, shift_v, ceiling_v, points_per_cycle=POINTS_PER_CYCLE,
-              limit=20, startup=None):
+              limit=search.LIMIT, startup=None):
     """The search of one design in its own process: threshold_v (None without a crossing), samples, note, runs, stop_s."""
     job = {"action": "threshold", "shift_v": shift_v, "ceiling_v": ceiling_v, "startup": startup}
     return _child(job, design, header, netlists, frequency_hz, folder, points_per_cycle, limit)
 
 
 def shifts(design, header, netlists, frequency_hz, folder, amplitudes_v, points_per_cycle=POINTS_PER_CYCLE,
-           limit=20, startup=None):
+           limit=search.LIMIT, startup=None):
     """The shifts at the given amplitudes, of one design in its own process: shifts_v, runs, stop_s."""
     job = {"action": "shifts", "amplitudes_v": list(amplitudes_v), "startup": startup}
     return _child(job, design, header, netlists, frequency_hz, folder, points_per_cycle, limit)

@@ -11,6 +11,9 @@ RAISES = 3
 GOLDEN = (3 - math.sqrt(5)) / 2
 CYCLE_SLACK = 1e-3
 
+# Transients a design may use at one frequency and corner, counting the A = 0 run and every repeat
+LIMIT = 40
+
 # Amplitudes are kept to 1 nV, so a step of exactly 0.5 dB can read a hair wider
 DB_SLACK = 1e-4
 
@@ -36,7 +39,7 @@ class Result:
 class Counter:
     """Transients used against a limit; a count past the limit ends the search."""
 
-    def __init__(self, limit=20):
+    def __init__(self, limit=LIMIT):
         self.limit = limit
         self.used = 0
 

@@ -34,6 +34,20 @@ RES_TNOM = 30.0
 
 # n-well to substrate capacitance per area, the figure of the kit's Magic extraction rules
 NWELL_AREA_F_UM2 = 120e-18
+# n-well fringe to substrate: none, sky130A.tech's extraction rules give the n-well an area capacitance only
+NWELL_PERIMETER_F_UM = 0.0
+
+# Wiring capacitances of the same rules (sky130A.tech, nominal variant): each
+# conductor's area and perimeter capacitance to substrate, and its area
+# capacitance over a conductor below it, where tap stands for Magic's active
+# outside devices
+WIRE_AREA_F_UM2 = {"poly": 106.13e-18, "li": 36.99e-18, "met1": 25.78e-18, "met2": 17.5e-18}
+WIRE_PERIMETER_F_UM = {"poly": 55.27e-18, "li": 40.70e-18, "met1": 40.57e-18, "met2": 37.76e-18}
+WIRE_OVERLAP_F_UM2 = {
+    ("li", "tap"): 55.3e-18, ("li", "poly"): 94.16e-18,
+    ("met1", "tap"): 33.6e-18, ("met1", "poly"): 44.81e-18, ("met1", "li"): 114.20e-18,
+    ("met2", "tap"): 20.8e-18, ("met2", "poly"): 24.50e-18, ("met2", "li"): 37.56e-18, ("met2", "met1"): 133.86e-18,
+}
 
 # Mismatch of the threshold voltage (V um), sigma = value / sqrt(W L), read
 # from the kit's global model parameters

@@ -17,6 +17,8 @@ CHOSEN = ("MP1", "MPT", "MN1", "MN1C", "MN2", "MN6", "MN6C", "MP7", "MNC")
 # MP7 mirrors MPB, so its density follows the bias and only its length is chosen
 LENGTH_ONLY = ("MP7",)
 
+IMMUNITY_KEYS = ("candidates", "fault_copies", "rf_ohm", "cf_units", "ct_units", "compensation")
+
 SPEC_ROWS = {
     "dc_gain": ("loop.gain_db", "min"),
     "unity_gain_frequency": ("loop.ugf_mhz", "min"),
@@ -44,6 +46,7 @@ class Choices:
     cascode: dict
     filter: dict
     units: dict
+    immunity: dict = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -119,7 +122,41 @@ def load(path, kit_name):
     if sections["units"]["resistor_width_um"] not in kit.RESISTOR_WIDTHS_UM:
         raise DesignError(f"{path}: units.resistor_width_um {sections['units']['resistor_width_um']} is not one of the kit's "
                           f"{', '.join(str(width) for width in kit.RESISTOR_WIDTHS_UM)} um")
+    if "immunity" in data:
+        sections["immunity"] = immunity_ranges(path, data["immunity"])
     return Choices(kit, devices, **sections)
+
+
+def immunity_ranges(path, entry):
+    """The ranges of the immunity sizing (step 8); every problem ends in DesignError."""
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: [immunity] is not a table")
+    unknown = sorted(set(entry) - set(IMMUNITY_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: immunity.{', immunity.'.join(unknown)} is not a range of the immunity sizing")
+    ranges = {key: _number(path, "immunity", entry, key) for key in ("candidates", "fault_copies")}
+    for key in ("candidates", "fault_copies"):
+        if ranges[key] != int(ranges[key]):
+            raise DesignError(f"{path}: immunity.{key} is not a whole number")
+        ranges[key] = int(ranges[key])
+
+    # Lists of the filter and the tail-node capacitors
+    for key, whole in (("rf_ohm", False), ("cf_units", True), ("ct_units", True)):
+        values = entry.get(key)
+        if not isinstance(values, list) or not values or not all(_positive(value) for value in values):
+            raise DesignError(f"{path}: immunity.{key} is not a list of positive numbers")
+        if whole and any(value != int(value) for value in values):
+            raise DesignError(f"{path}: immunity.{key} holds a count that is not whole")
+        ranges[key] = [int(value) if whole else float(value) for value in values]
+
+    # CC and RZ move together, as pairs of a unit count and a resistance
+    pairs = entry.get("compensation")
+    if (not isinstance(pairs, list) or not pairs
+            or not all(isinstance(pair, list) and len(pair) == 2 and all(_positive(value) for value in pair)
+                       and pair[0] == int(pair[0]) for pair in pairs)):
+        raise DesignError(f"{path}: immunity.compensation is not a list of [CC units, RZ ohm] pairs")
+    ranges["compensation"] = [[int(units), float(ohm)] for units, ohm in pairs]
+    return ranges
 
 
 def targets(limits_path, choices):

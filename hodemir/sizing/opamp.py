@@ -6,7 +6,8 @@ import pathlib
 import re
 
 from hodemir import corners as corner_files
-from hodemir import lut
+from hodemir import design as designs
+from hodemir import lut, tail
 from hodemir.design import DesignError
 from hodemir.sizing import choices as choice_files
 from hodemir.sizing.simulate import emi_margins, simulate
@@ -16,11 +17,14 @@ from hodemir.sizing.analysis import (Circuit, NoOperatingPoint, cascode_bias, de
 MATCHED = ("MP1", "MN1")  # rounded to multiples of four fingers for the ABBA rows
 
 
-def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, emi=True, log=print):
+def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, emi=True, log=print, split=None,
+         emi_frequencies=(100e6, 300e6, 1e9)):
     """Size the amplifier and its reference. Return the sizing result as a dictionary.
 
     With a simulation folder, step 9 simulates each round's schematic with the benches and repeats until the
-    simulated figures hold too, and the chosen round's schematic gets the EMI benches unless emi is false.
+    simulated figures hold too, and the chosen round's schematic gets the EMI benches unless emi is false. A split
+    ({rf_ohm, cf_units, ct_units, cc_units, rz_ohm}) holds the filter, the tail-node capacitors, CC and RZ, as the
+    immunity sizing chose them, in place of the design file's filter and the CC and RZ of steps 1 and 2.
     """
     choices = choice_files.load(design_path, kit.NAME)
     targets = choice_files.targets(limits_path, choices)
@@ -31,7 +35,7 @@ def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, e
     if typical is None:
         raise DesignError(f"{limits_path}: no tt corner to size at")
     avt = mismatch(kit)
-    sizer = Sizer(kit, choices, targets, typical, tables, avt, log)
+    sizer = Sizer(kit, choices, targets, typical, tables, avt, log, held(split))
     best = predicted_rounds(sizer, sizer.start(), every_corner, signoff_corners, log)
     rounds, simulation_rounds = list(best["rounds"]), []
 
@@ -48,13 +52,13 @@ def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, e
                     figure["offset_sigma_mv"] = sigma
                     figure["offset_3sigma_mv"] = round(abs(figure["offset_systematic_mv"]) + 3 * sigma, 3)
             shortfalls = judge(simulated, targets, signoff_corners) + ringing(simulated, signoff_corners)
-            score = sum(short for _, short in shortfalls)
-            log(f"size: simulation round {round_number} of {count}, {len(shortfalls)} shortfalls")
+            key = standing(simulated, shortfalls, targets, signoff_corners)
+            log(f"size: simulation round {round_number} of {count}, {key[0]} rows missed, {len(shortfalls)} shortfalls")
             simulation_rounds.append(f"simulation round {round_number}: {sizer.describe(best['state'])}; "
                                      + ("every target holds" if not shortfalls else
                                         "; ".join(text for text, _ in shortfalls)))
-            if chosen is None or score < chosen[0]:
-                chosen = (score, best, result, simulated, shortfalls, round_number)
+            if chosen is None or key < chosen[0]:
+                chosen = (key, best, result, simulated, shortfalls, round_number)
             if not shortfalls:
                 break
             state = sizer.adjust(best["state"], simulated, shortfalls)
@@ -67,12 +71,16 @@ def size(kit, design_path, limits_path, tables_folder, simulation_folder=None, e
         result["simulated"] = simulated
         if emi:
             result["emi"] = emi_margins(kit, signoff_corners, pathlib.Path(simulation_folder) / f"round_{chosen[5]}",
-                                        log=log)
+                                        frequencies=emi_frequencies, log=log)
+        result["chosen_round"] = chosen[5]
         result["shortfalls"] = [text for text, _ in shortfalls] + result["supply_match"]
         result["crossing_misses"] = crossing_misses(simulated, targets, signoff_corners)
     else:
         result = assemble(sizer, kit, choices, targets, best, signoff_corners)
         result["crossing_misses"] = crossing_misses(best["figures"], targets, signoff_corners)
+    if tail.known(kit):
+        result["tail_estimate"] = {key: round(value, 3) if isinstance(value, float) else value
+                                   for key, value in tail.estimate(kit, designs.from_sizing(result)).items()}
     result["rounds"] = rounds
     result["simulation_rounds"] = simulation_rounds
     result["corner_names"] = [corner.name for corner in every_corner]
@@ -103,8 +111,8 @@ def predicted_rounds(sizer, state, every_corner, signoff_corners, log, count=Non
         amplifier = sizer.amplifier(state)
         figures = sizer.predict(amplifier, every_corner, "4t")
         shortfalls = judge(figures, sizer.targets, signoff_corners)
-        score = sum(short for _, short in shortfalls)
-        log(f"size: round {round_number} of {rounds}, {len(shortfalls)} shortfalls")
+        score = standing(figures, shortfalls, sizer.targets, signoff_corners)
+        log(f"size: round {round_number} of {rounds}, {score[0]} rows missed, {len(shortfalls)} shortfalls")
         lines.append(f"round {round_number}: {sizer.describe(state)}; "
                      + ("every target holds" if not shortfalls else "; ".join(text for text, _ in shortfalls)))
         if best is None or score < best["score"]:
@@ -131,6 +139,10 @@ def assemble(sizer, kit, choices, targets, best, signoff_corners):
     reference_figures = sizer.predict(reference, signoff_corners, "plain")
     supply = [text for text, _ in supply_match(best["figures"], reference_figures)]
     return {
+        "split": {"rf_ohm": choices.filter["rf_ohm"], "cf_units": int(choices.filter["cf_units"]),
+                  "ct_units": int(choices.filter["ct_units"]), "cc_units": amplifier["capacitors"]["CC"]["units"],
+                  "rz_ohm": amplifier["resistors"]["RZ"]["ohm"], "held": False} if sizer.split is None
+        else dict(sizer.split, held=True),
         "without_load_cascodes": sizer.without_cascodes(amplifier),
         "generator": f"hodemir size --kit {kit.NAME}",
         "kit": kit.NAME,
@@ -251,11 +263,75 @@ def judge(figures, targets, signoff_corners):
     return shortfalls
 
 
+# Binding rows at the specification's limit: row, figure, bound of targets.limits or of the own rows, side
+ROWS = (
+    ("dc_gain", "gain_db", "gain_db", "min"),
+    ("unity_gain_frequency", "ugf_mhz", "ugf_mhz", "min"),
+    ("phase_margin", "pm_deg", "pm_deg", "min"),
+    ("supply_current", "idd_ua", "idd_ua", "max"),
+    ("input_offset", "offset_3sigma_mv", "offset_mv", "max"),
+)
+
+
+def missed_rows(figures, targets, signoff_corners, ringing_limit_mv=1.0):
+    """Binding rows that the figures miss at the specification's limit at one sign-off corner or more, sorted.
+
+    The own rows count as well: the window edges, the load's damping and the step's ringing, where the figures
+    carry them. A corner without figures misses every row.
+    """
+    names = {corner.name for corner in signoff_corners}
+    every = [row for row, _, _, _ in ROWS] + ["window_low", "window_high", "load_damping", "step_ringing"]
+    missed = set()
+    for corner, figure in figures.items():
+        if corner not in names:
+            continue
+        if "error" in figure:
+            return every
+        for row, key, bound, side in ROWS:
+            value, limit = figure.get(key), targets.limits[bound]
+            if value is None or (value < limit if side == "min" else value > limit):
+                missed.add(row)
+        edges = figure.get("window_v")
+        if edges is None or edges[0] > targets.window_low_v:
+            missed.add("window_low")
+        if edges is None or edges[1] < targets.window_high_v:
+            missed.add("window_high")
+        zeta = figure.get("load_zeta")
+        if zeta is None or not targets.damping[0] <= zeta <= targets.damping[1]:
+            missed.add("load_damping")
+        if figure.get("ringing_mv", 0.0) > ringing_limit_mv:
+            missed.add("step_ringing")
+    return sorted(missed)
+
+
+def standing(figures, shortfalls, targets, signoff_corners):
+    """Sort key of a round: binding rows missed at the limit, then guard-band shortfalls, then their summed size.
+
+    A guard band is a target, so a sizing that meets every row with a guard band short ranks above one that holds
+    every guard band and misses a row.
+    """
+    return (len(missed_rows(figures, targets, signoff_corners)), len(shortfalls),
+            round(sum(short for _, short in shortfalls), 9))
+
+
+def held(split):
+    """The split that the immunity sizing holds, checked; None where the design file's filter and steps 1 and 2 rule."""
+    if split is None:
+        return None
+    keys = ("rf_ohm", "cf_units", "ct_units", "cc_units", "rz_ohm")
+    missing = [key for key in keys if not isinstance(split.get(key), (int, float)) or isinstance(split.get(key), bool)
+               or split[key] <= 0]
+    if missing:
+        raise DesignError(f"the held split gives no positive {', '.join(missing)}")
+    return {key: (int(split[key]) if key.endswith("units") else float(split[key])) for key in keys}
+
+
 class Sizer:
     """Steps 1 to 7 of the sizing from one set of choices."""
 
-    def __init__(self, kit, choices, targets, typical, tables, avt, log):
+    def __init__(self, kit, choices, targets, typical, tables, avt, log, split=None):
         self.kit, self.choices, self.targets, self.typical = kit, choices, targets, typical
+        self.split = split
         self.tables, self.avt, self.log = tables, avt, log
         self.table = tables[typical.name]
         self.vdd, self.vcm, self.cload = typical.vdd, typical.param("vcm"), typical.param("cload")
@@ -380,8 +456,11 @@ class Sizer:
         vdd, vcm = self.vdd, self.vcm
         ugf = 2 * math.pi * self.targets.ugf_mhz * 1e6 * state["ugf_scale"]
 
-        # Step 1: CC from the load, then the pair's gm
-        compensation = self.capacitor(self.choices.compensation["cc_over_cload"] * self.cload)
+        # Step 1: CC from the load, or held from the immunity split, then the pair's gm
+        if self.split:
+            compensation = self._array(self.split["cc_units"])
+        else:
+            compensation = self.capacitor(self.choices.compensation["cc_over_cload"] * self.cload)
         cc = compensation["value_ff"] * 1e-15
         gm_pair = ugf * cc
         pair_current = gm_pair / gm_id["MP1"]
@@ -394,7 +473,10 @@ class Sizer:
             second_current = gm_six / gm_id["MN6"]
             six = self.table.at_gm_id("nmos", length["MN6"], gm_id["MN6"], 0.25)
             cap_c = second_current / six["id"] * six["cgg"] + 0.05e-12
-        nulling = self.resistor(1 / gm_six + 1 / (self.choices.compensation["zero_over_ugf"] * ugf * cc))
+        if self.split:
+            nulling = self.resistor(self.split["rz_ohm"])
+        else:
+            nulling = self.resistor(1 / gm_six + 1 / (self.choices.compensation["zero_over_ugf"] * ugf * cc))
 
         # Step 3: currents and finger counts
         devices = {}
@@ -450,15 +532,16 @@ class Sizer:
         gate = node + self.table.vgs_for("nmos", length["MN6C"], second_current / devices["MN6C"]["fingers"],
                                          max(vcm - 0.07 - node, 0.05), node)
         self.bias_stack(devices, gate, vsg_bias, length, gm_id)
-        # Filter and tail-node capacitors as the design file gives them
-        filter_resistor = self.resistor(self.choices.filter["rf_ohm"])
+        # Filter and tail-node capacitors as the immunity split or the design file gives them
+        split = self.split or self.choices.filter
+        filter_resistor = self.resistor(split["rf_ohm"])
         amplifier = {
             "devices": devices,
             "capacitors": {"CC": compensation,
-                           "CF1": self._array(int(self.choices.filter["cf_units"])),
-                           "CF2": self._array(int(self.choices.filter["cf_units"])),
-                           "CT1": self._array(int(self.choices.filter["ct_units"])),
-                           "CT2": self._array(int(self.choices.filter["ct_units"]))},
+                           "CF1": self._array(int(split["cf_units"])),
+                           "CF2": self._array(int(split["cf_units"])),
+                           "CT1": self._array(int(split["ct_units"])),
+                           "CT2": self._array(int(split["ct_units"]))},
             "resistors": {"RF1": dict(filter_resistor), "RF2": dict(filter_resistor), "RZ": nulling},
         }
 

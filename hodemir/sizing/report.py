@@ -27,16 +27,16 @@ ROLES = {
 }
 
 
-def write(result, json_path, report_path, extracted=None, signoff=None, split=None):
+def write(result, json_path, report_path, extracted=None, signoff=None, split=None, immunity=None):
     """Write the sizing result and its report. Nothing is written when either cannot be formed."""
-    text = render(result, extracted, signoff, split)
+    text = render(result, extracted, signoff, split, immunity)
     data = json.dumps(result, indent=1, sort_keys=True) + "\n"
     for path, content in ((pathlib.Path(json_path), data), (pathlib.Path(report_path), text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(content)
 
 
-def render(result, extracted=None, signoff=None, split=None):
+def render(result, extracted=None, signoff=None, split=None, immunity=None):
     kit = result["kit"]
     targets = result["targets"]
     lines = [
@@ -50,8 +50,7 @@ def render(result, extracted=None, signoff=None, split=None):
         " reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that"
         " xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. Step 9 runs"
         " the offset bench without mismatch, so its \\|systematic\\| + 3 sigma takes the tables' sigma, and sign-off's"
-        " Monte Carlo measures the whole. The filter and tail-node capacitors keep the values of the design file,"
-        " because the immunity sizing does not exist yet.",
+        " Monte Carlo measures the whole. " + passives_source(result),
         "",
         "MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a"
         " few millivolts of each other at every corner. " + bare_load(result["without_load_cascodes"], result["amplifier"], result["corner_names"]),
@@ -119,13 +118,15 @@ def render(result, extracted=None, signoff=None, split=None):
         lines += corner_table(result["simulated"], "Simulated figures of the amplifier's schematic", order, SIMULATED_ROWS)
         lines += comparison(result["corners"], result["simulated"])
     if "emi" in result:
-        lines += emi_table(result["emi"], order)
+        lines += emi_table(result["emi"], order, result.get("tail_estimate"), result.get("immunity_file"))
     if signoff is not None:
         lines += extracted_emi_table(result.get("emi", {}), signoff, order)
     if split is not None:
         lines += split_table(split)
+    if immunity is not None:
+        lines += immunity_tables(immunity)
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
-    lines += parasitics_table(extracted, result["amplifier"], signoff)
+    lines += parasitics_table(extracted, result["amplifier"], signoff, result.get("tail_estimate"))
     if signoff is not None:
         lines += crossing_table(signoff["crossing"], result["targets"])
 
@@ -138,6 +139,130 @@ def render(result, extracted=None, signoff=None, split=None):
         lines += [f"- {line}" for line in result["notes"]]
         lines.append("")
     return "\n".join(lines)
+
+
+def passives_source(result):
+    """One sentence on where the filter, the tail-node capacitors, CC and RZ come from."""
+    if result.get("immunity_file"):
+        return (f"The filter, the tail-node capacitors, CC and RZ are those that the immunity sizing (step 8) chose and"
+                f" stored in {result['immunity_file']}, held as fixed inputs of steps 1 and 2, and the 100 MHz EMI"
+                " figures are that file's.")
+    return ("The filter and tail-node capacitors keep the values of the design file, and steps 1 and 2 set CC and RZ,"
+            " because no immunity file of step 8 exists for this kit.")
+
+
+def immunity_tables(data):
+    """The candidates of step 8: split, share, area, loop figures at every corner, margins, faults and the choice."""
+    corners, faults = data["corners"], data["faults"]
+    limits = data["limits"]
+    counts = data["counts"]
+    lines = ["## Immunity sizing (step 8)", "",
+             f"'hodemir immunity --kit {data['kit']}' took {counts['splits']} symmetric splits from the design file's"
+             f" ranges and ordered them by the share of a unit drive at inp that reaches inp_f at"
+             f" {data['frequency_hz'] / 1e6:g} MHz, one AC run each at {data['worst_corner']}, the corner where the"
+             " design file's own split passes the most. The loop model of the tables dropped a split whose predicted"
+             f" unity-gain frequency fell below {limits['ugf_floor_mhz']:g} MHz or phase margin below"
+             f" {limits['pm_floor_deg']:g} deg at a sign-off corner. Of the rest, {counts['simulated']} were sized with"
+             " step 9 and simulated with the loop, rejection and 100 MHz EMI benches at every sign-off corner, on the"
+             " sizing netlist that carries the tail's parasitic estimate, and the best got"
+             f" {counts['fault_copies']} fault copies. The run took {data['minutes']:g} minutes.", ""]
+
+    # Splits
+    lines += ["| candidate | RF (kOhm) | CF (fF) | CT (fF) | CC (pF) | RZ (kOhm) | share at inp_f | passive area (um2) |"
+              " outcome |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for entry in data["candidates"]:
+        value = entry["values"]
+        outcome = f"dropped: {entry['dropped']}" if entry.get("dropped") else _outcome(entry)
+        lines.append(f"| {entry['name']} | {value['rf_kohm']:.2f} | {value['cf_ff']:.0f} | {value['ct_ff']:.0f} |"
+                     f" {value['cc_pf']:.2f} | {value['rz_kohm']:.2f} | {entry['share']:.3f} | {entry['area_um2']:.0f} |"
+                     f" {outcome} |")
+    lines.append("")
+
+    # Loop figures
+    simulated = [entry for entry in data["candidates"] if "simulated" in entry]
+    lines += ["Each cell gives the unity-gain frequency (MHz) and the phase margin (deg) that the tables predict, then"
+              " those that the loop bench simulated. The last columns give the least loop gain at 1 MHz and the least"
+              " CMRR at 1 MHz over the sign-off corners.", "",
+              "| candidate | " + " | ".join(corners) + " | loop gain at 1 MHz (dB) | CMRR at 1 MHz (dB) |",
+              "| --- |" + " --- |" * (len(corners) + 2)]
+    for entry in simulated:
+        cells = []
+        for corner in corners:
+            guess = entry["predicted"].get(corner, {})
+            found = entry["simulated"].get(corner, {})
+            cells.append(f"{_pair(guess)} ({_pair(found)})")
+        loop = [found.get("loop_1mhz_db") for found in entry["simulated"].values() if found.get("loop_1mhz_db") is not None]
+        rejection = [found["cmrr_db"] for found in entry["rejection"].values() if "cmrr_db" in found]
+        loop_text = f"{min(loop):.1f}" if loop else "n/a"
+        rejection_text = f"{min(rejection):.1f}" if rejection else "n/a"
+        lines.append(f"| {entry['name']} | " + " | ".join(cells) + f" | {loop_text} | {rejection_text} |")
+    lines.append("")
+
+    # Margins with and without the faults
+    lines += [f"Each cell gives the 100 MHz margin in dB, 'at least' where the amplifier did not cross below four times"
+              f" the reference's threshold, and the transients that both searches used. The target is"
+              f" {limits['margin_db'] + limits['guard_db']:g} dB at every corner, and a fault is caught where the"
+              f" margin with it falls below {limits['margin_db']:g} dB at one corner or more, as in sign-off.", "",
+              "| candidate | design | " + " | ".join(corners) + " |", "| --- | --- |" + " --- |" * len(corners)]
+    for entry in simulated:
+        for design, margins in [("clean", entry["margins"])] + [(name, entry["faults"][name])
+                                                                for name in faults if name in entry.get("faults", {})]:
+            cells = [_emi_cell(margins.get(corner, {"error": "not run"})) for corner in corners]
+            lines.append(f"| {entry['name']} | {design} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    # The choice
+    chosen = data["chosen"]
+    entry = next(entry for entry in data["candidates"] if entry["name"] == chosen["name"])
+    lines += [f"Step 8 kept {chosen['name']}: {chosen['why']}."]
+    if "no_tail_cap" in entry.get("faults", {}):
+        bought, bounded, missing = [], [], []
+        for corner in corners:
+            clean, bare = entry["margins"].get(corner, {}), entry["faults"]["no_tail_cap"].get(corner, {})
+            if "margin_db" not in clean or "margin_db" not in bare:
+                missing.append(corner)
+            elif clean.get("note") and bare.get("note"):
+                bounded.append(corner)
+            else:
+                bought.append(f"{'at least ' if clean.get('note') else ''}{clean['margin_db'] - bare['margin_db']:+.2f} dB"
+                              f" at {corner}")
+        text = "Its tail-node capacitors buy " + (", ".join(bought) or "no resolved figure") + \
+            " of 100 MHz margin (clean less no_tail_cap)."
+        if bounded:
+            text += f" At {', '.join(bounded)} both margins are bounds, so the bench does not resolve what they buy."
+        if missing:
+            text += f" At {', '.join(missing)} a margin has no value."
+        lines.append(text)
+    if chosen["faults_missed"]:
+        lines.append(f"It does not catch {', '.join(chosen['faults_missed'])}, which stays listed in signoff/pending.")
+    return lines + [""]
+
+
+def _outcome(entry):
+    if "simulated" not in entry:
+        return "not simulated"
+    words = []
+    if entry["missed_rows"]:
+        words.append("misses " + ", ".join(entry["missed_rows"]))
+    if entry["shortfalls"]:
+        words.append(f"{len(entry['shortfalls'])} guard-band shortfalls")
+    caught = entry.get("faults_caught", {})
+    if caught:
+        words.append("catches " + (", ".join(name for name, value in caught.items() if value) or "no fault"))
+    return "; ".join(words) or "holds every row with its guard band"
+
+
+def _pair(figure):
+    if "error" in figure or "ugf_mhz" not in figure:
+        return "n/a"
+    return f"{figure['ugf_mhz']:.2f} / {figure['pm_deg']:.1f}"
+
+
+def _emi_cell(found):
+    if "error" in found:
+        return "no value: " + re.sub(r"^FAIL at [^:]*, corner [^:]*: ", "", found["error"])
+    bound = "at least " if found.get("note") else ""
+    return f"{bound}{found['margin_db']:.2f} ({found['runs']})"
 
 
 def bare_load(bare, amplifier, order):
@@ -234,13 +359,20 @@ SIMULATED_ROWS = [row for row in PREDICTED_ROWS if row[1] in (
 ]
 
 
-def emi_table(margins, order):
+def emi_table(margins, order, estimate=None, immunity_file=None):
     """The EMI benches on the schematic: margin, and the amplifier's and the reference's thresholds."""
     names = [name for name in order if name in margins]
+    if estimate is None:
+        tail_text = (" The schematic has no n-well, junction or wiring capacitance on the tail node, so these margins"
+                     " read high until the extracted top cell is measured.")
+    else:
+        tail_text = (f" The amplifier's netlist carries the tail estimate of {estimate['tail_vss_ff']:.1f} fF to vss, and"
+                     " no other layout parasitic.")
+    source = (f" The 100 MHz row is the chosen candidate's of {immunity_file}, and step 9 ran no EMI bench."
+              if immunity_file else "")
     lines = ["## EMI margins of the schematic", "",
              "Each cell gives the margin of the amplifier's 100 mV threshold over the reference's, then both thresholds"
-             " (peak mV), from the EMI benches on the schematic. The schematic has no n-well, junction or wiring"
-             " capacitance on the tail node, so these margins read high until the extracted top cell is measured.", "",
+             " (peak mV), from the EMI benches on the schematic." + tail_text + source, "",
              "| frequency | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
     frequencies = sorted({key for name in names for key in margins[name]}, key=float)
     for megahertz in frequencies:
@@ -324,7 +456,7 @@ def _least(figures, corners):
     return min(measured, key=lambda pair: pair[1])
 
 
-def parasitics_table(extracted, amplifier, signoff=None):
+def parasitics_table(extracted, amplifier, signoff=None, estimate=None):
     """The tail's capacitance to vss in the extracted input pair, beside what the sizing puts there."""
     lines = ["## Tail capacitance of the drawn pair", ""]
     if extracted is None:
@@ -335,18 +467,31 @@ def parasitics_table(extracted, amplifier, signoff=None):
               " of it is the pair's n-well, which sits on the tail. The n-well figure is its drawn area times the"
               " area capacitance of the kit's extraction rules, so the rest is wiring. The pair's junctions add"
               " nothing here, because the sources and the n-well are both the tail, and the drain junctions tie da"
-              " and db to the tail, not to vss. The sizing puts no capacitance from the tail to vss, because the"
-              " tables' loop takes the tail as following the filtered inputs and the schematic has no n-well.", "",
+              " and db to the tail, not to vss. " + _estimate_sentence(estimate), "",
               "| figure | extracted input_pair | the sizing |", "| --- | --- | --- |",
-              f"| tail to vss | {pair['tail_vss_ff']:.1f} fF | 0 fF |",
-              f"| n-well of the pair | {pair['well_ff']:.1f} fF ({pair['well_um2']:.1f} um2) | none |"]
+              f"| tail to vss | {pair['tail_vss_ff']:.1f} fF | {_estimated(estimate, 'tail_vss_ff')} |",
+              f"| n-well of the pair | {pair['well_ff']:.1f} fF ({pair['well_um2']:.1f} um2) | "
+              + (f"{estimate['well_area_ff']:.1f} fF ({estimate['well_um2']:.1f} um2) |" if estimate else "none |")]
     if signoff is not None:
         lines.append(f"| tail to vss in the extracted emi_opamp (sign-off's netlist) | {signoff['tail_vss_ff']:.1f} fF"
-                     " | 0 fF |")
+                     f" | {_estimated(estimate, 'tail_vss_ff')} |")
     if tail_caps:
         lines.append(f"| tail-node capacitors CT1, CT2 (tail to the filtered inputs) | | "
                      + ", ".join(f"{value:.0f} fF" for value in tail_caps) + " |")
     return lines + [""]
+
+
+def _estimate_sentence(estimate):
+    if estimate is None:
+        return ("The sizing puts no capacitance from the tail to vss, because the tables' loop takes the tail as"
+                " following the filtered inputs and the kit has no estimate of the pair's well yet.")
+    return (f"The sizing's benches carry the estimate of {estimate['tail_vss_ff']:.1f} fF from the tail to vss as an"
+            " include of their own, worked from the drawn pair (its n-well, the edge of its n-tap ring and its tail"
+            " wiring), while the tables' loop takes the tail as following the filtered inputs.")
+
+
+def _estimated(estimate, key):
+    return f"{estimate[key]:.1f} fF (estimate)" if estimate else "0 fF"
 
 
 def extracted_emi_table(schematic, signoff, order):
@@ -355,7 +500,8 @@ def extracted_emi_table(schematic, signoff, order):
     names = [name for name in order if any(name in corners for corners in extracted.values())]
     lines = ["## EMI margins after extraction", "",
              "Each cell gives the schematic's margin from step 9 above, then the extracted amplifier's margin from"
-             f" sign-off's EMI benches, as {signoff['generator']} read them. The reference stays at schematic level in"
+             f" sign-off's EMI benches, as {signoff['generator']} read them. Where step 9 ran no EMI bench at a"
+             " frequency, the cell gives the extracted margin alone. The reference stays at schematic level in"
              " both.", "",
              "| frequency | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
     for bench in sorted(extracted, key=lambda key: float(key.removeprefix("emi_").removesuffix("mhz"))):
@@ -364,7 +510,10 @@ def extracted_emi_table(schematic, signoff, order):
         for name in names:
             before = schematic.get(name, {}).get(megahertz, {"error": "not run"})
             after = extracted[bench].get(name, {"error": "not run"})
-            cells.append(f"{_margin(before, before.get('note'))} / {_margin(after, after.get('bound'))}")
+            if before.get("error") == "not run":
+                cells.append(_margin(after, after.get("bound")))
+            else:
+                cells.append(f"{_margin(before, before.get('note'))} / {_margin(after, after.get('bound'))}")
         lines.append(f"| {megahertz} MHz | " + " | ".join(cells) + " |")
     return lines + [""]
 

@@ -4,7 +4,8 @@ import concurrent.futures
 import pathlib
 import time
 
-from hodemir import benches, lut, schematic
+from hodemir import benches, lut, schematic, tail
+from hodemir import design as designs
 from hodemir.emi import bench as emi_bench
 from hodemir.emi import search
 
@@ -13,7 +14,7 @@ from hodemir.emi import search
 # stays the tables' and the sign-off's Monte Carlo measures the whole.
 BENCHES = {
     "window": ("low_v", "high_v"),
-    "loop": ("gain_db", "ugf_mhz", "pm_deg"),
+    "loop": ("gain_db", "ugf_mhz", "pm_deg", "loop_1mhz_db"),
     "supply": ("idd_ua",),
     "load": ("load_fn_mhz", "load_zeta"),
     "step": ("overshoot_pct", "ringing_mv"),
@@ -29,8 +30,8 @@ def simulate(kit, sizing, every_corner, folder, bench_folder=pathlib.Path("bench
     """
     folder = pathlib.Path(folder)
     schematic.write(sizing, folder / "xschem")
-    netlist = folder / "netlist" / "emi_opamp.spice"
     schematic.netlist(kit, folder / "xschem", folder / "netlist", ["input_pair", "load_mirror", "emi_opamp", "reference"])
+    netlist, _ = sizing_netlist(kit, sizing, folder / "netlist")
 
     # Every bench at every corner, one ngspice process each
     runs = {(corner.name, bench): corner for corner in every_corner for bench in BENCHES}
@@ -61,6 +62,7 @@ def simulate(kit, sizing, every_corner, folder, bench_folder=pathlib.Path("bench
             "gain_db": round(first["loop"]["gain_db"], 2),
             "ugf_mhz": round(first["loop"]["ugf_mhz"], 3),
             "pm_deg": round(first["loop"]["pm_deg"], 2),
+            "loop_1mhz_db": round(first["loop"]["loop_1mhz_db"], 2),
             "idd_ua": round(first["supply"]["idd_ua"], 2),
             "window_v": [round(first["window"]["low_v"], 3), round(first["window"]["high_v"], 3)],
             "load_fn_mhz": round(first["load"]["load_fn_mhz"], 2),
@@ -70,6 +72,34 @@ def simulate(kit, sizing, every_corner, folder, bench_folder=pathlib.Path("bench
             "offset_systematic_mv": round(first["offset"]["offset_mv"], 3),
         }
     return figures
+
+
+def sizing_netlist(kit, sizing, folder):
+    """The amplifier's netlist for the sizing's benches, and the tail estimate that it carries, or None.
+
+    Where the kit has the figures of the pair's n-well, the estimate of the tail's parasitic capacitance to vss is
+    written as an include of its own and included inside the emi_opamp subcircuit of a copy of xschem's netlist,
+    so the netlist that LVS compares never holds it.
+    """
+    folder = pathlib.Path(folder)
+    netlist = folder / "emi_opamp.spice"
+    if not tail.known(kit):
+        return netlist, None
+    estimate = tail.estimate(kit, designs.from_sizing(sizing))
+    include = folder / "tail_estimate.spice"
+    tail.write_include(include, estimate, f"hodemir size --kit {kit.NAME}")
+
+    # Insert the include before the end of emi_opamp
+    lines = netlist.read_text().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "emi_opamp"]), None)
+    end = next((index for index, line in enumerate(lines) if start is not None and index > start
+                and line.strip().lower().startswith(".ends")), None)
+    if end is None:
+        raise benches.BenchError(f"{netlist}: no complete subcircuit emi_opamp to carry the tail estimate")
+    lines.insert(end, f".include {include.resolve()}")
+    sized = folder / "emi_opamp_sizing.spice"
+    sized.write_text("\n".join(lines) + "\n")
+    return sized, estimate
 
 
 def _timed(kit, corner, deck, netlist, folder, expect):
@@ -84,7 +114,8 @@ def emi_margins(kit, signoff_corners, folder, frequencies=(100e6, 300e6, 1e9), j
     Return {corner: {"MHz": figures or {"error": text}}}.
     """
     folder = pathlib.Path(folder)
-    netlist, reference = folder / "netlist" / "emi_opamp.spice", folder / "netlist" / "reference.spice"
+    netlist = folder / "netlist" / ("emi_opamp_sizing.spice" if tail.known(kit) else "emi_opamp.spice")
+    reference = folder / "netlist" / "reference.spice"
 
     def one(corner, frequency):
         started = time.monotonic()

@@ -1,4 +1,4 @@
-# Immunity split by hand, in place of sizing step 8 until it is built
+# Immunity split by hand, in place of sizing step 8 on a kit where it does not run yet
 #
 # Each attempt of a split file changes some choices of the design file (the filter resistor, the filter and
 # tail-node capacitors, the pair's lengths). The study sizes the amplifier with those choices (step 9 without its
@@ -82,15 +82,16 @@ def toml_value(value):
     return repr(value)
 
 
-def faults(config):
-    """The planted faults of a sign-off configuration, {name: patch}."""
+def faults(config, fails=None):
+    """The planted faults of a sign-off configuration, {name: patch}, or only those that must fail one item."""
     try:
         entries = choices.read_toml(pathlib.Path(config), "sign-off configuration").get("fault", [])
     except DesignError as error:
         raise SplitError(str(error)) from None
-    found = {entry["name"]: pathlib.Path(entry["patch"]) for entry in entries}
+    found = {entry["name"]: pathlib.Path(entry["patch"]) for entry in entries
+             if fails is None or entry.get("fails") == fails}
     if not found:
-        raise SplitError(f"{config} lists no [[fault]]")
+        raise SplitError(f"{config} lists no [[fault]]" + (f" that must fail {fails}" if fails else ""))
     return found
 
 

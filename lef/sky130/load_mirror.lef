@@ -7,14 +7,14 @@ MACRO load_mirror
   CLASS BLOCK ;
   FOREIGN load_mirror ;
   ORIGIN 0.960 4.335 ;
-  SIZE 106.730 BY 13.670 ;
+  SIZE 115.740 BY 13.670 ;
   SYMMETRY X Y ;
   PIN a
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        POLYGON 49.935 3.300 49.935 3.370 -0.835 3.370 -0.835 3.630 49.935 3.630 49.935 3.700 50.335 3.700 50.335 3.630 50.385 3.630 50.385 3.370 50.335 3.370 50.335 3.300 ;
+        POLYGON 64.945 3.300 64.945 3.370 -0.835 3.370 -0.835 3.630 64.945 3.630 64.945 3.700 65.345 3.700 65.345 3.630 65.395 3.630 65.395 3.370 65.345 3.370 65.345 3.300 ;
     END
   END a
   PIN c
@@ -22,7 +22,7 @@ MACRO load_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.835 1.370 16.605 1.630 ;
+        RECT -0.835 1.370 24.505 1.630 ;
     END
   END c
   PIN casc
@@ -30,7 +30,7 @@ MACRO load_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.835 5.970 19.870 6.230 ;
+        RECT -0.835 5.970 29.350 6.230 ;
     END
   END casc
   PIN vdd
@@ -38,7 +38,7 @@ MACRO load_mirror
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT -0.835 0.870 47.335 1.130 ;
+        RECT -0.835 0.870 63.135 1.130 ;
     END
   END vdd
   PIN vss
@@ -46,17 +46,17 @@ MACRO load_mirror
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.835 -4.210 105.645 -3.800 ;
+        RECT -0.835 -4.210 114.655 -3.800 ;
         RECT -0.835 -3.800 -0.425 8.800 ;
-        RECT 105.235 -3.800 105.645 8.800 ;
-        RECT -0.835 8.800 105.645 9.210 ;
+        RECT 114.245 -3.800 114.655 8.800 ;
+        RECT -0.835 8.800 114.655 9.210 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT -0.835 -4.210 105.645 -3.800 ;
+      RECT -0.835 -4.210 114.655 -3.800 ;
       RECT -0.835 -3.800 -0.425 8.800 ;
-      RECT 105.235 -3.800 105.645 8.800 ;
+      RECT 114.245 -3.800 114.655 8.800 ;
       RECT 0.060 -0.020 0.230 5.020 ;
       RECT 0.850 -0.020 1.020 5.020 ;
       RECT 1.640 -0.020 1.810 5.020 ;
@@ -76,37 +76,37 @@ MACRO load_mirror
       RECT 12.700 -0.020 12.870 5.020 ;
       RECT 13.490 -0.020 13.660 5.020 ;
       RECT 14.280 -0.020 14.450 5.020 ;
-      RECT 15.570 -0.020 15.740 5.020 ;
-      RECT 16.360 -0.020 16.530 5.020 ;
-      RECT 17.150 -0.020 17.320 5.020 ;
-      RECT 18.440 -0.020 18.610 5.020 ;
-      RECT 19.230 -0.020 19.400 5.020 ;
-      RECT 20.020 -0.020 20.190 5.020 ;
-      RECT 21.310 -0.020 21.480 5.020 ;
-      RECT 22.100 -0.020 22.270 5.020 ;
-      RECT 22.890 -0.020 23.060 5.020 ;
-      RECT 23.680 -0.020 23.850 5.020 ;
-      RECT 24.470 -0.020 24.640 5.020 ;
-      RECT 25.260 -0.020 25.430 5.020 ;
-      RECT 26.050 -0.020 26.220 5.020 ;
-      RECT 26.840 -0.020 27.010 5.020 ;
-      RECT 27.630 -0.020 27.800 5.020 ;
-      RECT 28.920 -0.020 29.090 5.020 ;
-      RECT 29.710 -0.020 29.880 5.020 ;
-      RECT 30.500 -0.020 30.670 5.020 ;
-      RECT 31.290 -0.020 31.460 5.020 ;
-      RECT 32.080 -0.020 32.250 5.020 ;
-      RECT 32.870 -0.020 33.040 5.020 ;
-      RECT 33.660 -0.020 33.830 5.020 ;
-      RECT 34.450 -0.020 34.620 5.020 ;
-      RECT 35.240 -0.020 35.410 5.020 ;
-      RECT 36.030 -0.020 36.200 5.020 ;
-      RECT 36.820 -0.020 36.990 5.020 ;
-      RECT 37.610 -0.020 37.780 5.020 ;
-      RECT 38.400 -0.020 38.570 5.020 ;
-      RECT 39.190 -0.020 39.360 5.020 ;
-      RECT 39.980 -0.020 40.150 5.020 ;
-      RECT 40.770 -0.020 40.940 5.020 ;
+      RECT 15.070 -0.020 15.240 5.020 ;
+      RECT 15.860 -0.020 16.030 5.020 ;
+      RECT 16.650 -0.020 16.820 5.020 ;
+      RECT 17.440 -0.020 17.610 5.020 ;
+      RECT 18.230 -0.020 18.400 5.020 ;
+      RECT 19.020 -0.020 19.190 5.020 ;
+      RECT 19.810 -0.020 19.980 5.020 ;
+      RECT 20.600 -0.020 20.770 5.020 ;
+      RECT 21.890 -0.020 22.060 5.020 ;
+      RECT 22.680 -0.020 22.850 5.020 ;
+      RECT 23.470 -0.020 23.640 5.020 ;
+      RECT 24.260 -0.020 24.430 5.020 ;
+      RECT 25.050 -0.020 25.220 5.020 ;
+      RECT 26.340 -0.020 26.510 5.020 ;
+      RECT 27.130 -0.020 27.300 5.020 ;
+      RECT 27.920 -0.020 28.090 5.020 ;
+      RECT 28.710 -0.020 28.880 5.020 ;
+      RECT 29.500 -0.020 29.670 5.020 ;
+      RECT 30.790 -0.020 30.960 5.020 ;
+      RECT 31.580 -0.020 31.750 5.020 ;
+      RECT 32.370 -0.020 32.540 5.020 ;
+      RECT 33.160 -0.020 33.330 5.020 ;
+      RECT 33.950 -0.020 34.120 5.020 ;
+      RECT 34.740 -0.020 34.910 5.020 ;
+      RECT 35.530 -0.020 35.700 5.020 ;
+      RECT 36.320 -0.020 36.490 5.020 ;
+      RECT 37.110 -0.020 37.280 5.020 ;
+      RECT 37.900 -0.020 38.070 5.020 ;
+      RECT 38.690 -0.020 38.860 5.020 ;
+      RECT 39.480 -0.020 39.650 5.020 ;
+      RECT 40.270 -0.020 40.440 5.020 ;
       RECT 41.560 -0.020 41.730 5.020 ;
       RECT 42.350 -0.020 42.520 5.020 ;
       RECT 43.140 -0.020 43.310 5.020 ;
@@ -116,6 +116,25 @@ MACRO load_mirror
       RECT 46.300 -0.020 46.470 5.020 ;
       RECT 47.090 -0.020 47.260 5.020 ;
       RECT 47.880 -0.020 48.050 5.020 ;
+      RECT 48.670 -0.020 48.840 5.020 ;
+      RECT 49.460 -0.020 49.630 5.020 ;
+      RECT 50.250 -0.020 50.420 5.020 ;
+      RECT 51.040 -0.020 51.210 5.020 ;
+      RECT 51.830 -0.020 52.000 5.020 ;
+      RECT 52.620 -0.020 52.790 5.020 ;
+      RECT 53.410 -0.020 53.580 5.020 ;
+      RECT 54.200 -0.020 54.370 5.020 ;
+      RECT 54.990 -0.020 55.160 5.020 ;
+      RECT 55.780 -0.020 55.950 5.020 ;
+      RECT 56.570 -0.020 56.740 5.020 ;
+      RECT 57.360 -0.020 57.530 5.020 ;
+      RECT 58.150 -0.020 58.320 5.020 ;
+      RECT 58.940 -0.020 59.110 5.020 ;
+      RECT 59.730 -0.020 59.900 5.020 ;
+      RECT 60.520 -0.020 60.690 5.020 ;
+      RECT 61.310 -0.020 61.480 5.020 ;
+      RECT 62.100 -0.020 62.270 5.020 ;
+      RECT 62.890 -0.020 63.060 5.020 ;
       RECT 0.455 5.210 0.625 5.560 ;
       RECT 1.245 5.210 1.415 5.560 ;
       RECT 2.035 5.210 2.205 5.560 ;
@@ -134,34 +153,34 @@ MACRO load_mirror
       RECT 12.305 5.210 12.475 5.560 ;
       RECT 13.095 5.210 13.265 5.560 ;
       RECT 13.885 5.210 14.055 5.560 ;
-      RECT 15.965 5.210 16.135 5.560 ;
-      RECT 16.755 5.210 16.925 5.560 ;
-      RECT 18.835 5.210 19.005 5.560 ;
-      RECT 19.625 5.210 19.795 5.560 ;
-      RECT 21.705 5.210 21.875 5.560 ;
-      RECT 22.495 5.210 22.665 5.560 ;
-      RECT 23.285 5.210 23.455 5.560 ;
-      RECT 24.075 5.210 24.245 5.560 ;
-      RECT 24.865 5.210 25.035 5.560 ;
-      RECT 25.655 5.210 25.825 5.560 ;
-      RECT 26.445 5.210 26.615 5.560 ;
-      RECT 27.235 5.210 27.405 5.560 ;
-      RECT 29.315 5.210 29.485 5.560 ;
-      RECT 30.105 5.210 30.275 5.560 ;
-      RECT 30.895 5.210 31.065 5.560 ;
-      RECT 31.685 5.210 31.855 5.560 ;
-      RECT 32.475 5.210 32.645 5.560 ;
-      RECT 33.265 5.210 33.435 5.560 ;
-      RECT 34.055 5.210 34.225 5.560 ;
-      RECT 34.845 5.210 35.015 5.560 ;
-      RECT 35.635 5.210 35.805 5.560 ;
-      RECT 36.425 5.210 36.595 5.560 ;
-      RECT 37.215 5.210 37.385 5.560 ;
-      RECT 38.005 5.210 38.175 5.560 ;
-      RECT 38.795 5.210 38.965 5.560 ;
-      RECT 39.585 5.210 39.755 5.560 ;
-      RECT 40.375 5.210 40.545 5.560 ;
-      RECT 41.165 5.210 41.335 5.560 ;
+      RECT 14.675 5.210 14.845 5.560 ;
+      RECT 15.465 5.210 15.635 5.560 ;
+      RECT 16.255 5.210 16.425 5.560 ;
+      RECT 17.045 5.210 17.215 5.560 ;
+      RECT 17.835 5.210 18.005 5.560 ;
+      RECT 18.625 5.210 18.795 5.560 ;
+      RECT 19.415 5.210 19.585 5.560 ;
+      RECT 20.205 5.210 20.375 5.560 ;
+      RECT 22.285 5.210 22.455 5.560 ;
+      RECT 23.075 5.210 23.245 5.560 ;
+      RECT 23.865 5.210 24.035 5.560 ;
+      RECT 24.655 5.210 24.825 5.560 ;
+      RECT 26.735 5.210 26.905 5.560 ;
+      RECT 27.525 5.210 27.695 5.560 ;
+      RECT 28.315 5.210 28.485 5.560 ;
+      RECT 29.105 5.210 29.275 5.560 ;
+      RECT 31.185 5.210 31.355 5.560 ;
+      RECT 31.975 5.210 32.145 5.560 ;
+      RECT 32.765 5.210 32.935 5.560 ;
+      RECT 33.555 5.210 33.725 5.560 ;
+      RECT 34.345 5.210 34.515 5.560 ;
+      RECT 35.135 5.210 35.305 5.560 ;
+      RECT 35.925 5.210 36.095 5.560 ;
+      RECT 36.715 5.210 36.885 5.560 ;
+      RECT 37.505 5.210 37.675 5.560 ;
+      RECT 38.295 5.210 38.465 5.560 ;
+      RECT 39.085 5.210 39.255 5.560 ;
+      RECT 39.875 5.210 40.045 5.560 ;
       RECT 41.955 5.210 42.125 5.560 ;
       RECT 42.745 5.210 42.915 5.560 ;
       RECT 43.535 5.210 43.705 5.560 ;
@@ -170,7 +189,26 @@ MACRO load_mirror
       RECT 45.905 5.210 46.075 5.560 ;
       RECT 46.695 5.210 46.865 5.560 ;
       RECT 47.485 5.210 47.655 5.560 ;
-      RECT -0.835 8.800 105.645 9.210 ;
+      RECT 48.275 5.210 48.445 5.560 ;
+      RECT 49.065 5.210 49.235 5.560 ;
+      RECT 49.855 5.210 50.025 5.560 ;
+      RECT 50.645 5.210 50.815 5.560 ;
+      RECT 51.435 5.210 51.605 5.560 ;
+      RECT 52.225 5.210 52.395 5.560 ;
+      RECT 53.015 5.210 53.185 5.560 ;
+      RECT 53.805 5.210 53.975 5.560 ;
+      RECT 54.595 5.210 54.765 5.560 ;
+      RECT 55.385 5.210 55.555 5.560 ;
+      RECT 56.175 5.210 56.345 5.560 ;
+      RECT 56.965 5.210 57.135 5.560 ;
+      RECT 57.755 5.210 57.925 5.560 ;
+      RECT 58.545 5.210 58.715 5.560 ;
+      RECT 59.335 5.210 59.505 5.560 ;
+      RECT 60.125 5.210 60.295 5.560 ;
+      RECT 60.915 5.210 61.085 5.560 ;
+      RECT 61.705 5.210 61.875 5.560 ;
+      RECT 62.495 5.210 62.665 5.560 ;
+      RECT -0.835 8.800 114.655 9.210 ;
     LAYER met1 ;
       RECT 0.015 0.040 0.275 4.960 ;
       RECT 0.805 0.040 1.065 4.960 ;
@@ -191,37 +229,37 @@ MACRO load_mirror
       RECT 12.655 0.040 12.915 4.960 ;
       RECT 13.445 0.040 13.705 4.960 ;
       RECT 14.235 0.040 14.495 4.960 ;
-      RECT 15.525 0.040 15.785 4.960 ;
-      RECT 16.315 0.040 16.575 4.960 ;
-      RECT 17.105 0.040 17.365 4.960 ;
-      RECT 18.395 0.040 18.655 4.960 ;
-      RECT 19.185 0.040 19.445 4.960 ;
-      RECT 19.975 0.040 20.235 4.960 ;
-      RECT 21.265 0.040 21.525 4.960 ;
-      RECT 22.055 0.040 22.315 4.960 ;
-      RECT 22.845 0.040 23.105 4.960 ;
-      RECT 23.635 0.040 23.895 4.960 ;
-      RECT 24.425 0.040 24.685 4.960 ;
-      RECT 25.215 0.040 25.475 4.960 ;
-      RECT 26.005 0.040 26.265 4.960 ;
-      RECT 26.795 0.040 27.055 4.960 ;
-      RECT 27.585 0.040 27.845 4.960 ;
-      RECT 28.875 0.040 29.135 4.960 ;
-      RECT 29.665 0.040 29.925 4.960 ;
-      RECT 30.455 0.040 30.715 4.960 ;
-      RECT 31.245 0.040 31.505 4.960 ;
-      RECT 32.035 0.040 32.295 4.960 ;
-      RECT 32.825 0.040 33.085 4.960 ;
-      RECT 33.615 0.040 33.875 4.960 ;
-      RECT 34.405 0.040 34.665 4.960 ;
-      RECT 35.195 0.040 35.455 4.960 ;
-      RECT 35.985 0.040 36.245 4.960 ;
-      RECT 36.775 0.040 37.035 4.960 ;
-      RECT 37.565 0.040 37.825 4.960 ;
-      RECT 38.355 0.040 38.615 4.960 ;
-      RECT 39.145 0.040 39.405 4.960 ;
-      RECT 39.935 0.040 40.195 4.960 ;
-      RECT 40.725 0.040 40.985 4.960 ;
+      RECT 15.025 0.040 15.285 4.960 ;
+      RECT 15.815 0.040 16.075 4.960 ;
+      RECT 16.605 0.040 16.865 4.960 ;
+      RECT 17.395 0.040 17.655 4.960 ;
+      RECT 18.185 0.040 18.445 4.960 ;
+      RECT 18.975 0.040 19.235 4.960 ;
+      RECT 19.765 0.040 20.025 4.960 ;
+      RECT 20.555 0.040 20.815 4.960 ;
+      RECT 21.845 0.040 22.105 4.960 ;
+      RECT 22.635 0.040 22.895 4.960 ;
+      RECT 23.425 0.040 23.685 4.960 ;
+      RECT 24.215 0.040 24.475 4.960 ;
+      RECT 25.005 0.040 25.265 4.960 ;
+      RECT 26.295 0.040 26.555 4.960 ;
+      RECT 27.085 0.040 27.345 4.960 ;
+      RECT 27.875 0.040 28.135 4.960 ;
+      RECT 28.665 0.040 28.925 4.960 ;
+      RECT 29.455 0.040 29.715 4.960 ;
+      RECT 30.745 0.040 31.005 4.960 ;
+      RECT 31.535 0.040 31.795 4.960 ;
+      RECT 32.325 0.040 32.585 4.960 ;
+      RECT 33.115 0.040 33.375 4.960 ;
+      RECT 33.905 0.040 34.165 4.960 ;
+      RECT 34.695 0.040 34.955 4.960 ;
+      RECT 35.485 0.040 35.745 4.960 ;
+      RECT 36.275 0.040 36.535 4.960 ;
+      RECT 37.065 0.040 37.325 4.960 ;
+      RECT 37.855 0.040 38.115 4.960 ;
+      RECT 38.645 0.040 38.905 4.960 ;
+      RECT 39.435 0.040 39.695 4.960 ;
+      RECT 40.225 0.040 40.485 4.960 ;
       RECT 41.515 0.040 41.775 4.960 ;
       RECT 42.305 0.040 42.565 4.960 ;
       RECT 43.095 0.040 43.355 4.960 ;
@@ -231,8 +269,27 @@ MACRO load_mirror
       RECT 46.255 0.040 46.515 4.960 ;
       RECT 47.045 0.040 47.305 4.960 ;
       RECT 47.835 0.040 48.095 4.960 ;
-      RECT 48.405 3.340 48.665 7.760 ;
-      RECT 49.005 3.840 49.265 7.260 ;
+      RECT 48.625 0.040 48.885 4.960 ;
+      RECT 49.415 0.040 49.675 4.960 ;
+      RECT 50.205 0.040 50.465 4.960 ;
+      RECT 50.995 0.040 51.255 4.960 ;
+      RECT 51.785 0.040 52.045 4.960 ;
+      RECT 52.575 0.040 52.835 4.960 ;
+      RECT 53.365 0.040 53.625 4.960 ;
+      RECT 54.155 0.040 54.415 4.960 ;
+      RECT 54.945 0.040 55.205 4.960 ;
+      RECT 55.735 0.040 55.995 4.960 ;
+      RECT 56.525 0.040 56.785 4.960 ;
+      RECT 57.315 0.040 57.575 4.960 ;
+      RECT 58.105 0.040 58.365 4.960 ;
+      RECT 58.895 0.040 59.155 4.960 ;
+      RECT 59.685 0.040 59.945 4.960 ;
+      RECT 60.475 0.040 60.735 4.960 ;
+      RECT 61.265 0.040 61.525 4.960 ;
+      RECT 62.055 0.040 62.315 4.960 ;
+      RECT 62.845 0.040 63.105 4.960 ;
+      RECT 63.415 3.340 63.675 7.760 ;
+      RECT 64.015 3.840 64.275 7.260 ;
       RECT 0.410 5.240 0.670 6.760 ;
       RECT 1.200 5.240 1.460 7.260 ;
       RECT 1.990 5.240 2.250 7.260 ;
@@ -250,35 +307,35 @@ MACRO load_mirror
       RECT 11.470 5.240 11.730 7.260 ;
       RECT 12.260 5.240 12.520 7.260 ;
       RECT 13.050 5.240 13.310 7.260 ;
-      RECT 13.840 5.240 14.100 6.760 ;
-      RECT 15.920 5.240 16.180 6.260 ;
-      RECT 16.710 5.240 16.970 6.260 ;
-      RECT 18.790 5.240 19.050 6.260 ;
-      RECT 19.580 5.240 19.840 6.260 ;
-      RECT 21.660 5.240 21.920 7.260 ;
-      RECT 22.450 5.240 22.710 7.260 ;
-      RECT 23.240 5.240 23.500 7.260 ;
-      RECT 24.030 5.240 24.290 7.260 ;
-      RECT 24.820 5.240 25.080 7.260 ;
-      RECT 25.610 5.240 25.870 7.260 ;
-      RECT 26.400 5.240 26.660 7.260 ;
-      RECT 27.190 5.240 27.450 7.260 ;
-      RECT 29.270 5.240 29.530 7.760 ;
-      RECT 30.060 5.240 30.320 7.760 ;
-      RECT 30.850 5.240 31.110 7.760 ;
-      RECT 31.640 5.240 31.900 7.760 ;
-      RECT 32.430 5.240 32.690 7.760 ;
-      RECT 33.220 5.240 33.480 7.760 ;
-      RECT 34.010 5.240 34.270 7.760 ;
-      RECT 34.800 5.240 35.060 7.760 ;
-      RECT 35.590 5.240 35.850 7.760 ;
-      RECT 36.380 5.240 36.640 7.760 ;
-      RECT 37.170 5.240 37.430 7.760 ;
-      RECT 37.960 5.240 38.220 7.760 ;
-      RECT 38.750 5.240 39.010 7.760 ;
-      RECT 39.540 5.240 39.800 7.760 ;
-      RECT 40.330 5.240 40.590 7.760 ;
-      RECT 41.120 5.240 41.380 7.760 ;
+      RECT 13.840 5.240 14.100 7.260 ;
+      RECT 14.630 5.240 14.890 7.260 ;
+      RECT 15.420 5.240 15.680 7.260 ;
+      RECT 16.210 5.240 16.470 7.260 ;
+      RECT 17.000 5.240 17.260 7.260 ;
+      RECT 17.790 5.240 18.050 7.260 ;
+      RECT 18.580 5.240 18.840 7.260 ;
+      RECT 19.370 5.240 19.630 7.260 ;
+      RECT 20.160 5.240 20.420 6.760 ;
+      RECT 22.240 5.240 22.500 6.260 ;
+      RECT 23.030 5.240 23.290 6.260 ;
+      RECT 23.820 5.240 24.080 6.260 ;
+      RECT 24.610 5.240 24.870 6.260 ;
+      RECT 26.690 5.240 26.950 6.260 ;
+      RECT 27.480 5.240 27.740 6.260 ;
+      RECT 28.270 5.240 28.530 6.260 ;
+      RECT 29.060 5.240 29.320 6.260 ;
+      RECT 31.140 5.240 31.400 7.260 ;
+      RECT 31.930 5.240 32.190 7.260 ;
+      RECT 32.720 5.240 32.980 7.260 ;
+      RECT 33.510 5.240 33.770 7.260 ;
+      RECT 34.300 5.240 34.560 7.260 ;
+      RECT 35.090 5.240 35.350 7.260 ;
+      RECT 35.880 5.240 36.140 7.260 ;
+      RECT 36.670 5.240 36.930 7.260 ;
+      RECT 37.460 5.240 37.720 7.260 ;
+      RECT 38.250 5.240 38.510 7.260 ;
+      RECT 39.040 5.240 39.300 7.260 ;
+      RECT 39.830 5.240 40.090 7.260 ;
       RECT 41.910 5.240 42.170 7.760 ;
       RECT 42.700 5.240 42.960 7.760 ;
       RECT 43.490 5.240 43.750 7.760 ;
@@ -287,22 +344,41 @@ MACRO load_mirror
       RECT 45.860 5.240 46.120 7.760 ;
       RECT 46.650 5.240 46.910 7.760 ;
       RECT 47.440 5.240 47.700 7.760 ;
+      RECT 48.230 5.240 48.490 7.760 ;
+      RECT 49.020 5.240 49.280 7.760 ;
+      RECT 49.810 5.240 50.070 7.760 ;
+      RECT 50.600 5.240 50.860 7.760 ;
+      RECT 51.390 5.240 51.650 7.760 ;
+      RECT 52.180 5.240 52.440 7.760 ;
+      RECT 52.970 5.240 53.230 7.760 ;
+      RECT 53.760 5.240 54.020 7.760 ;
+      RECT 54.550 5.240 54.810 7.760 ;
+      RECT 55.340 5.240 55.600 7.760 ;
+      RECT 56.130 5.240 56.390 7.760 ;
+      RECT 56.920 5.240 57.180 7.760 ;
+      RECT 57.710 5.240 57.970 7.760 ;
+      RECT 58.500 5.240 58.760 7.760 ;
+      RECT 59.290 5.240 59.550 7.760 ;
+      RECT 60.080 5.240 60.340 7.760 ;
+      RECT 60.870 5.240 61.130 7.760 ;
+      RECT 61.660 5.240 61.920 7.760 ;
+      RECT 62.450 5.240 62.710 7.760 ;
     LAYER met2 ;
-      RECT 3.145 1.870 17.395 2.130 ;
-      POLYGON 51.985 2.300 51.985 2.370 -0.835 2.370 -0.835 2.630 51.985 2.630 51.985 2.700 52.385 2.700 52.385 2.630 80.235 2.630 80.235 2.700 80.635 2.700 80.635 2.300 80.235 2.300 80.235 2.370 52.385 2.370 52.385 2.300 ;
-      RECT 1.565 2.870 20.265 3.130 ;
-      POLYGON 78.185 3.800 78.185 3.870 22.025 3.870 22.025 4.130 78.185 4.130 78.185 4.200 78.585 4.200 78.585 4.130 78.635 4.130 78.635 3.870 78.585 3.870 78.585 3.800 ;
-      RECT -0.835 6.470 14.130 6.730 ;
-      RECT 1.170 6.970 49.295 7.230 ;
-      RECT 29.240 7.470 48.695 7.730 ;
+      RECT 3.145 1.870 25.295 2.130 ;
+      POLYGON 66.995 2.300 66.995 2.370 -0.835 2.370 -0.835 2.630 66.995 2.630 66.995 2.700 67.395 2.700 67.395 2.630 95.245 2.630 95.245 2.700 95.645 2.700 95.645 2.300 95.245 2.300 95.245 2.370 67.395 2.370 67.395 2.300 ;
+      RECT 1.565 2.870 29.745 3.130 ;
+      POLYGON 93.195 3.800 93.195 3.870 31.505 3.870 31.505 4.130 93.195 4.130 93.195 4.200 93.595 4.200 93.595 4.130 93.645 4.130 93.645 3.870 93.595 3.870 93.595 3.800 ;
+      RECT -0.835 6.470 20.450 6.730 ;
+      RECT 1.170 6.970 64.305 7.230 ;
+      RECT 41.880 7.470 63.705 7.730 ;
     LAYER met3 ;
-      RECT 51.685 -3.500 76.685 8.500 ;
-      RECT 79.935 -3.500 104.935 8.500 ;
-      RECT 49.885 3.250 50.385 3.750 ;
-      RECT 78.135 3.750 78.635 4.250 ;
+      RECT 66.695 -3.500 91.695 8.500 ;
+      RECT 94.945 -3.500 113.945 8.500 ;
+      RECT 64.895 3.250 65.395 3.750 ;
+      RECT 93.145 3.750 93.645 4.250 ;
     LAYER met4 ;
-      POLYGON 53.185 -3.000 53.185 3.250 49.885 3.250 49.885 3.750 53.185 3.750 53.185 8.000 76.185 8.000 76.185 -3.000 ;
-      POLYGON 81.435 -3.000 81.435 3.750 78.135 3.750 78.135 4.250 81.435 4.250 81.435 8.000 104.435 8.000 104.435 -3.000 ;
+      POLYGON 68.195 -3.000 68.195 3.250 64.895 3.250 64.895 3.750 68.195 3.750 68.195 8.000 91.195 8.000 91.195 -3.000 ;
+      POLYGON 96.445 -3.000 96.445 3.750 93.145 3.750 93.145 4.250 96.445 4.250 96.445 8.000 113.445 8.000 113.445 -3.000 ;
   END
 END load_mirror
 

@@ -7,7 +7,7 @@ MACRO nulling_resistor
   CLASS BLOCK ;
   FOREIGN nulling_resistor ;
   ORIGIN 1.040 1.040 ;
-  SIZE 5.780 BY 16.745 ;
+  SIZE 7.670 BY 21.355 ;
   SYMMETRY X Y ;
   PIN c
     DIRECTION INOUT ;
@@ -22,7 +22,7 @@ MACRO nulling_resistor
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.090 0.200 3.500 2.280 ;
+        RECT 3.980 16.995 5.390 19.075 ;
     END
   END cz
   PIN vss
@@ -30,28 +30,31 @@ MACRO nulling_resistor
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.915 -0.915 4.615 -0.505 ;
-        RECT -0.915 -0.505 -0.505 15.170 ;
-        RECT 4.205 -0.505 4.615 15.170 ;
-        RECT -0.915 15.170 4.615 15.580 ;
+        RECT -0.915 -0.915 6.505 -0.505 ;
+        RECT -0.915 -0.505 -0.505 19.780 ;
+        RECT 6.095 -0.505 6.505 19.780 ;
+        RECT -0.915 19.780 6.505 20.190 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT -0.915 -0.915 4.615 -0.505 ;
-      RECT -0.915 -0.505 -0.505 15.170 ;
-      RECT 4.205 -0.505 4.615 15.170 ;
+      RECT -0.915 -0.915 6.505 -0.505 ;
+      RECT -0.915 -0.505 -0.505 19.780 ;
+      RECT 6.095 -0.505 6.505 19.780 ;
       RECT 0.200 0.200 1.610 2.280 ;
       RECT 2.090 0.200 3.500 2.280 ;
-      RECT 0.200 12.385 1.610 14.465 ;
-      RECT 2.090 12.385 3.500 14.465 ;
-      RECT -0.915 15.170 4.615 15.580 ;
+      RECT 3.980 0.200 5.390 2.280 ;
+      RECT 0.200 16.995 1.610 19.075 ;
+      RECT 2.090 16.995 3.500 19.075 ;
+      RECT 3.980 16.995 5.390 19.075 ;
+      RECT -0.915 19.780 6.505 20.190 ;
     LAYER met1 ;
-      RECT 0.200 12.385 3.500 14.465 ;
+      RECT 2.090 0.200 5.390 2.280 ;
+      RECT 0.200 16.995 3.500 19.075 ;
     LAYER met2 ;
       RECT -0.915 -0.840 -0.550 -0.580 ;
       RECT -0.915 0.590 1.065 0.850 ;
-      RECT -0.915 1.630 2.955 1.890 ;
+      RECT -0.915 18.425 4.845 18.685 ;
   END
 END nulling_resistor
 

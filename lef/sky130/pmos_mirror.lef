@@ -22,7 +22,7 @@ MACRO pmos_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -1.825 1.370 15.785 1.630 ;
+        RECT -1.825 1.370 18.365 1.630 ;
     END
   END tail
   PIN casc
@@ -30,7 +30,7 @@ MACRO pmos_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -1.825 1.870 23.525 2.130 ;
+        RECT -1.825 1.870 26.105 2.130 ;
     END
   END casc
   PIN out
@@ -162,8 +162,8 @@ MACRO pmos_mirror
       RECT 25.045 5.210 25.555 5.560 ;
       RECT 26.335 5.210 26.845 5.560 ;
       RECT 27.625 5.210 28.135 5.560 ;
+      RECT 28.915 5.210 29.425 5.560 ;
       RECT 30.205 5.210 30.715 5.560 ;
-      RECT 31.495 5.210 32.005 5.560 ;
       RECT 32.785 5.210 33.295 5.560 ;
       RECT 34.075 5.210 34.585 5.560 ;
       RECT 35.365 5.210 35.875 5.560 ;
@@ -311,8 +311,8 @@ MACRO pmos_mirror
       RECT 25.170 5.240 25.430 6.260 ;
       RECT 26.460 5.240 26.720 6.260 ;
       RECT 27.750 5.240 28.010 6.260 ;
+      RECT 29.040 5.240 29.300 6.260 ;
       RECT 30.330 5.240 30.590 6.260 ;
-      RECT 31.620 5.240 31.880 6.260 ;
       RECT 32.910 5.240 33.170 6.260 ;
       RECT 34.200 5.240 34.460 6.260 ;
       RECT 35.490 5.240 35.750 6.260 ;
@@ -362,7 +362,7 @@ MACRO pmos_mirror
       RECT -0.835 7.060 93.145 7.470 ;
     LAYER met2 ;
       RECT -1.825 -1.755 -1.460 -1.495 ;
-      RECT 25.785 2.870 92.465 3.130 ;
+      RECT 28.365 2.870 92.465 3.130 ;
       RECT -0.835 6.470 93.145 6.730 ;
   END
 END pmos_mirror

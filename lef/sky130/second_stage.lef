@@ -7,7 +7,7 @@ MACRO second_stage
   CLASS BLOCK ;
   FOREIGN second_stage ;
   ORIGIN 0.960 0.965 ;
-  SIZE 30.440 BY 9.060 ;
+  SIZE 29.650 BY 9.060 ;
   SYMMETRY X Y ;
   PIN c
     DIRECTION INPUT ;
@@ -22,7 +22,7 @@ MACRO second_stage
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.835 6.470 28.675 6.730 ;
+        RECT -0.835 6.470 27.885 6.730 ;
     END
   END casc
   PIN out
@@ -30,7 +30,7 @@ MACRO second_stage
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -0.835 2.370 10.575 2.630 ;
+        RECT -0.835 2.370 8.995 2.630 ;
     END
   END out
   PIN vss
@@ -38,17 +38,17 @@ MACRO second_stage
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -0.835 -0.840 29.355 -0.430 ;
+        RECT -0.835 -0.840 28.565 -0.430 ;
         RECT -0.835 -0.430 -0.425 7.560 ;
-        RECT 28.945 -0.430 29.355 7.560 ;
-        RECT -0.835 7.560 29.355 7.970 ;
+        RECT 28.155 -0.430 28.565 7.560 ;
+        RECT -0.835 7.560 28.565 7.970 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT -0.835 -0.840 29.355 -0.430 ;
+      RECT -0.835 -0.840 28.565 -0.430 ;
       RECT -0.835 -0.430 -0.425 7.560 ;
-      RECT 28.945 -0.430 29.355 7.560 ;
+      RECT 28.155 -0.430 28.565 7.560 ;
       RECT 0.060 -0.020 0.230 5.020 ;
       RECT 0.850 -0.020 1.020 5.020 ;
       RECT 1.640 -0.020 1.810 5.020 ;
@@ -62,14 +62,13 @@ MACRO second_stage
       RECT 7.960 -0.020 8.130 5.020 ;
       RECT 8.750 -0.020 8.920 5.020 ;
       RECT 9.540 -0.020 9.710 5.020 ;
-      RECT 10.330 -0.020 10.500 5.020 ;
-      RECT 11.620 -0.020 11.790 5.020 ;
-      RECT 13.910 -0.020 14.080 5.020 ;
-      RECT 16.200 -0.020 16.370 5.020 ;
-      RECT 17.490 -0.020 17.660 5.020 ;
-      RECT 25.780 -0.020 25.950 5.020 ;
+      RECT 10.830 -0.020 11.000 5.020 ;
+      RECT 13.120 -0.020 13.290 5.020 ;
+      RECT 15.410 -0.020 15.580 5.020 ;
+      RECT 16.700 -0.020 16.870 5.020 ;
+      RECT 24.990 -0.020 25.160 5.020 ;
+      RECT 26.280 -0.020 26.450 5.020 ;
       RECT 27.070 -0.020 27.240 5.020 ;
-      RECT 27.860 -0.020 28.030 5.020 ;
       RECT 0.455 5.210 0.625 5.560 ;
       RECT 1.245 5.210 1.415 5.560 ;
       RECT 2.035 5.210 2.205 5.560 ;
@@ -82,12 +81,11 @@ MACRO second_stage
       RECT 7.565 5.210 7.735 5.560 ;
       RECT 8.355 5.210 8.525 5.560 ;
       RECT 9.145 5.210 9.315 5.560 ;
-      RECT 9.935 5.210 10.105 5.560 ;
-      RECT 12.085 5.210 13.615 5.560 ;
-      RECT 14.375 5.210 15.905 5.560 ;
-      RECT 17.895 5.210 25.545 5.560 ;
-      RECT 27.465 5.210 27.635 5.560 ;
-      RECT -0.835 7.560 29.355 7.970 ;
+      RECT 11.295 5.210 12.825 5.560 ;
+      RECT 13.585 5.210 15.115 5.560 ;
+      RECT 17.105 5.210 24.755 5.560 ;
+      RECT 26.675 5.210 26.845 5.560 ;
+      RECT -0.835 7.560 28.565 7.970 ;
     LAYER met1 ;
       RECT 0.015 0.040 0.275 4.960 ;
       RECT 0.805 0.040 1.065 4.960 ;
@@ -102,15 +100,14 @@ MACRO second_stage
       RECT 7.915 0.040 8.175 4.960 ;
       RECT 8.705 0.040 8.965 4.960 ;
       RECT 9.495 0.040 9.755 4.960 ;
-      RECT 10.285 0.040 10.545 4.960 ;
-      RECT 11.575 0.040 11.835 4.960 ;
-      RECT 13.865 0.040 14.125 4.960 ;
-      RECT 16.155 0.040 16.415 4.960 ;
-      RECT 17.445 0.040 17.705 4.960 ;
-      RECT 25.735 0.040 25.995 4.960 ;
+      RECT 10.785 0.040 11.045 4.960 ;
+      RECT 13.075 0.040 13.335 4.960 ;
+      RECT 15.365 0.040 15.625 4.960 ;
+      RECT 16.655 0.040 16.915 4.960 ;
+      RECT 24.945 0.040 25.205 4.960 ;
+      RECT 26.235 0.040 26.495 4.960 ;
       RECT 27.025 0.040 27.285 4.960 ;
-      RECT 27.815 0.040 28.075 4.960 ;
-      RECT 28.385 3.340 28.645 6.760 ;
+      RECT 27.595 3.340 27.855 6.760 ;
       RECT 0.410 5.240 0.670 7.260 ;
       RECT 1.200 5.240 1.460 6.260 ;
       RECT 1.990 5.240 2.250 6.260 ;
@@ -123,17 +120,16 @@ MACRO second_stage
       RECT 7.520 5.240 7.780 6.760 ;
       RECT 8.310 5.240 8.570 6.760 ;
       RECT 9.100 5.240 9.360 6.760 ;
-      RECT 9.890 5.240 10.150 6.760 ;
-      RECT 12.720 5.240 12.980 6.760 ;
-      RECT 15.010 5.240 15.270 6.760 ;
-      RECT 21.590 5.240 21.850 6.760 ;
-      RECT 27.420 5.240 27.680 7.260 ;
+      RECT 11.930 5.240 12.190 6.760 ;
+      RECT 14.220 5.240 14.480 6.760 ;
+      RECT 20.800 5.240 21.060 6.760 ;
+      RECT 26.630 5.240 26.890 7.260 ;
     LAYER met2 ;
       RECT 1.565 1.370 9.785 1.630 ;
-      RECT -0.835 1.870 28.105 2.130 ;
-      RECT 11.545 2.870 17.735 3.130 ;
-      RECT 13.835 3.370 28.675 3.630 ;
-      RECT -0.835 6.970 27.710 7.230 ;
+      RECT -0.835 1.870 27.315 2.130 ;
+      RECT 10.755 2.870 16.945 3.130 ;
+      RECT 13.045 3.370 27.885 3.630 ;
+      RECT -0.835 6.970 26.920 7.230 ;
   END
 END second_stage
 

@@ -12,37 +12,37 @@ C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=c}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=casc}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l1 lab=na}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=b}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=vss}
 N 320 0 400 0 {lab=vss}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=MN4 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=MN4 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l5 lab=nc}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l7 lab=vss}
 N 560 0 640 0 {lab=vss}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1C L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l10 lab=casc}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l11 lab=na}
 N 800 0 880 0 {lab=vss}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4C L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=c}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l14 lab=casc}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l15 lab=nc}
 N 1040 0 1120 0 {lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.5 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.5 W=135 nf=27 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l18 lab=a}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l19 lab=b}
 N 1280 0 1360 0 {lab=vss}
 C {devices/lab_pin.sym} 1360 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN3 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN3 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=b}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=b}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=vss}
@@ -102,9 +102,3 @@ C {devices/lab_pin.sym} 1260 630 0 0 {name=l58 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C2_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l59 lab=b}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 600 0 0 {name=C2_7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 570 0 0 {name=l61 lab=b}
-C {devices/lab_pin.sym} 1740 630 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 600 0 0 {name=C2_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 570 0 0 {name=l63 lab=b}
-C {devices/lab_pin.sym} 1980 630 0 0 {name=l64 lab=vss}

@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=c}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=vss}
 N 320 0 400 0 {lab=vss}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=MN6C L=0.5 W=25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=MN6C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=casc}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l7 lab=x}

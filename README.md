@@ -6,7 +6,7 @@ The sizing works by gm/ID from lookup tables that ngspice sweeps from the kit. I
 
 ## What is built today
 
-On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module, its lookup tables, the sizing of the amplifier and its reference with the simulation round of its schematic, and the schematics are built, sign-off measures every bench on the schematic (`signoff/opamp_sg13g2.toml`), and the immunity split by hand has three recorded attempts, whose clean and faulted 100 MHz margins the sizing report prints. Its PSP models are loaded from the kit's compiled OSDI files through the project's own ngspice start-up file in each run folder, because the kit's own builds its paths from `$PDK`, which can name the other kit.
+On SKY130 the tables, the sizing of the amplifier and its unhardened reference with the simulation round of its schematic, the immunity sizing of the filter, the tail-node capacitors and the compensation (step 8), their schematics, the benches (the EMI threshold benches included), and the amplifier's top cell `emi_opamp` with its blocks are built, clean in DRC and LVS and signed off on the extracted netlist. On SG13G2 the kit module, its lookup tables, the sizing of the amplifier and its reference with the simulation round of its schematic, and the schematics are built, sign-off measures every bench on the schematic (`signoff/opamp_sg13g2.toml`), and the immunity split by hand has three recorded attempts, whose clean and faulted 100 MHz margins the sizing report prints. Its PSP models are loaded from the kit's compiled OSDI files through the project's own ngspice start-up file in each run folder, because the kit's own builds its paths from `$PDK`, which can name the other kit.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -64,6 +64,7 @@ The sizing report also shows figures of the extracted amplifier that only a sign
 | `hodemir report --kit sky130` | writes the sizing report again from the stored result, with the extracted figures (`make report` runs both) |
 | `hodemir extracted --kit sky130` | after a sign-off run, keeps the extracted amplifier's EMI margins and tail capacitance and runs the slow and cold crossing on its extracted netlist, into `doc/extracted_sky130.json` (outside CI) |
 | `hodemir emi --kit sky130 --frequency F` | the EMI threshold bench of the amplifier against its reference |
+| `hodemir immunity --kit sky130` | sizing step 8: sizes the filter, the tail-node capacitors, CC and RZ together from the design file's ranges, plants the faults in copies of the best candidates, and writes `designs/immunity_sky130.json` (outside CI) |
 | `hodemir split --kit sg13g2` | runs the attempts of the immunity split by hand in `designs/split_sg13g2.toml` and keeps their clean and faulted EMI margins in `doc/split_sg13g2.json` (outside CI) |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 
@@ -71,13 +72,26 @@ Each command names its inputs and outputs with options (`--design`, `--limits`, 
 
 ## Sizing
 
-You choose the design in `designs/opamp_sky130.toml` or `designs/opamp_sg13g2.toml`: the gm/ID and length of each device that sets the others, the compensation and load ratios, the guard bands, the loop counts and, until the immunity sizing exists, the filter and tail-node capacitors. The targets come from the limits file in `signoff/`, so the tool and sign-off share one specification. Each target is the specification's limit tightened by its guard band, and the input window must hold vcm - 70 mV to vcm + 170 mV at every corner and at the slow and cold crossing (ss, -40 C, the lowest supply).
+You choose the design in `designs/opamp_sky130.toml` or `designs/opamp_sg13g2.toml`: the gm/ID and length of each device that sets the others, the compensation and load ratios, the guard bands, the loop counts, the filter and tail-node capacitors where no immunity file holds them, and the ranges of the immunity sizing. The targets come from the limits file in `signoff/`, so the tool and sign-off share one specification. Each target is the specification's limit tightened by its guard band, and the input window must hold vcm - 70 mV to vcm + 170 mV at every corner and at the slow and cold crossing (ss, -40 C, the lowest supply).
 
-The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, keeps the best round and prints every shortfall as `size: SHORT ...`. The report lists the rounds, and each shortfall stands in `signoff/pending`.
+The sizing follows steps 1 to 7 of the plan and predicts, at every corner, the operating point, gain, unity-gain frequency, phase margin, supply current, window, cascode saturation margins, the load's natural frequency and damping, and the systematic and random offset. It repeats with adjusted choices until every target holds, at most the number of rounds that the design file gives, and prints every shortfall as `size: SHORT ...`. The round that it keeps misses the fewest rows of the specification at their limits, then has the fewest shortfalls of a target with its guard band, because a guard band is a target and not a row. The report lists the rounds, and each shortfall stands in `signoff/pending`.
 
-Step 9 then simulates the schematic that xschem netlists with the benches below at every corner and the crossing, judges the simulated figures against the same targets, and sizes again from any shortfall, at most the number of simulation rounds that the design file gives. The report sets the tables' predictions beside the simulated figures, with the plan's tolerances at tt (gain 3 dB, unity-gain frequency 20 %, phase margin 8 deg, systematic offset 1 mV). Step 9 also runs the EMI benches on the chosen round's schematic at the sign-off corners. `--predict-only` leaves step 9 out and `--without-emi` its EMI benches, while you try choices.
+Step 9 then simulates the schematic that xschem netlists with the benches below at every corner and the crossing, judges the simulated figures against the same targets, and sizes again from any shortfall, at most the number of simulation rounds that the design file gives. The report sets the tables' predictions beside the simulated figures, with the plan's tolerances at tt (gain 3 dB, unity-gain frequency 20 %, phase margin 8 deg, systematic offset 1 mV). The amplifier's netlist of these benches includes, inside `emi_opamp`, the estimate of the tail's parasitic capacitance to vss (below), which the netlist that LVS compares never holds. Without `--without-emi`, step 9 also runs the EMI benches on the chosen round's schematic at the sign-off corners, except the 100 MHz bench where an immunity file gives its figures. `make` passes `--without-emi`, because sign-off measures the same rows, so CI runs no EMI search twice. `--predict-only` leaves step 9 out, and `--without-immunity` sizes from the design file's filter and steps 1 and 2 alone, while you try choices.
 
-Step 8, the immunity split, is not built yet. Until it is, you choose the filter resistors and the filter and tail-node capacitors by hand and record each attempt in `designs/split_KIT.toml`, as changes to the design file's choices. `hodemir split --kit sg13g2` sizes each attempt (step 9 without its EMI benches), plants each fault of the sign-off configuration in a copy of the package, and runs the EMI bench at the file's frequency at every sign-off corner against the attempt's own reference, with the file's transient limit. Its run of this change took 12.5 minutes for four attempts with `--jobs 7` on a machine of 8 cores. Commit `doc/split_KIT.json`: the sizing report prints its table of clean and faulted margins, judged against 6 dB plus the 2 dB guard band, and a fault counts as caught where its margin is at least 1 dB below 6 dB at one corner or more.
+Step 8, the immunity sizing, sizes the symmetric input filter (RF1 = RF2, CF1 = CF2), the tail-node capacitors CT1 and CT2 and the compensation together. You give its ranges in the `[immunity]` table of the design file: lists of RF, CF units and CT units, and pairs of CC units and RZ, which move together because RF2 and CF2 sit inside the follower's loop. `hodemir immunity --kit sky130` then works through these steps:
+
+1. It sizes every split of the ranges on the tables with its CC and RZ held as fixed inputs of steps 1 and 2, and does the same for the design file's own filter.
+2. It measures the share of a unit drive at `inp` that reaches `inp_f` at 100 MHz (`benches/share.sp`) at every sign-off corner for the design file's filter, takes the corner with the largest share as the worst, and runs each split once there.
+3. It drops a split only where the tables' loop model puts its unity-gain frequency below 4.0 MHz or its phase margin below 47 deg at a sign-off corner, and takes the rest by their share, the least first, up to the design file's count of candidates (at most 24).
+4. It sizes each candidate whole with step 9 and runs the rejection bench and the 100 MHz EMI bench at every sign-off corner, on the netlist with the tail estimate, against the candidate's own reference.
+5. It plants each fault of the sign-off configuration in copies of the best candidates (at most 6 copies): first those that hold every row with its guard band, the smallest passive area first. A fault is caught where the 100 MHz row fails with it at one corner or more, as in sign-off.
+6. It keeps the smallest passive area among the candidates that hold every binding row with its guard band (the 100 MHz margin with its 2 dB) and catch both faults. If none catches both, it keeps the one that misses the fewest faults, and that fault stays listed. If none holds every guard band, it keeps the best standing by the rule of step 9.
+
+Commit `designs/immunity_KIT.json`. It holds every candidate's figures, the chosen split and the sizing that the split was measured on. `hodemir size` then holds the file's split, prints its candidates' table in the report and takes its 100 MHz figures, and it fails and names `hodemir immunity` when its own sizing differs from the stored one. Run `hodemir immunity` again after a change that moves the sizing.
+
+The tail estimate (`hodemir/tail.py`) draws `input_pair` in memory, traces the tail and vss nets, and charges the pair's n-well at the area capacitance of the kit's Magic extraction rules (120 aF/um2, and no perimeter term, which Magic does not have), the edge of the n-tap ring at the li and met1 perimeter capacitances, and the tail's wiring over the substrate and over vss metal. The include `tail_estimate.spice` holds it as one capacitor.
+
+On SG13G2, where step 8 does not run yet, you choose the filter resistors and the filter and tail-node capacitors by hand and record each attempt in `designs/split_KIT.toml`, as changes to the design file's choices. `hodemir split --kit sg13g2` sizes each attempt (step 9 without its EMI benches), plants each fault of the sign-off configuration in a copy of the package, and runs the EMI bench at the file's frequency at every sign-off corner against the attempt's own reference, with the file's transient limit. Its run of this change took 12.5 minutes for four attempts with `--jobs 7` on a machine of 8 cores. Commit `doc/split_KIT.json`: the sizing report prints its table of clean and faulted margins, judged against 6 dB plus the 2 dB guard band, and a fault counts as caught where its margin is at least 1 dB below 6 dB at one corner or more.
 
 The reference has no filter, no tail-node capacitors and a plain two-transistor load. Its tail also takes the current of the load's follower branch, so that both amplifiers draw the same supply current within 2 %.
 
@@ -88,8 +102,8 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 | bench | figures | method |
 | --- | --- | --- |
 | window | low_v, high_v | DC sweep of the input from vcm outwards, the edges where the output error moves 10 mV from its value at vcm |
-| loop | gain_db, ugf_mhz, pm_deg | loop gain by Tian's probe at the feedback connection, gain at 1 Hz |
-| loop_open | gain_db, ugf_mhz, pm_deg | the loop broken by a large L and C, a second opinion of the phase margin |
+| loop | gain_db, ugf_mhz, pm_deg, loop_1mhz_db | loop gain by Tian's probe at the feedback connection, gain at 1 Hz and at 1 MHz |
+| loop_open | gain_db, ugf_mhz, pm_deg, loop_1mhz_db | the loop broken by a large L and C, a second opinion of the phase margin |
 | load | load_fn_mhz, load_zeta | AC current into node a with the main loop open, second-order fit on node b |
 | step | overshoot_pct, ringing_mv | 10 mV input step, overshoot of out, peak-to-peak of node a and out over the last 1 us of 4 us |
 | supply | idd_ua | operating point, current from vdd |
@@ -97,7 +111,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 | rejection | cmrr_db, psrr_db | AC at 1 MHz, the worse of the vdd and vss paths for psrr |
 | noise | vn_nv | input-referred noise density at 10 kHz |
 
-The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 20 transients, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header. For a study outside sign-off, `--limit N` lets each design use N transients; the bench then says so in its first lines, and sign-off refuses the option, so its benches always keep 20.
+The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 40 transients, counting the run without RF and every repeat, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header. For a study outside sign-off, `--limit N` lets each design use N transients; the bench then says so in its first lines, and sign-off refuses the option, so its benches always keep 40.
 
 Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml` (vcm is 0.45 V on SKY130 and 0.40 V on SG13G2). On SKY130 every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level. On SG13G2 every row is measured on the schematic until its top cell is drawn.
 
@@ -140,6 +154,7 @@ R-C extraction cannot see a missing guard ring, so the project checks its rings 
 | `hodemir/sizing/` | design choices and targets, the operating point and small-signal figures from the tables, the procedure and its report |
 | `hodemir/layout/` | the canvas, the primitives (device row, interdigitated pair, matched pair, guard ring, MIM array, via stack, poly resistor), the cells and blocks, the top cell and the LEF writer |
 | `hodemir/checks/` | the guard-ring check |
+| `hodemir/tail.py` | the estimate of the tail's capacitance to vss from the drawn pair, and its include for the sizing's benches |
 | `hodemir/extraction.py` | reads the extracted tail capacitance, and the extracted amplifier's figures from a sign-off run, for the sizing report |
 | `designs/` | design choices per block and kit |
 | `signoff/` | sign-off configurations, locked limits copies and the pending list |

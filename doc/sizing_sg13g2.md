@@ -2,7 +2,7 @@
 
 # Sizing of the SG13G2 amplifier
 
-This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from the lookup tables at each corner, with the currents that the mirrors set from the 5 uA reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. Step 9 runs the offset bench without mismatch, so its \|systematic\| + 3 sigma takes the tables' sigma, and sign-off's Monte Carlo measures the whole. The filter and tail-node capacitors keep the values of the design file, because the immunity sizing does not exist yet.
+This report gives the sizing of the amplifier and its reference. The predicted figures per corner come from the lookup tables at each corner, with the currents that the mirrors set from the 5 uA reference. The simulated figures come from the benches in benches/, run with ngspice on the schematic that xschem netlists (step 9 of the sizing); they are schematic figures, without layout parasitics. Step 9 runs the offset bench without mismatch, so its \|systematic\| + 3 sigma takes the tables' sigma, and sign-off's Monte Carlo measures the whole. The filter and tail-node capacitors keep the values of the design file, and steps 1 and 2 set CC and RZ, because no immunity file of step 8 exists for this kit.
 
 MN1 and MN4 carry matched cascodes (MN1C and MN4C) on the cascode bias node, so that both drains sit within a few millivolts of each other at every corner. Without them, and with the MN4 count that serves it best (4 against MN1's 4), the tables give -7.1, -7.1, -7.2, -10.3 mV of systematic offset at the four corners of the table below, a spread of 3.3 mV. One step of MN4 (two fingers) moves the ratio by 50 %.
 
