@@ -69,7 +69,9 @@ Findings of the design review
        mismatch at every corner in step 9, and tests at tt that the tables'
        systematic offset agrees with the operating point within 0.5 mV and
        with the mean of 30 samples within 1 mV, and that the tables' sigma
-       agrees with the samples within 30 %.
+       agrees with the samples within 30 %. ``hodemir extracted`` runs
+       sign-off's seeds on the schematic as well, and the sizing report sets
+       the two Monte Carlos side by side at every corner.
    * - 3
      - Device current does not scale with width unless the finger width is
        fixed (on SG13G2 one sg13_lv_pmos at w = 64u carries 0.13 uA with one
@@ -316,8 +318,10 @@ Findings of the second review
        parasitic estimate included.
      - ``hodemir immunity --kit sky130`` and its committed result
        ``designs/immunity_sky130.json``, whose candidates' table the sizing
-       report prints, and sign-off's 100 MHz row on the extracted amplifier
-       in CI.
+       report prints, sign-off's 100 MHz row and both EMI faults on the
+       extracted amplifier in CI, and ``hodemir perturb`` with CT2 wired to
+       vss and the sizing held, whose margins and CMRR the sizing report
+       prints.
    * - 23
      - The filter on the inverting input is inside the loop. RF1 at 16 kOhm
        with the compensation as built gave 53 deg at ff_cold, and raising RZ

@@ -89,6 +89,14 @@ def main(argv=None):
     split.add_argument("--split", help="attempts (default designs/split_KIT.toml)")
     _study_arguments(split, "design choices that the attempts change", "margins (default doc/split_KIT.json)",
                      "build/KIT/split", "EMI searches at a time")
+    perturb = commands.add_parser("perturb", help="measure the 100 MHz margins and the rejection of the sized amplifier "
+                                  "clean and with a patch applied, the sizing held (outside CI)")
+    perturb.add_argument("--kit", required=True)
+    perturb.add_argument("--patch", required=True, help="patch of the package, e.g. tests/faults/ct2_to_vss.patch")
+    perturb.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
+    perturb.add_argument("--limits", help="limits file (default signoff/opamp_KIT.limits.toml)")
+    perturb.add_argument("--out", help="figures (default doc/perturb_KIT.json)")
+    perturb.add_argument("--folder", help="run folder (default build/KIT/perturb)")
     report = commands.add_parser("report", help="write the sizing report again, with the extracted figures")
     report.add_argument("--kit", required=True)
     report.add_argument("--sizing", help="sizing result (default build/KIT/sizing.json)")
@@ -167,7 +175,8 @@ def _size(arguments):
         for corner, figures in stored["margins"].items():
             emi.setdefault(corner, {})["100"] = dict(figures, source=stored["path"])
         result["immunity_file"] = stored["path"]
-    report.write(result, out, document, split=_split_figures(arguments.kit), immunity=stored and stored["data"])
+    report.write(result, out, document, split=_split_figures(arguments.kit), immunity=stored and stored["data"],
+                 perturbation=_perturbation(arguments.kit))
     print(f"size: {out}, {document}")
     for line in result["shortfalls"]:
         print(f"size: SHORT {line}")
@@ -176,15 +185,24 @@ def _size(arguments):
 
 def _split_figures(kit):
     """The committed margins of the immunity split by hand, where a study was run for the kit."""
+    return _study(f"doc/split_{kit}.json", "split study")
+
+
+def _perturbation(kit):
+    """The committed figures of the perturbation study, where one was run for the kit."""
+    return _study(f"doc/perturb_{kit}.json", "perturbation study")
+
+
+def _study(path, what):
     import json
 
-    path = pathlib.Path(f"doc/split_{kit}.json")
+    path = pathlib.Path(path)
     if not path.is_file():
         return None
     try:
         return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise designs.DesignError(f"{path} is not a readable split study ({error})") from None
+        raise designs.DesignError(f"{path} is not a readable {what} ({error})") from None
 
 
 def _schematic(arguments):
@@ -254,7 +272,8 @@ def _extracted(arguments):
     run = pathlib.Path(arguments.run or f"build/signoff/opamp_{arguments.kit}")
     out = pathlib.Path(arguments.out or f"doc/extracted_{arguments.kit}.json")
     extraction.summary(kit, [corner.name for corner in corners], corner_files.slow_cold(corners), run, out,
-                       pathlib.Path(f"build/{arguments.kit}/extracted_runs"))
+                       pathlib.Path(f"build/{arguments.kit}/extracted_runs"),
+                       schematic=pathlib.Path(f"build/{arguments.kit}/netlist/emi_opamp.spice"), offset_corners=corners)
     print(f"extracted: {out}")
     return 0
 
@@ -277,7 +296,7 @@ def _report(arguments):
     out.parent.mkdir(parents=True, exist_ok=True)
     stored = immunity.read(f"designs/immunity_{arguments.kit}.json", arguments.kit)
     out.write_text(report.render(result, json.loads(extracted.read_text()), json.loads(signoff.read_text()),
-                                 _split_figures(arguments.kit), stored and stored["data"]))
+                                 _split_figures(arguments.kit), stored and stored["data"], _perturbation(arguments.kit)))
     print(f"report: {out}")
     return 0
 
@@ -314,6 +333,17 @@ def _immunity(arguments):
     return 0
 
 
+def _perturb(arguments):
+    from hodemir.sizing import perturb
+
+    kit = kits.load(arguments.kit)
+    out = pathlib.Path(arguments.out or f"doc/perturb_{kit.NAME}.json")
+    perturb.run(kit, arguments.sizing or f"build/{kit.NAME}/sizing.json", arguments.patch, _limits(arguments), out,
+                pathlib.Path(arguments.folder or f"build/{kit.NAME}/perturb"))
+    print(f"perturb: {out}")
+    return 0
+
+
 def _emi(arguments):
     from hodemir.emi import bench
 
@@ -334,4 +364,4 @@ def _check_rings(arguments):
 
 
 COMMANDS = {"lut": _lut, "size": _size, "schematic": _schematic, "netlist": _netlist, "layout": _layout, "lef": _lef,
-            "extract": _extract, "extracted": _extracted, "report": _report, "split": _split, "immunity": _immunity, "emi": _emi, "check-rings": _check_rings}
+            "extract": _extract, "extracted": _extracted, "report": _report, "split": _split, "immunity": _immunity, "perturb": _perturb, "emi": _emi, "check-rings": _check_rings}

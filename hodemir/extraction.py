@@ -1,9 +1,11 @@
 # Extracted figures of the drawn cells
 
+import concurrent.futures
 import datetime
 import json
 import pathlib
 import re
+import statistics
 import subprocess
 
 import klayout.db as db
@@ -164,9 +166,10 @@ def crossing(kit, corner, netlist, folder, bench_folder="benches"):
     return figures
 
 
-def summary(kit, corners, crossing_corner, run, out, folder):
-    """Write the figures of the extracted amplifier: its EMI margins and tail capacitance from a sign-off run, and the
-    slow and cold crossing on the extracted netlist."""
+def summary(kit, corners, crossing_corner, run, out, folder, schematic=None, offset_corners=()):
+    """Write the figures of the extracted amplifier: its EMI margins and tail capacitance from a sign-off run, the
+    slow and cold crossing on the extracted netlist, and, with xschem's netlist of the amplifier, the offset Monte
+    Carlo of the same seeds on the schematic beside sign-off's."""
     run = pathlib.Path(run)
     netlist = run / "netlists" / "emi_opamp.spice"
     capacitance = capacitances(netlist, "emi_opamp").get(("tail", "vss"))
@@ -183,7 +186,107 @@ def summary(kit, corners, crossing_corner, run, out, folder):
         "tail_vss_ff": round(capacitance * 1e15, 2),
         "crossing": {"corner": crossing_corner.name, "figures": crossing(kit, crossing_corner, netlist, folder)},
     }
+    if schematic is not None:
+        figures["offset"] = offset_study(kit, offset_corners, run, schematic, pathlib.Path(folder) / "offset")
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(figures, indent=1) + "\n")
+    return figures
+
+
+# Offset Monte Carlo on the schematic against sign-off's on the extracted netlist
+
+OFFSET_DECK = pathlib.Path("benches/offset.sp")
+
+
+def signoff_offsets(run, corner, samples):
+    """The offset_mv of each mismatch sample of a corner in a sign-off run folder, in seed order."""
+    from hodemir import benches
+
+    # Find the sample folders
+    folder = pathlib.Path(run) / "spec" / "offset"
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    found = [pattern.fullmatch(path.name) for path in folder.glob(f"{corner}_sample_*")]
+    numbers = sorted(int(match.group(1)) for match in found if match)
+    if numbers != list(range(1, samples + 1)):
+        raise ExtractionError(f"{folder} holds {len(numbers)} offset samples of {corner}, not seeds 1 to {samples}")
+
+    # Read one figure a log
+    offsets = []
+    for number in numbers:
+        path = folder / f"{corner}_sample_{number}" / "run.log"
+        if not path.is_file():
+            raise ExtractionError(f"no log {path}; run 'signoff run' on the configuration first")
+        try:
+            values = benches.figures(path.read_text(errors="replace"), ["offset_mv"], str(path))["offset_mv"]
+        except benches.BenchError as error:
+            raise ExtractionError(str(error)) from None
+        if len(values) != 1:
+            raise ExtractionError(f"{path}: {len(values)} offset_mv lines, not one")
+        offsets.append(values[0])
+    return offsets
+
+
+def offset_figures(offsets):
+    """Mean, standard deviation and the worst of mean plus or minus 3 sigma, signed, of a set of offsets (mV)."""
+    if len(offsets) < 2:
+        raise ExtractionError(f"{len(offsets)} offset samples give no standard deviation")
+
+    # Divide by n - 1, which reproduces sign-off's input_offset row
+    mean, sigma = statistics.mean(offsets), statistics.stdev(offsets)
+    worst = max(mean + 3 * sigma, mean - 3 * sigma, key=abs)
+    return {"mean_mv": mean, "sigma_mv": sigma, "worst_mv": worst}
+
+
+def schematic_offset(kit, corner, seed, netlist, folder):
+    """The offset bench with one mismatch seed at a corner on a netlist (mV)."""
+    from hodemir import benches
+
+    try:
+        values = benches.run(kit, corner, OFFSET_DECK, [netlist], folder, ["offset_mv"], seed=seed)
+    except benches.BenchError as error:
+        raise ExtractionError(f"the offset bench at {corner.name}, seed {seed}, on {netlist}: {error}") from None
+    return values["offset_mv"][0]
+
+
+def offset_study(kit, corners, run_folder, netlist, out_folder, samples=30, jobs=4):
+    """Offset statistics of sign-off's Monte Carlo on the extracted netlist, and of the same seeds run on a netlist.
+
+    Returns {corner: {"extracted": figures, "schematic": figures}}. The
+    extracted netlist numbers its devices otherwise, so one seed need not give
+    a device the same mismatch in both, and only the statistics compare.
+    """
+    netlist, out_folder = pathlib.Path(netlist), pathlib.Path(out_folder)
+    if not netlist.is_file():
+        raise ExtractionError(f"no netlist {netlist}")
+
+    # Read sign-off's samples before any simulation
+    extracted = {corner.name: signoff_offsets(run_folder, corner.name, samples) for corner in corners}
+    for corner in corners:
+        print(f"offset: {samples} extracted samples of {corner.name} read from {run_folder}")
+
+    # Run the same seeds, one ngspice a sample
+    schematic = {corner.name: [None] * samples for corner in corners}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {pool.submit(schematic_offset, kit, corner, seed, netlist, out_folder / f"{corner.name}_sample_{seed}"):
+                (corner.name, seed) for corner in corners for seed in range(1, samples + 1)}
+        for done, run in enumerate(concurrent.futures.as_completed(runs), 1):
+            name, seed = runs[run]
+            try:
+                schematic[name][seed - 1] = run.result()
+            except ExtractionError:
+                for other in runs:
+                    other.cancel()
+                raise
+            print(f"offset: {done} of {len(runs)}, {name} seed {seed} gives {schematic[name][seed - 1]:+.4f} mV "
+                  f"on {netlist.name}")
+
+    # Compare the statistics
+    figures = {}
+    for corner in corners:
+        figures[corner.name] = {"extracted": offset_figures(extracted[corner.name]),
+                                "schematic": offset_figures(schematic[corner.name])}
+        for side, values in figures[corner.name].items():
+            print(f"offset: {corner.name} {side} mean {values['mean_mv']:+.3f} mV, sigma {values['sigma_mv']:.3f} mV, "
+                  f"worst {values['worst_mv']:+.3f} mV")
     return figures

@@ -198,3 +198,106 @@ def test_probes_into_blocks_take_flat_names():
     flat = benches.flatten_probes(text)
     print(f"extraction: probes renamed to {flat.split()}")
     assert flat == "let response = v(xdut.xload_b)\nlet deep = v(xdut.xa_xb_n)\nmeas out = v(xdut.a)\n"
+
+
+# Offset Monte Carlo from a sign-off run
+def offset_logs(root, corner, offsets, empty=()):
+    """A stand-in of sign-off's offset samples, one ngspice log a seed from 1; the seeds in empty get no log."""
+    for seed, value in enumerate(offsets, 1):
+        folder = root / "spec" / "offset" / f"{corner}_sample_{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        if seed not in empty:
+            (folder / "run.log").write_text(f"No. of Data Rows : 1\noffset_mv = {value:.9e}\nngspice-45 done\n")
+    return root
+
+
+# Work each by hand: squares of the deviations over n - 1, then 3 sigma on the mean's side
+@pytest.mark.parametrize("offsets, mean, sigma, worst", [
+    ((0.0, 1.0, 2.0), 1.0, 1.0, 4.0),
+    ((-4.0, -2.0, 0.0), -2.0, 2.0, -8.0),
+], ids=["positive", "negative"])
+def test_offset_statistics_match_a_hand_calculation(tmp_path, offsets, mean, sigma, worst):
+    read = extraction.signoff_offsets(offset_logs(tmp_path, "ss_hot", offsets), "ss_hot", 3)
+    figures = extraction.offset_figures(read)
+    print(f"extraction: offsets {read} give {figures}, by hand mean {mean}, sigma {sigma}, worst {worst}")
+    assert read == list(offsets)
+    assert figures == pytest.approx({"mean_mv": mean, "sigma_mv": sigma, "worst_mv": worst})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Error: no such vector offset_mv\n", "printed no offset_mv"),
+    ("offset_mv = -1.2e+00x\n", "is not a number"),
+    ("offset_mv = 1.0\noffset_mv = 2.0\n", "2 offset_mv lines, not one"),
+], ids=["absent", "not_a_number", "twice"])
+def test_a_garbled_offset_log_fails(tmp_path, text, message):
+    run = offset_logs(tmp_path, "tt", (0.0, 1.0, 2.0))
+    (run / "spec" / "offset" / "tt_sample_2" / "run.log").write_text(text)
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.signoff_offsets(run, "tt", 3)
+    print(f"extraction: a log holding {text!r} is refused")
+
+
+def test_a_missing_offset_log_fails(tmp_path):
+    run = offset_logs(tmp_path, "tt", (0.0, 1.0, 2.0), empty={3})
+    with pytest.raises(extraction.ExtractionError, match="no log .*tt_sample_3/run.log"):
+        extraction.signoff_offsets(run, "tt", 3)
+    print("extraction: a sample folder without its log is refused")
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_a_set_of_the_wrong_size_fails(tmp_path, count):
+    run = offset_logs(tmp_path, "ff_cold", [0.5] * count)
+    offset_logs(tmp_path, "tt", [0.5] * 3)
+    with pytest.raises(extraction.ExtractionError, match=f"holds {count} offset samples of ff_cold, not seeds 1 to 3"):
+        extraction.signoff_offsets(run, "ff_cold", 3)
+    print(f"extraction: {count} samples where 3 are asked for are refused")
+
+
+def test_study_runs_every_seed_on_the_netlist(tmp_path, monkeypatch):
+    from hodemir import benches, corners
+
+    every_corner = corners.load(ROOT / "signoff" / "opamp_sky130.limits.toml")
+    run = tmp_path / "run"
+    for corner in every_corner:
+        offset_logs(run, corner.name, (-4.0, -2.0, 0.0))
+    netlist = written(tmp_path, ".subckt emi_opamp inp inn out ibias vdd vss\n.ends\n", "emi_opamp.spice")
+
+    # Give seed n an offset of n - 1 mV
+    calls = []
+
+    def fake(kit, corner, deck, netlists, folder, expect, seed=None, **options):
+        calls.append((corner.name, seed, deck, netlists, folder.name))
+        return {"offset_mv": [seed - 1.0]}
+
+    monkeypatch.setattr(benches, "run", fake)
+    figures = extraction.offset_study(KIT, every_corner, run, netlist, tmp_path / "out", samples=3, jobs=2)
+    print(f"extraction: the study ran {len(calls)} samples and gives {figures['ss_hot']}")
+    assert sorted(call[:2] for call in calls) == sorted((corner.name, seed) for corner in every_corner
+                                                        for seed in (1, 2, 3))
+    assert {(call[2], tuple(call[3])) for call in calls} == {(extraction.OFFSET_DECK, (netlist,))}
+    assert {call[4] for call in calls if call[0] == "tt"} == {"tt_sample_1", "tt_sample_2", "tt_sample_3"}
+    for corner in every_corner:
+        assert figures[corner.name]["extracted"] == pytest.approx({"mean_mv": -2.0, "sigma_mv": 2.0, "worst_mv": -8.0})
+        assert figures[corner.name]["schematic"] == pytest.approx({"mean_mv": 1.0, "sigma_mv": 1.0, "worst_mv": 4.0})
+
+
+def test_study_names_the_sample_that_fails(tmp_path, monkeypatch):
+    from hodemir import benches, corners
+
+    every_corner = corners.load(ROOT / "signoff" / "opamp_sky130.limits.toml")
+    run = tmp_path / "run"
+    for corner in every_corner:
+        offset_logs(run, corner.name, (0.0, 1.0, 2.0))
+    netlist = written(tmp_path, ".subckt emi_opamp inp inn out ibias vdd vss\n.ends\n", "emi_opamp.spice")
+
+    def fake(kit, corner, deck, netlists, folder, expect, seed=None, **options):
+        if (corner.name, seed) == ("ss_hot", 2):
+            raise benches.BenchError("offset.sp at ss_hot: the bench printed no offset_mv")
+        return {"offset_mv": [0.0]}
+
+    monkeypatch.setattr(benches, "run", fake)
+    with pytest.raises(extraction.ExtractionError, match="offset bench at ss_hot, seed 2"):
+        extraction.offset_study(KIT, every_corner, run, netlist, tmp_path / "out", samples=3, jobs=2)
+    with pytest.raises(extraction.ExtractionError, match="no netlist"):
+        extraction.offset_study(KIT, every_corner, run, tmp_path / "none.spice", tmp_path / "out", samples=3)
+    print("extraction: a failed schematic sample and a missing netlist are refused")

@@ -372,16 +372,8 @@ def _simulate(job):
     netlist = run_folder / "netlist" / ("emi_opamp_sizing.spice" if tail.known(kit) else "emi_opamp.spice")
     reference = run_folder / "netlist" / "reference.spice"
 
-    # Rejection at every corner
-    rejection = {}
-    for corner in signoff_corners:
-        try:
-            values = benches.run(kit, corner, REJECTION_DECK, [netlist], folder / "rejection" / corner.name,
-                                 ("cmrr_db", "psrr_db"))
-            rejection[corner.name] = {"cmrr_db": round(values["cmrr_db"][0], 2), "psrr_db": round(values["psrr_db"][0], 2)}
-        except benches.BenchError as error:
-            rejection[corner.name] = {"error": str(error)}
-
+    rejection = {corner.name: rejection_figures(kit, corner, netlist, folder / "rejection" / corner.name)
+                 for corner in signoff_corners}
     margins = {corner.name: emi(kit, corner, netlist, reference, folder / "emi" / corner.name)
                for corner in signoff_corners}
     simulated = result["simulated"]
@@ -400,6 +392,15 @@ def _simulate(job):
         "chosen_round": result["chosen_round"],
         "tail_estimate_ff": (tail.estimate(kit, designs.from_sizing(result))["tail_vss_ff"] if tail.known(kit) else None),
     }
+
+
+def rejection_figures(kit, corner, netlist, folder):
+    """CMRR and PSRR at 1 MHz at one corner, or the bench's failure."""
+    try:
+        values = benches.run(kit, corner, REJECTION_DECK, [netlist], folder, ("cmrr_db", "psrr_db"))
+    except benches.BenchError as error:
+        return {"error": str(error)}
+    return {"cmrr_db": round(values["cmrr_db"][0], 2), "psrr_db": round(values["psrr_db"][0], 2)}
 
 
 def emi(kit, corner, netlist, reference, folder):
@@ -422,18 +423,25 @@ def emi(kit, corner, netlist, reference, folder):
 
 def _fault(kit, entry, name, patch, signoff_corners, folder):
     """The 100 MHz EMI bench on a copy of a candidate with one fault planted, against its clean reference."""
-    where = pathlib.Path(folder) / f"fault_{name}"
+    sizing_path = pathlib.Path(entry["sizing_path"])
+    netlist = patched_netlist(kit, sizing_path, name, patch, pathlib.Path(folder) / f"fault_{name}")
+    reference = sizing_path.parent / "runs" / f"round_{entry['chosen_round']}" / "netlist" / "reference.spice"
+    return {corner.name: emi(kit, corner, netlist, reference, netlist.parents[1] / "emi" / corner.name)
+            for corner in signoff_corners}
+
+
+def patched_netlist(kit, sizing_path, name, patch, where):
+    """The sizing netlist, with the tail estimate, that a copy of the package with a patch applied writes for a sizing."""
+    where = pathlib.Path(where)
     if where.exists():
         shutil.rmtree(where)
     source = where / "source"
     shutil.copytree(split_study.PACKAGE, source / "hodemir", ignore=shutil.ignore_patterns("__pycache__"))
     split_study._checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(pathlib.Path(patch).resolve())],
                          f"the patch of {name}")
-    sizing_path = pathlib.Path(entry["sizing_path"])
-    split_study._netlists(kit.NAME, sizing_path, where, source)
-    netlist, _ = simulate.sizing_netlist(kit, json.loads(sizing_path.read_text()), where / "netlist")
-    reference = pathlib.Path(entry["sizing_path"]).parent / "runs" / f"round_{entry['chosen_round']}" / "netlist" / "reference.spice"
-    return {corner.name: emi(kit, corner, netlist, reference, where / "emi" / corner.name) for corner in signoff_corners}
+    split_study._netlists(kit.NAME, pathlib.Path(sizing_path), where, source)
+    netlist, _ = simulate.sizing_netlist(kit, json.loads(pathlib.Path(sizing_path).read_text()), where / "netlist")
+    return netlist
 
 
 def _stored(entry):

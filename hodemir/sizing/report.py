@@ -27,16 +27,16 @@ ROLES = {
 }
 
 
-def write(result, json_path, report_path, extracted=None, signoff=None, split=None, immunity=None):
+def write(result, json_path, report_path, extracted=None, signoff=None, split=None, immunity=None, perturbation=None):
     """Write the sizing result and its report. Nothing is written when either cannot be formed."""
-    text = render(result, extracted, signoff, split, immunity)
+    text = render(result, extracted, signoff, split, immunity, perturbation)
     data = json.dumps(result, indent=1, sort_keys=True) + "\n"
     for path, content in ((pathlib.Path(json_path), data), (pathlib.Path(report_path), text)):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(content)
 
 
-def render(result, extracted=None, signoff=None, split=None, immunity=None):
+def render(result, extracted=None, signoff=None, split=None, immunity=None, perturbation=None):
     kit = result["kit"]
     targets = result["targets"]
     lines = [
@@ -125,10 +125,14 @@ def render(result, extracted=None, signoff=None, split=None, immunity=None):
         lines += split_table(split)
     if immunity is not None:
         lines += immunity_tables(immunity)
+    if perturbation is not None and perturbation.get("split") == result.get("split"):
+        lines += perturbation_table(perturbation)
     lines += corner_table(result["reference_corners"], "Predicted figures of the reference", order)
     lines += parasitics_table(extracted, result["amplifier"], signoff, result.get("tail_estimate"))
     if signoff is not None:
         lines += crossing_table(signoff["crossing"], result["targets"])
+    if signoff is not None and "offset" in signoff:
+        lines += offset_table(signoff["offset"], result["targets"], order)
 
     # Rounds and notes
     lines += ["## Rounds", ""]
@@ -236,6 +240,48 @@ def immunity_tables(data):
     if chosen["faults_missed"]:
         lines.append(f"It does not catch {', '.join(chosen['faults_missed'])}, which stays listed in signoff/pending.")
     return lines + [""]
+
+
+def perturbation_table(data):
+    """The 100 MHz margin and CMRR at 1 MHz of the sized amplifier, clean and with one patch, the sizing held."""
+    corners = data["corners"]
+    designs = list(data["figures"])
+    lines = ["## Perturbation with the sizing held", "",
+             f"'{data['generated'].split(chr(39))[1]}' netlisted the present sizing twice, clean and with"
+             f" {data['patch']} applied to a copy of the package, each with the tail estimate, and ran the"
+             f" {data['frequency_hz'] / 1e6:g} MHz EMI bench against the clean reference and the rejection bench at every"
+             f" sign-off corner on the schematic. The patch: {_first_sentence(data['about'])}", "",
+             "| design | " + " | ".join(f"margin at {corner} (dB)" for corner in corners) + " | "
+             + " | ".join(f"CMRR at {corner} (dB)" for corner in corners) + " |",
+             "| --- |" + " --- |" * (2 * len(corners))]
+    for design in designs:
+        found = data["figures"][design]
+        margins = [_emi_cell(found[corner]["margin"]) for corner in corners]
+        rejection = [f"{found[corner]['rejection']['cmrr_db']:.1f}" if "cmrr_db" in found[corner]["rejection"]
+                     else "no value" for corner in corners]
+        lines.append(f"| {design} | " + " | ".join(margins + rejection) + " |")
+    lines += ["", "Each margin cell gives the margin and, in parentheses, the transients that both searches used."]
+
+    # Differences where both designs give a value
+    if len(designs) == 2:
+        clean, other = (data["figures"][design] for design in designs)
+        words = []
+        for corner in corners:
+            before, after = clean[corner]["margin"], other[corner]["margin"]
+            if before.get("note") and after.get("note"):
+                words.append(f"no resolved margin at {corner} (both bounds)")
+            elif "margin_db" in before and "margin_db" in after:
+                words.append(f"{before['margin_db'] - after['margin_db']:+.2f} dB of margin at {corner}")
+            cmrr = [found[corner]["rejection"].get("cmrr_db") for found in (clean, other)]
+            if None not in cmrr:
+                words.append(f"{cmrr[0] - cmrr[1]:+.1f} dB of CMRR at {corner}")
+        lines += ["", f"The clean design over {designs[1]}: " + ", ".join(words) + "."]
+    return lines + [""]
+
+
+def _first_sentence(text):
+    text = " ".join(text.split()).removeprefix("Deliberate test bug: ")
+    return text.split(". ")[0].rstrip(".") + "."
 
 
 def _outcome(entry):
@@ -545,6 +591,30 @@ def crossing_table(crossing, targets):
              " corner, so a row that misses here is listed in signoff/pending and not sized for.", "",
              "| figure | extracted | specification | holds |", "| --- | --- | --- | --- |"]
     lines += [f"| {name} | {text} | {limit} | {'yes' if holds else 'no'} |" for name, text, limit, holds in rows]
+    return lines + [""]
+
+
+def offset_table(offset, targets, order):
+    """Sign-off's offset Monte Carlo on the extracted netlist beside the same seeds on the schematic."""
+    names = [name for name in order if name in offset]
+    limit = targets["limits"]["offset_mv"] if "limits" in targets else None
+    lines = ["## Offset Monte Carlo, extracted against schematic", "",
+             "Sign-off ran the offset bench with mismatch at each seed on the extracted netlist, and 'hodemir extracted'"
+             " ran the same seeds and models on xschem's netlist. The extracted netlist numbers its devices otherwise,"
+             " so one seed does not give a device the same mismatch in both, and only the statistics compare. Worst is"
+             " the mean plus or minus 3 sigma (sample sigma), signed, as sign-off holds it"
+             + (f" to {limit:g} mV." if limit else "."), "",
+             "| corner | netlist | mean (mV) | sigma (mV) | worst (mV) |", "| --- | --- | --- | --- | --- |"]
+    for name in names:
+        for side in ("extracted", "schematic"):
+            value = offset[name][side]
+            lines.append(f"| {name} | {side} | {value['mean_mv']:+.3f} | {value['sigma_mv']:.3f} | {value['worst_mv']:+.3f} |")
+    for name in names:
+        extracted, schematic = offset[name]["extracted"], offset[name]["schematic"]
+        lines.append("")
+        lines.append(f"At {name} the layout's share (extracted less schematic) is {extracted['mean_mv'] - schematic['mean_mv']:+.3f} mV"
+                     f" in the mean, {extracted['sigma_mv'] - schematic['sigma_mv']:+.3f} mV in sigma and"
+                     f" {abs(extracted['worst_mv']) - abs(schematic['worst_mv']):+.3f} mV in the magnitude of the worst.")
     return lines + [""]
 
 

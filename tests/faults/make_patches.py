@@ -86,6 +86,21 @@ def _reference(block):'''),
  ],
 }),
 
+    # One tail-node capacitor wired to a rail
+    "ct2_to_vss": (
+"""Deliberate test bug: the tail-node capacitor CT2 runs from inn_f to vss instead of the tail, in the amplifier's
+schematic and layout. 'hodemir perturb' applies it to a copy of the package to measure what the tail connection of
+CT2 buys.""",
+{
+ "hodemir/schematic.py": [
+  ('''        _mim(block, "CT2", "tail", "inn_f"),''', '''        _mim(block, "CT2", "vss", "inn_f"),'''),
+ ],
+ "hodemir/layout/top.py": [
+  ('''        ("mim_ct2", lambda canvas: mim_block(canvas, design, "CT2", "tail", "inn_f"), {}),''',
+   '''        ("mim_ct2", lambda canvas: mim_block(canvas, design, "CT2", "vss", "inn_f"), {}),'''),
+ ],
+}),
+
     # Load ring left out
     "no_guard_ring": (
 """Deliberate test bug: the p-tap guard ring around the load is not drawn.

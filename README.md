@@ -48,7 +48,7 @@ make test   # runs the tests and every sign-off configuration, as CI does
 
 The schematics, the LEF abstracts and the sizing report are also committed, in `xschem/sky130/`, `lef/sky130/` and `doc/sizing_sky130.md`. After a change that moves them, run `make views` and commit the copies. Sign-off checks that the committed views equal the ones just built.
 
-The sizing report also shows figures of the extracted amplifier that only a sign-off run gives: the EMI margins beside those of the schematic, the tail's capacitance to vss and the slow and cold crossing. After a change that moves them, run `signoff run signoff/opamp_sky130.toml`, then `hodemir extracted --kit sky130` (a few minutes, outside CI), and commit `doc/extracted_sky130.json` with the report that `make views` then writes. The file names the sign-off run that it was read from.
+The sizing report also shows figures of the extracted amplifier that only a sign-off run gives: the EMI margins beside those of the schematic, the tail's capacitance to vss, the slow and cold crossing and the offset Monte Carlo beside the same seeds on the schematic. After a change that moves them, run `signoff run signoff/opamp_sky130.toml`, then `hodemir extracted --kit sky130` (a few minutes, outside CI), and commit `doc/extracted_sky130.json` with the report that `make views` then writes. The file names the sign-off run that it was read from.
 
 ## Command line
 
@@ -62,9 +62,10 @@ The sizing report also shows figures of the extracted amplifier that only a sign
 | `hodemir lef --kit sky130` | writes the LEF abstract of every drawn cell: its size, a pin on the metal under each port's label, and every other metal as obstruction |
 | `hodemir extract --kit sky130` | extracts `input_pair` with `signoff extract` and keeps its tail-to-vss capacitance and n-well area |
 | `hodemir report --kit sky130` | writes the sizing report again from the stored result, with the extracted figures (`make report` runs both) |
-| `hodemir extracted --kit sky130` | after a sign-off run, keeps the extracted amplifier's EMI margins and tail capacitance and runs the slow and cold crossing on its extracted netlist, into `doc/extracted_sky130.json` (outside CI) |
+| `hodemir extracted --kit sky130` | after a sign-off run, keeps the extracted amplifier's EMI margins and tail capacitance, runs the slow and cold crossing on its extracted netlist, and runs sign-off's offset seeds on the schematic beside the extracted Monte Carlo, into `doc/extracted_sky130.json` (outside CI) |
 | `hodemir emi --kit sky130 --frequency F` | the EMI threshold bench of the amplifier against its reference |
 | `hodemir immunity --kit sky130` | sizing step 8: sizes the filter, the tail-node capacitors, CC and RZ together from the design file's ranges, plants the faults in copies of the best candidates, and writes `designs/immunity_sky130.json` (outside CI) |
+| `hodemir perturb --kit sky130 --patch P` | measures the 100 MHz margins and the CMRR of the present sizing at every sign-off corner, clean and with the patch P applied to a copy of the package, the sizing held, into `doc/perturb_sky130.json` (outside CI) |
 | `hodemir split --kit sg13g2` | runs the attempts of the immunity split by hand in `designs/split_sg13g2.toml` and keeps their clean and faulted EMI margins in `doc/split_sg13g2.json` (outside CI) |
 | `hodemir check-rings --kit sky130 --cell CELL GDS` | checks the guard rings of a drawn cell |
 

@@ -287,6 +287,19 @@ Each cell gives the 100 MHz margin in dB, 'at least' where the amplifier did not
 Step 8 kept c23: no candidate holds every row with its guard band; the best standing.
 Its tail-node capacitors buy +3.47 dB at ff_cold of 100 MHz margin (clean less no_tail_cap). At tt, ss_hot both margins are bounds, so the bench does not resolve what they buy.
 
+## Perturbation with the sizing held
+
+'hodemir perturb --kit sky130 --patch tests/faults/ct2_to_vss.patch' netlisted the present sizing twice, clean and with tests/faults/ct2_to_vss.patch applied to a copy of the package, each with the tail estimate, and ran the 100 MHz EMI bench against the clean reference and the rejection bench at every sign-off corner on the schematic. The patch: the tail-node capacitor CT2 runs from inn_f to vss instead of the tail, in the amplifier's schematic and layout.
+
+| design | margin at tt (dB) | margin at ss_hot (dB) | margin at ff_cold (dB) | CMRR at tt (dB) | CMRR at ss_hot (dB) | CMRR at ff_cold (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| clean | at least 12.04 (20) | at least 12.04 (17) | 8.20 (34) | 51.1 | 45.8 | 54.1 |
+| ct2_to_vss | at least 12.04 (21) | at least 12.04 (19) | 7.90 (34) | 23.8 | 21.4 | 26.7 |
+
+Each margin cell gives the margin and, in parentheses, the transients that both searches used.
+
+The clean design over ct2_to_vss: no resolved margin at tt (both bounds), +27.2 dB of CMRR at tt, no resolved margin at ss_hot (both bounds), +24.4 dB of CMRR at ss_hot, +0.30 dB of margin at ff_cold, +27.4 dB of CMRR at ff_cold.
+
 ## Predicted figures of the reference
 
 | figure | tt | ss_hot | ff_cold |
@@ -337,6 +350,25 @@ The window, loop, load and step benches ran once at slow_cold (ss, the lowest te
 | load natural frequency (MHz) | 25.5 | none | yes |
 | step overshoot (%) | 0.0 | none | yes |
 | step ringing (mV) | 0.000 | at most 1 | yes |
+
+## Offset Monte Carlo, extracted against schematic
+
+Sign-off ran the offset bench with mismatch at each seed on the extracted netlist, and 'hodemir extracted' ran the same seeds and models on xschem's netlist. The extracted netlist numbers its devices otherwise, so one seed does not give a device the same mismatch in both, and only the statistics compare. Worst is the mean plus or minus 3 sigma (sample sigma), signed, as sign-off holds it to 8 mV.
+
+| corner | netlist | mean (mV) | sigma (mV) | worst (mV) |
+| --- | --- | --- | --- | --- |
+| tt | extracted | -1.256 | 1.483 | -5.704 |
+| tt | schematic | -1.411 | 1.256 | -5.179 |
+| ss_hot | extracted | -1.403 | 1.479 | -5.842 |
+| ss_hot | schematic | -1.550 | 1.253 | -5.310 |
+| ff_cold | extracted | -1.145 | 1.433 | -5.442 |
+| ff_cold | schematic | -1.313 | 1.209 | -4.941 |
+
+At tt the layout's share (extracted less schematic) is +0.155 mV in the mean, +0.227 mV in sigma and +0.525 mV in the magnitude of the worst.
+
+At ss_hot the layout's share (extracted less schematic) is +0.147 mV in the mean, +0.226 mV in sigma and +0.532 mV in the magnitude of the worst.
+
+At ff_cold the layout's share (extracted less schematic) is +0.169 mV in the mean, +0.223 mV in sigma and +0.502 mV in the magnitude of the worst.
 
 ## Rounds
 
