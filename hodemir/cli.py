@@ -338,8 +338,12 @@ def _perturb(arguments):
 
     kit = kits.load(arguments.kit)
     out = pathlib.Path(arguments.out or f"doc/perturb_{kit.NAME}.json")
-    perturb.run(kit, arguments.sizing or f"build/{kit.NAME}/sizing.json", arguments.patch, _limits(arguments), out,
-                pathlib.Path(arguments.folder or f"build/{kit.NAME}/perturb"))
+    try:
+        perturb.run(kit, arguments.sizing or f"build/{kit.NAME}/sizing.json", arguments.patch, _limits(arguments), out,
+                    pathlib.Path(arguments.folder or f"build/{kit.NAME}/perturb"))
+    except perturb.immunity.split_study.SplitError as error:
+        print(f"hodemir: {error}", file=sys.stderr)
+        return 2
     print(f"perturb: {out}")
     return 0
 

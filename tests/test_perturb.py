@@ -85,3 +85,16 @@ def test_report_gives_what_the_patch_costs():
     assert "| ct2_to_vss | at least 12.04 (30) | 9.00 (30) | 7.90 (30) | 23.8 | 21.4 | 26.7 |" in text
     assert ("no resolved margin at tt (both bounds), +27.2 dB of CMRR at tt, +0.50 dB of margin at ss_hot, "
             "+24.4 dB of CMRR at ss_hot, +0.30 dB of margin at ff_cold") in text
+
+
+def test_patch_that_does_not_apply_fails(tmp_path, capsys):
+    from hodemir import cli
+
+    stale = tmp_path / "stale.patch"
+    stale.write_text(PATCH.read_text().replace('_mim(block, "CT2", "tail", "inn_f")', '_mim(block, "CT9", "tail", "inn_f")'))
+    code = cli.main(["perturb", "--kit", "sky130", "--patch", str(stale), "--sizing", str(CASE), "--out",
+                     str(tmp_path / "out.json"), "--folder", str(tmp_path / "runs")])
+    error = capsys.readouterr().err
+    print(f"perturb: {error.strip()[:120]}")
+    assert code == 2 and "the patch of stale does not apply" in error
+    assert not (tmp_path / "out.json").exists()

@@ -88,11 +88,11 @@ Step 8, the immunity sizing, sizes the symmetric input filter (RF1 = RF2, CF1 = 
 5. It plants each fault of the sign-off configuration in copies of the best candidates (at most 6 copies): first those that hold every row with its guard band, the smallest passive area first. A fault is caught where the 100 MHz row fails with it at one corner or more, as in sign-off.
 6. It keeps the smallest passive area among the candidates that hold every binding row with its guard band (the 100 MHz margin with its 2 dB) and catch both faults. If none catches both, it keeps the one that misses the fewest faults, and that fault stays listed. If none holds every guard band, it keeps the best standing by the rule of step 9.
 
-Commit `designs/immunity_KIT.json`. It holds every candidate's figures, the chosen split and the sizing that the split was measured on. `hodemir size` then holds the file's split, prints its candidates' table in the report and takes its 100 MHz figures, and it fails and names `hodemir immunity` when its own sizing differs from the stored one. Run `hodemir immunity` again after a change that moves the sizing.
+The run of `hodemir immunity --kit sky130 --jobs 6` that wrote the committed SKY130 file took 22.2 minutes on a machine of 8 cores for 36 splits, 24 candidates and 6 fault copies. Commit `designs/immunity_KIT.json`. It holds every candidate's figures, the chosen split and the sizing that the split was measured on. `hodemir size` then holds the file's split, prints its candidates' table in the report and takes its 100 MHz figures, and it fails and names `hodemir immunity` when its own sizing differs from the stored one. Run `hodemir immunity` again after a change that moves the sizing.
 
 The tail estimate (`hodemir/tail.py`) draws `input_pair` in memory, traces the tail and vss nets, and charges the pair's n-well at the area capacitance of the kit's Magic extraction rules (120 aF/um2, and no perimeter term, which Magic does not have), the edge of the n-tap ring at the li and met1 perimeter capacitances, and the tail's wiring over the substrate and over vss metal. The include `tail_estimate.spice` holds it as one capacitor.
 
-On SG13G2, where step 8 does not run yet, you choose the filter resistors and the filter and tail-node capacitors by hand and record each attempt in `designs/split_KIT.toml`, as changes to the design file's choices. `hodemir split --kit sg13g2` sizes each attempt (step 9 without its EMI benches), plants each fault of the sign-off configuration in a copy of the package, and runs the EMI bench at the file's frequency at every sign-off corner against the attempt's own reference, with the file's transient limit. Its run of this change took 12.5 minutes for four attempts with `--jobs 7` on a machine of 8 cores. Commit `doc/split_KIT.json`: the sizing report prints its table of clean and faulted margins, judged against 6 dB plus the 2 dB guard band, and a fault counts as caught where its margin is at least 1 dB below 6 dB at one corner or more.
+On SG13G2, where step 8 does not run yet, you choose the filter resistors and the filter and tail-node capacitors by hand and record each attempt in `designs/split_KIT.toml`, as changes to the design file's choices. `hodemir split --kit sg13g2` sizes each attempt (step 9 without its EMI benches), plants each fault of the sign-off configuration in a copy of the package, and runs the EMI bench at the file's frequency at every sign-off corner against the attempt's own reference, with the file's transient limit. Its run of the change that added it (49affcc) took 12.5 minutes for four attempts with `--jobs 7` on a machine of 8 cores. Commit `doc/split_KIT.json`: the sizing report prints its table of clean and faulted margins, judged against 6 dB plus the 2 dB guard band, and a fault counts as caught where its margin is at least 1 dB below 6 dB at one corner or more.
 
 The reference has no filter, no tail-node capacitors and a plain two-transistor load. Its tail also takes the current of the load's follower branch, so that both amplifiers draw the same supply current within 2 %.
 
