@@ -318,7 +318,7 @@ def _split(arguments):
 
 
 def _immunity(arguments):
-    from hodemir.sizing import immunity
+    from hodemir.sizing import immunity, split
 
     kit = kits.load(arguments.kit)
     out = pathlib.Path(arguments.out or f"designs/immunity_{kit.NAME}.json")
@@ -326,7 +326,7 @@ def _immunity(arguments):
         immunity.run(kit, arguments.design or f"designs/opamp_{kit.NAME}.toml", _limits(arguments),
                      arguments.config or f"signoff/opamp_{kit.NAME}.toml", pathlib.Path(arguments.tables), out,
                      pathlib.Path(arguments.folder or f"build/{kit.NAME}/immunity"), arguments.jobs)
-    except immunity.split_study.SplitError as error:
+    except split.SplitError as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
     print(f"immunity: {out}")
@@ -334,14 +334,14 @@ def _immunity(arguments):
 
 
 def _perturb(arguments):
-    from hodemir.sizing import perturb
+    from hodemir.sizing import perturb, split
 
     kit = kits.load(arguments.kit)
     out = pathlib.Path(arguments.out or f"doc/perturb_{kit.NAME}.json")
     try:
         perturb.run(kit, arguments.sizing or f"build/{kit.NAME}/sizing.json", arguments.patch, _limits(arguments), out,
                     pathlib.Path(arguments.folder or f"build/{kit.NAME}/perturb"))
-    except perturb.immunity.split_study.SplitError as error:
+    except split.SplitError as error:
         print(f"hodemir: {error}", file=sys.stderr)
         return 2
     print(f"perturb: {out}")

@@ -35,7 +35,7 @@ def wiring_misses(text):
 @pytest.fixture(scope="module")
 def clean_netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("clean")
-    return split._netlists("sky130", CASE, folder, split.PACKAGE.parent)
+    return split.write_netlists("sky130", CASE, folder, split.PACKAGE.parent)
 
 
 def test_capacitors_run_between_their_nets(clean_netlist):
@@ -47,8 +47,8 @@ def test_capacitors_run_between_their_nets(clean_netlist):
 def test_ct2_to_vss_is_refused(tmp_path):
     source = tmp_path / "source"
     shutil.copytree(split.PACKAGE, source / "hodemir", ignore=shutil.ignore_patterns("__pycache__"))
-    split._checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(PATCH)], "the patch of ct2_to_vss")
-    misses = wiring_misses(split._netlists("sky130", CASE, tmp_path, source).read_text())
+    split.checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(PATCH)], "the patch of ct2_to_vss")
+    misses = wiring_misses(split.write_netlists("sky130", CASE, tmp_path, source).read_text())
     print(f"perturb: with ct2_to_vss: {misses[:2]} and {len(misses) - 2} more")
     assert misses and all(miss.startswith("XCT2_") and "from vss to inn_f" in miss for miss in misses)
 

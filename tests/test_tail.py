@@ -6,7 +6,7 @@ import types
 
 import pytest
 
-from hodemir import design, extraction, kits, tail
+from hodemir import design, extraction, tail
 from tests.test_extraction import CASES, DESIGN, KIT, extracted
 
 

@@ -323,12 +323,13 @@ def share(kit, sizing_path, corner, folder):
     """The magnitude of the drive that reaches inp_f at 100 MHz in the follower, by one AC run of the share bench."""
     folder = pathlib.Path(folder)
     sizing = json.loads(pathlib.Path(sizing_path).read_text())
-    netlist = _netlists(kit, sizing, folder)
+    netlist = clean_netlist(kit, sizing, folder)
     values = benches.run(kit, corner, SHARE_DECK, [netlist], folder / "run", ("share_100mhz",))
     return values["share_100mhz"][0]
 
 
-def _netlists(kit, sizing, folder):
+def clean_netlist(kit, sizing, folder):
+    """The sizing netlist of the amplifier, with the tail estimate, and the reference's netlist beside it, in folder."""
     from hodemir import schematic
 
     schematic.write(sizing, folder / "xschem")
@@ -437,9 +438,9 @@ def patched_netlist(kit, sizing_path, name, patch, where):
         shutil.rmtree(where)
     source = where / "source"
     shutil.copytree(split_study.PACKAGE, source / "hodemir", ignore=shutil.ignore_patterns("__pycache__"))
-    split_study._checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(pathlib.Path(patch).resolve())],
+    split_study.checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(pathlib.Path(patch).resolve())],
                          f"the patch of {name}")
-    split_study._netlists(kit.NAME, pathlib.Path(sizing_path), where, source)
+    split_study.write_netlists(kit.NAME, pathlib.Path(sizing_path), where, source)
     netlist, _ = simulate.sizing_netlist(kit, json.loads(pathlib.Path(sizing_path).read_text()), where / "netlist")
     return netlist
 

@@ -6,8 +6,7 @@ import shutil
 import time
 
 from hodemir import corners as corner_files
-from hodemir import schematic
-from hodemir.sizing import immunity, simulate
+from hodemir.sizing import immunity
 
 
 def run(kit, sizing_path, patch, limits, out, folder, log=print):
@@ -26,9 +25,7 @@ def run(kit, sizing_path, patch, limits, out, folder, log=print):
         shutil.rmtree(folder)
 
     # Netlist the clean design and the perturbed one from the same sizing
-    schematic.write(sizing, folder / "clean" / "xschem")
-    schematic.netlist(kit, folder / "clean" / "xschem", folder / "clean" / "netlist", ["emi_opamp", "reference"])
-    clean, _ = simulate.sizing_netlist(kit, sizing, folder / "clean" / "netlist")
+    clean = immunity.clean_netlist(kit, sizing, folder / "clean")
     perturbed = immunity.patched_netlist(kit, sizing_path, patch.stem, patch, folder / patch.stem)
     reference = folder / "clean" / "netlist" / "reference.spice"
 

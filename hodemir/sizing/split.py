@@ -142,13 +142,13 @@ def run(split_path, config, design, limits, tables, out, folder, jobs=2, log=pri
                       if line.startswith("size: SHORT ")]
 
         # Netlist the clean design and each fault
-        netlists = {"clean": _netlists(kit, where / "sizing.json", where / "clean", PACKAGE.parent)}
+        netlists = {"clean": write_netlists(kit, where / "sizing.json", where / "clean", PACKAGE.parent)}
         for name, patch in planted.items():
             source = where / f"source_{name}"
             shutil.copytree(PACKAGE, source / "hodemir", ignore=shutil.ignore_patterns("__pycache__"))
-            _checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(pathlib.Path(patch).resolve())],
+            checked(["patch", "--quiet", "-p1", "-d", str(source), "-i", str(pathlib.Path(patch).resolve())],
                      f"the patch of {name}")
-            netlists[name] = _netlists(kit, where / "sizing.json", where / name, source)
+            netlists[name] = write_netlists(kit, where / "sizing.json", where / name, source)
 
         # Run the bench on every design at every corner, against the attempt's own reference
         reference = where / "clean" / "netlist" / "reference.spice"
@@ -188,13 +188,13 @@ def _python(words, cwd):
     return done
 
 
-def _checked(command, what):
+def checked(command, what):
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise SplitError(f"{what} does not apply: {(done.stdout + done.stderr).strip()[-400:]}")
 
 
-def _netlists(kit, sizing, folder, source):
+def write_netlists(kit, sizing, folder, source):
     """Schematics and netlists of the sizing, written by the package under source; the amplifier's netlist."""
     _python(["schematic", "--kit", kit, "--sizing", str(sizing.resolve()), "--out", str((folder / "xschem").resolve())],
             source)
