@@ -46,7 +46,7 @@ Findings of the design review
      - serious
      - The load runs in weak inversion and the pair's gm/ID places the window
        around vcm. The sizing checks the window at every corner and at ss,
-       -40 C and 1.62 V (step 4). MN1 and MN4 run at gm/ID 22, MN2 at 24.
+       -40 C and 1.62 V (step 4). MN1 and MN4 run at gm/ID 23, MN2 at 24.
      - The window bench (a DC sweep of the follower, edges at 10 mV of output
        error) at every corner in sign-off and in step 9 of the sizing, with
        the rows window_low and window_high; the sizing report's predicted and
@@ -428,3 +428,10 @@ Findings of the second review
      - A sizing test that holds CC and RZ from a split through three rounds
        of step 9 that size the pair again
        (``test_cc_and_rz_are_held_through_step_9``).
+   * - 36
+     - At -40 C and 1.62 V the tail source enters triode, and the unity-gain
+       frequency falls below 5 MHz.
+     - serious
+     - The pair runs at gm/ID 17 and L = 1 um, for a lower source-gate
+       voltage.
+     - The row ugf_cold_low_supply at every sign-off corner.

@@ -200,7 +200,7 @@ def test_tian_probe_agrees_with_the_opened_loop(measured):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with the immunity split of designs/immunity_sky130.json the bench "
-                   "reads 15.74 dB at 1 MHz at tt against 17.58 dB for a one-pole roll-off (1.84 dB, past 1.5 dB), "
+                   "reads 14.81 dB at 1 MHz at tt against 17.69 dB for a one-pole roll-off (2.88 dB, past 1.5 dB), "
                    "because the filter's pole sits inside the loop; the measure itself is checked by hand on a "
                    "two-pole loop below")
 def test_loop_gain_at_1mhz_follows_the_roll_off(measured):

@@ -68,9 +68,9 @@ def test_missing_and_garbled_design_files_fail(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "sky130"', 'kit = "nokit"', "for kit 'nokit', not 'sky130'"),
     ("[device.MN2]", "[device.MN9]", "no \\[device.MN2\\] table"),
-    ("gm_id = 15.0", "gm_id = 30.5", "lies outside 3 to 30"),
-    ("gm_id = 15.0", "gm_id = 2.9", "lies outside 3 to 30"),
-    ("lengths_um = [1.0, 1.5, 2.0]", "lengths_um = []", "not a list of positive numbers"),
+    ("gm_id = 17.0", "gm_id = 30.5", "lies outside 3 to 30"),
+    ("gm_id = 17.0", "gm_id = 2.9", "lies outside 3 to 30"),
+    ("lengths_um = [1.0]", "lengths_um = []", "not a list of positive numbers"),
     ("bandwidth = 8", "bandwidth = 8.5", "not a whole number"),
     ("simulation = 8", "simulation = 0", "rounds.simulation is missing or not a positive number"),
     ("resistor_width_um = 1.41", "resistor_width_um = 1.4", "not one of the kit's"),
@@ -83,7 +83,7 @@ def test_bad_choices_fail(tmp_path, old, new, message):
 
 def test_gm_id_at_the_bounds_passes(tmp_path):
     for value in ("30.0", "3.0"):
-        assert choices.load(edited(tmp_path, DESIGN, "gm_id = 15.0", f"gm_id = {value}"), "sky130").devices["MP1"].gm_id == float(value)
+        assert choices.load(edited(tmp_path, DESIGN, "gm_id = 17.0", f"gm_id = {value}"), "sky130").devices["MP1"].gm_id == float(value)
 
 
 def test_a_gm_id_for_the_second_stage_load_is_refused(tmp_path):

@@ -7,14 +7,14 @@ MACRO pmos_mirror
   CLASS BLOCK ;
   FOREIGN pmos_mirror ;
   ORIGIN 1.950 1.955 ;
-  SIZE 96.210 BY 10.540 ;
+  SIZE 84.600 BY 10.540 ;
   SYMMETRY X Y ;
   PIN ibias
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -1.825 5.970 92.465 6.230 ;
+        RECT -1.825 5.970 80.855 6.230 ;
     END
   END ibias
   PIN tail
@@ -22,7 +22,7 @@ MACRO pmos_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -1.825 1.370 18.365 1.630 ;
+        RECT -1.825 1.370 15.785 1.630 ;
     END
   END tail
   PIN casc
@@ -30,7 +30,7 @@ MACRO pmos_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -1.825 1.870 26.105 2.130 ;
+        RECT -1.825 1.870 23.525 2.130 ;
     END
   END casc
   PIN out
@@ -38,7 +38,7 @@ MACRO pmos_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT -1.825 3.370 89.315 3.630 ;
+        RECT -1.825 3.370 77.705 3.630 ;
     END
   END out
   PIN vdd
@@ -46,7 +46,7 @@ MACRO pmos_mirror
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT -1.825 2.370 93.145 2.630 ;
+        RECT -1.825 2.370 81.535 2.630 ;
     END
   END vdd
   PIN vss
@@ -54,20 +54,20 @@ MACRO pmos_mirror
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -1.825 -1.830 94.135 -1.420 ;
+        RECT -1.825 -1.830 82.525 -1.420 ;
         RECT -1.825 -1.420 -1.415 8.050 ;
-        RECT 93.725 -1.420 94.135 8.050 ;
-        RECT -1.825 8.050 94.135 8.460 ;
+        RECT 82.115 -1.420 82.525 8.050 ;
+        RECT -1.825 8.050 82.525 8.460 ;
     END
   END vss
   OBS
     LAYER li1 ;
-      RECT -1.825 -1.830 94.135 -1.420 ;
+      RECT -1.825 -1.830 82.525 -1.420 ;
       RECT -1.825 -1.420 -1.415 8.050 ;
-      RECT 93.725 -1.420 94.135 8.050 ;
-      RECT -0.835 -0.840 93.145 -0.430 ;
+      RECT 82.115 -1.420 82.525 8.050 ;
+      RECT -0.835 -0.840 81.535 -0.430 ;
       RECT -0.835 -0.430 -0.425 7.060 ;
-      RECT 92.735 -0.430 93.145 7.060 ;
+      RECT 81.125 -0.430 81.535 7.060 ;
       RECT 0.060 -0.020 0.230 5.020 ;
       RECT 1.350 -0.020 1.520 5.020 ;
       RECT 2.640 -0.020 2.810 5.020 ;
@@ -131,15 +131,6 @@ MACRO pmos_mirror
       RECT 77.460 -0.020 77.630 5.020 ;
       RECT 78.750 -0.020 78.920 5.020 ;
       RECT 80.040 -0.020 80.210 5.020 ;
-      RECT 81.330 -0.020 81.500 5.020 ;
-      RECT 82.620 -0.020 82.790 5.020 ;
-      RECT 83.910 -0.020 84.080 5.020 ;
-      RECT 85.200 -0.020 85.370 5.020 ;
-      RECT 86.490 -0.020 86.660 5.020 ;
-      RECT 87.780 -0.020 87.950 5.020 ;
-      RECT 89.070 -0.020 89.240 5.020 ;
-      RECT 90.360 -0.020 90.530 5.020 ;
-      RECT 91.650 -0.020 91.820 5.020 ;
       RECT 0.535 5.210 1.045 5.560 ;
       RECT 1.825 5.210 2.335 5.560 ;
       RECT 3.115 5.210 3.625 5.560 ;
@@ -152,7 +143,6 @@ MACRO pmos_mirror
       RECT 12.145 5.210 12.655 5.560 ;
       RECT 13.435 5.210 13.945 5.560 ;
       RECT 14.725 5.210 15.235 5.560 ;
-      RECT 16.015 5.210 16.525 5.560 ;
       RECT 17.305 5.210 17.815 5.560 ;
       RECT 18.595 5.210 19.105 5.560 ;
       RECT 19.885 5.210 20.395 5.560 ;
@@ -162,8 +152,8 @@ MACRO pmos_mirror
       RECT 25.045 5.210 25.555 5.560 ;
       RECT 26.335 5.210 26.845 5.560 ;
       RECT 27.625 5.210 28.135 5.560 ;
-      RECT 28.915 5.210 29.425 5.560 ;
       RECT 30.205 5.210 30.715 5.560 ;
+      RECT 31.495 5.210 32.005 5.560 ;
       RECT 32.785 5.210 33.295 5.560 ;
       RECT 34.075 5.210 34.585 5.560 ;
       RECT 35.365 5.210 35.875 5.560 ;
@@ -201,21 +191,12 @@ MACRO pmos_mirror
       RECT 76.645 5.210 77.155 5.560 ;
       RECT 77.935 5.210 78.445 5.560 ;
       RECT 79.225 5.210 79.735 5.560 ;
-      RECT 80.515 5.210 81.025 5.560 ;
-      RECT 81.805 5.210 82.315 5.560 ;
-      RECT 83.095 5.210 83.605 5.560 ;
-      RECT 84.385 5.210 84.895 5.560 ;
-      RECT 85.675 5.210 86.185 5.560 ;
-      RECT 86.965 5.210 87.475 5.560 ;
-      RECT 88.255 5.210 88.765 5.560 ;
-      RECT 89.545 5.210 90.055 5.560 ;
-      RECT 90.835 5.210 91.345 5.560 ;
-      RECT -0.835 7.060 93.145 7.470 ;
-      RECT -1.825 8.050 94.135 8.460 ;
+      RECT -0.835 7.060 81.535 7.470 ;
+      RECT -1.825 8.050 82.525 8.460 ;
     LAYER met1 ;
-      RECT -0.835 -0.840 93.145 -0.430 ;
+      RECT -0.835 -0.840 81.535 -0.430 ;
       RECT -0.835 -0.430 -0.425 7.060 ;
-      RECT 92.735 -0.430 93.145 7.060 ;
+      RECT 81.125 -0.430 81.535 7.060 ;
       RECT 0.015 0.040 0.275 4.960 ;
       RECT 1.305 0.040 1.565 4.960 ;
       RECT 2.595 0.040 2.855 4.960 ;
@@ -279,16 +260,7 @@ MACRO pmos_mirror
       RECT 77.415 0.040 77.675 4.960 ;
       RECT 78.705 0.040 78.965 4.960 ;
       RECT 79.995 0.040 80.255 4.960 ;
-      RECT 81.285 0.040 81.545 4.960 ;
-      RECT 82.575 0.040 82.835 4.960 ;
-      RECT 83.865 0.040 84.125 4.960 ;
-      RECT 85.155 0.040 85.415 4.960 ;
-      RECT 86.445 0.040 86.705 4.960 ;
-      RECT 87.735 0.040 87.995 4.960 ;
-      RECT 89.025 0.040 89.285 4.960 ;
-      RECT 90.315 0.040 90.575 4.960 ;
-      RECT 91.605 0.040 91.865 4.960 ;
-      RECT 92.175 2.840 92.435 6.260 ;
+      RECT 80.565 2.840 80.825 6.260 ;
       RECT 0.660 5.240 0.920 6.760 ;
       RECT 1.950 5.240 2.210 6.260 ;
       RECT 3.240 5.240 3.500 6.260 ;
@@ -301,7 +273,6 @@ MACRO pmos_mirror
       RECT 12.270 5.240 12.530 6.260 ;
       RECT 13.560 5.240 13.820 6.260 ;
       RECT 14.850 5.240 15.110 6.260 ;
-      RECT 16.140 5.240 16.400 6.260 ;
       RECT 17.430 5.240 17.690 6.260 ;
       RECT 18.720 5.240 18.980 6.260 ;
       RECT 20.010 5.240 20.270 6.260 ;
@@ -311,8 +282,8 @@ MACRO pmos_mirror
       RECT 25.170 5.240 25.430 6.260 ;
       RECT 26.460 5.240 26.720 6.260 ;
       RECT 27.750 5.240 28.010 6.260 ;
-      RECT 29.040 5.240 29.300 6.260 ;
       RECT 30.330 5.240 30.590 6.260 ;
+      RECT 31.620 5.240 31.880 6.260 ;
       RECT 32.910 5.240 33.170 6.260 ;
       RECT 34.200 5.240 34.460 6.260 ;
       RECT 35.490 5.240 35.750 6.260 ;
@@ -349,21 +320,12 @@ MACRO pmos_mirror
       RECT 75.480 5.240 75.740 6.260 ;
       RECT 76.770 5.240 77.030 6.260 ;
       RECT 78.060 5.240 78.320 6.260 ;
-      RECT 79.350 5.240 79.610 6.260 ;
-      RECT 80.640 5.240 80.900 6.260 ;
-      RECT 81.930 5.240 82.190 6.260 ;
-      RECT 83.220 5.240 83.480 6.260 ;
-      RECT 84.510 5.240 84.770 6.260 ;
-      RECT 85.800 5.240 86.060 6.260 ;
-      RECT 87.090 5.240 87.350 6.260 ;
-      RECT 88.380 5.240 88.640 6.260 ;
-      RECT 89.670 5.240 89.930 6.260 ;
-      RECT 90.960 5.240 91.220 6.760 ;
-      RECT -0.835 7.060 93.145 7.470 ;
+      RECT 79.350 5.240 79.610 6.760 ;
+      RECT -0.835 7.060 81.535 7.470 ;
     LAYER met2 ;
       RECT -1.825 -1.755 -1.460 -1.495 ;
-      RECT 28.365 2.870 92.465 3.130 ;
-      RECT -0.835 6.470 93.145 6.730 ;
+      RECT 25.785 2.870 80.855 3.130 ;
+      RECT -0.835 6.470 81.535 6.730 ;
   END
 END pmos_mirror
 

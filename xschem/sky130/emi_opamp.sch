@@ -406,51 +406,27 @@ C {devices/lab_pin.sym} 1740 3830 0 0 {name=l268 lab=inp_f}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 3800 0 0 {name=CT1_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 3770 0 0 {name=l269 lab=tail}
 C {devices/lab_pin.sym} 1980 3830 0 0 {name=l270 lab=inp_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4000 0 0 {name=CT1_9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4000 0 0 {name=CT2_1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 3970 0 0 {name=l271 lab=tail}
-C {devices/lab_pin.sym} 300 4030 0 0 {name=l272 lab=inp_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4000 0 0 {name=CT1_10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 4030 0 0 {name=l272 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4000 0 0 {name=CT2_2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 3970 0 0 {name=l273 lab=tail}
-C {devices/lab_pin.sym} 540 4030 0 0 {name=l274 lab=inp_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4000 0 0 {name=CT1_11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 4030 0 0 {name=l274 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4000 0 0 {name=CT2_3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 3970 0 0 {name=l275 lab=tail}
-C {devices/lab_pin.sym} 780 4030 0 0 {name=l276 lab=inp_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4000 0 0 {name=CT1_12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 4030 0 0 {name=l276 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4000 0 0 {name=CT2_4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3970 0 0 {name=l277 lab=tail}
-C {devices/lab_pin.sym} 1020 4030 0 0 {name=l278 lab=inp_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4200 0 0 {name=CT2_1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 4170 0 0 {name=l279 lab=tail}
-C {devices/lab_pin.sym} 300 4230 0 0 {name=l280 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4200 0 0 {name=CT2_2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 540 4170 0 0 {name=l281 lab=tail}
-C {devices/lab_pin.sym} 540 4230 0 0 {name=l282 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4200 0 0 {name=CT2_3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 4170 0 0 {name=l283 lab=tail}
-C {devices/lab_pin.sym} 780 4230 0 0 {name=l284 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4200 0 0 {name=CT2_4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 4170 0 0 {name=l285 lab=tail}
-C {devices/lab_pin.sym} 1020 4230 0 0 {name=l286 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 4200 0 0 {name=CT2_5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 4170 0 0 {name=l287 lab=tail}
-C {devices/lab_pin.sym} 1260 4230 0 0 {name=l288 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4200 0 0 {name=CT2_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 4170 0 0 {name=l289 lab=tail}
-C {devices/lab_pin.sym} 1500 4230 0 0 {name=l290 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 4200 0 0 {name=CT2_7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 4170 0 0 {name=l291 lab=tail}
-C {devices/lab_pin.sym} 1740 4230 0 0 {name=l292 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 4200 0 0 {name=CT2_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 4170 0 0 {name=l293 lab=tail}
-C {devices/lab_pin.sym} 1980 4230 0 0 {name=l294 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4400 0 0 {name=CT2_9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 4370 0 0 {name=l295 lab=tail}
-C {devices/lab_pin.sym} 300 4430 0 0 {name=l296 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4400 0 0 {name=CT2_10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 540 4370 0 0 {name=l297 lab=tail}
-C {devices/lab_pin.sym} 540 4430 0 0 {name=l298 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4400 0 0 {name=CT2_11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 4370 0 0 {name=l299 lab=tail}
-C {devices/lab_pin.sym} 780 4430 0 0 {name=l300 lab=inn_f}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4400 0 0 {name=CT2_12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 4370 0 0 {name=l301 lab=tail}
-C {devices/lab_pin.sym} 1020 4430 0 0 {name=l302 lab=inn_f}
+C {devices/lab_pin.sym} 1020 4030 0 0 {name=l278 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 4000 0 0 {name=CT2_5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3970 0 0 {name=l279 lab=tail}
+C {devices/lab_pin.sym} 1260 4030 0 0 {name=l280 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4000 0 0 {name=CT2_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3970 0 0 {name=l281 lab=tail}
+C {devices/lab_pin.sym} 1500 4030 0 0 {name=l282 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 4000 0 0 {name=CT2_7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 3970 0 0 {name=l283 lab=tail}
+C {devices/lab_pin.sym} 1740 4030 0 0 {name=l284 lab=inn_f}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 4000 0 0 {name=CT2_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 3970 0 0 {name=l285 lab=tail}
+C {devices/lab_pin.sym} 1980 4030 0 0 {name=l286 lab=inn_f}

@@ -12,37 +12,37 @@ C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=c}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=casc}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1 L=0.5 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l1 lab=na}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=b}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=vss}
 N 320 0 400 0 {lab=vss}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=MN4 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=MN4 L=0.5 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l5 lab=nc}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l7 lab=vss}
 N 560 0 640 0 {lab=vss}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1C L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l10 lab=casc}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l11 lab=na}
 N 800 0 880 0 {lab=vss}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4C L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4C L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=c}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l14 lab=casc}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l15 lab=nc}
 N 1040 0 1120 0 {lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.5 W=135 nf=27 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 L=0.5 W=155 nf=31 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l18 lab=a}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l19 lab=b}
 N 1280 0 1360 0 {lab=vss}
 C {devices/lab_pin.sym} 1360 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN3 L=0.5 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN3 L=0.5 W=150 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=b}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=b}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=vss}
@@ -78,27 +78,15 @@ C {devices/lab_pin.sym} 1260 430 0 0 {name=l42 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 400 0 0 {name=C1_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l43 lab=a}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 400 0 0 {name=C1_7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1740 370 0 0 {name=l45 lab=a}
-C {devices/lab_pin.sym} 1740 430 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 400 0 0 {name=C1_8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 370 0 0 {name=l47 lab=a}
-C {devices/lab_pin.sym} 1980 430 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C2_1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 570 0 0 {name=l49 lab=b}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l45 lab=b}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 600 0 0 {name=C2_2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 540 570 0 0 {name=l51 lab=b}
-C {devices/lab_pin.sym} 540 630 0 0 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 540 570 0 0 {name=l47 lab=b}
+C {devices/lab_pin.sym} 540 630 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=C2_3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 570 0 0 {name=l53 lab=b}
-C {devices/lab_pin.sym} 780 630 0 0 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 780 570 0 0 {name=l49 lab=b}
+C {devices/lab_pin.sym} 780 630 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 600 0 0 {name=C2_4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 0 {name=l55 lab=b}
-C {devices/lab_pin.sym} 1020 630 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 600 0 0 {name=C2_5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l57 lab=b}
-C {devices/lab_pin.sym} 1260 630 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C2_6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 570 0 0 {name=l59 lab=b}
-C {devices/lab_pin.sym} 1500 630 0 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=l51 lab=b}
+C {devices/lab_pin.sym} 1020 630 0 0 {name=l52 lab=vss}

@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=vdd}
 N 320 0 400 0 {lab=vdd}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=MPT L=1 W=70 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=MPT L=1 W=55 nf=11 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l7 lab=vdd}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l11 lab=vdd}
 N 800 0 880 0 {lab=vdd}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MP7 L=1 W=225 nf=45 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MP7 L=1 W=190 nf=38 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l13 lab=out}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l14 lab=ibias}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l15 lab=vdd}

@@ -13,25 +13,25 @@ C {devices/opin.sym} 0 80 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP1 L=2 W=120 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP1 L=1 W=200 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l1 lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=inn}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l3 lab=tail}
 N 320 0 400 0 {lab=tail}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l4 lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=MP2 L=2 W=120 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=MP2 L=1 W=200 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 30 0 1 {name=l5 lab=c}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l7 lab=tail}
 N 560 0 640 0 {lab=tail}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1 L=0.5 W=75 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN1 L=0.5 W=155 nf=31 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l11 lab=vss}
 N 800 0 880 0 {lab=vss}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4 L=0.5 W=75 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MN4 L=0.5 W=155 nf=31 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=c}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l14 lab=a}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l15 lab=vss}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l19 lab=vdd}
 N 320 200 400 200 {lab=vdd}
 C {devices/lab_pin.sym} 400 200 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 540 200 0 0 {name=MPT L=1 W=105 nf=21 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 200 0 0 {name=MPT L=1 W=95 nf=19 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 230 0 1 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l22 lab=ibias}
 C {devices/lab_pin.sym} 560 170 0 1 {name=l23 lab=vdd}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1240 200 0 0 {name=l34 lab=casc}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l35 lab=vss}
 N 1280 200 1360 200 {lab=vss}
 C {devices/lab_pin.sym} 1360 200 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN6 L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN6 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l37 lab=x}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l38 lab=c}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l39 lab=vss}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 520 400 0 0 {name=l42 lab=casc}
 C {devices/lab_pin.sym} 560 430 0 1 {name=l43 lab=x}
 N 560 400 640 400 {lab=vss}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MP7 L=1 W=225 nf=45 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MP7 L=1 W=190 nf=38 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l45 lab=out}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l46 lab=ibias}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l47 lab=vdd}
@@ -475,3 +475,69 @@ C {devices/lab_pin.sym} 1260 3830 0 0 {name=l307 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3800 0 0 {name=CC_126 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 3770 0 0 {name=l308 lab=cz}
 C {devices/lab_pin.sym} 1500 3830 0 0 {name=l309 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 3800 0 0 {name=CC_127 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 3770 0 0 {name=l310 lab=cz}
+C {devices/lab_pin.sym} 1740 3830 0 0 {name=l311 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 3800 0 0 {name=CC_128 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 3770 0 0 {name=l312 lab=cz}
+C {devices/lab_pin.sym} 1980 3830 0 0 {name=l313 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4000 0 0 {name=CC_129 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3970 0 0 {name=l314 lab=cz}
+C {devices/lab_pin.sym} 300 4030 0 0 {name=l315 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4000 0 0 {name=CC_130 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 3970 0 0 {name=l316 lab=cz}
+C {devices/lab_pin.sym} 540 4030 0 0 {name=l317 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4000 0 0 {name=CC_131 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 3970 0 0 {name=l318 lab=cz}
+C {devices/lab_pin.sym} 780 4030 0 0 {name=l319 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4000 0 0 {name=CC_132 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3970 0 0 {name=l320 lab=cz}
+C {devices/lab_pin.sym} 1020 4030 0 0 {name=l321 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 4000 0 0 {name=CC_133 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3970 0 0 {name=l322 lab=cz}
+C {devices/lab_pin.sym} 1260 4030 0 0 {name=l323 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4000 0 0 {name=CC_134 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3970 0 0 {name=l324 lab=cz}
+C {devices/lab_pin.sym} 1500 4030 0 0 {name=l325 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 4000 0 0 {name=CC_135 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 3970 0 0 {name=l326 lab=cz}
+C {devices/lab_pin.sym} 1740 4030 0 0 {name=l327 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 4000 0 0 {name=CC_136 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 3970 0 0 {name=l328 lab=cz}
+C {devices/lab_pin.sym} 1980 4030 0 0 {name=l329 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4200 0 0 {name=CC_137 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 4170 0 0 {name=l330 lab=cz}
+C {devices/lab_pin.sym} 300 4230 0 0 {name=l331 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4200 0 0 {name=CC_138 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 4170 0 0 {name=l332 lab=cz}
+C {devices/lab_pin.sym} 540 4230 0 0 {name=l333 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4200 0 0 {name=CC_139 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 4170 0 0 {name=l334 lab=cz}
+C {devices/lab_pin.sym} 780 4230 0 0 {name=l335 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4200 0 0 {name=CC_140 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4170 0 0 {name=l336 lab=cz}
+C {devices/lab_pin.sym} 1020 4230 0 0 {name=l337 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 4200 0 0 {name=CC_141 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 4170 0 0 {name=l338 lab=cz}
+C {devices/lab_pin.sym} 1260 4230 0 0 {name=l339 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 4200 0 0 {name=CC_142 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 4170 0 0 {name=l340 lab=cz}
+C {devices/lab_pin.sym} 1500 4230 0 0 {name=l341 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 4200 0 0 {name=CC_143 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 4170 0 0 {name=l342 lab=cz}
+C {devices/lab_pin.sym} 1740 4230 0 0 {name=l343 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 4200 0 0 {name=CC_144 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 4170 0 0 {name=l344 lab=cz}
+C {devices/lab_pin.sym} 1980 4230 0 0 {name=l345 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 4400 0 0 {name=CC_145 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 4370 0 0 {name=l346 lab=cz}
+C {devices/lab_pin.sym} 300 4430 0 0 {name=l347 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 4400 0 0 {name=CC_146 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 4370 0 0 {name=l348 lab=cz}
+C {devices/lab_pin.sym} 540 4430 0 0 {name=l349 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 4400 0 0 {name=CC_147 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 4370 0 0 {name=l350 lab=cz}
+C {devices/lab_pin.sym} 780 4430 0 0 {name=l351 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 4400 0 0 {name=CC_148 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4370 0 0 {name=l352 lab=cz}
+C {devices/lab_pin.sym} 1020 4430 0 0 {name=l353 lab=out}

@@ -11,7 +11,7 @@ C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=c}
 C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=casc}
 C {devices/opin.sym} 0 80 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN6 L=0.5 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN6 L=0.5 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l1 lab=x}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=c}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=vss}

@@ -88,7 +88,7 @@ Step 8, the immunity sizing, sizes the symmetric input filter (RF1 = RF2, CF1 = 
 5. It plants each fault of the sign-off configuration in copies of the best candidates (at most 6 copies): first those that hold every row with its guard band, the smallest passive area first. A fault is caught where the 100 MHz row fails with it at one corner or more, as in sign-off.
 6. It keeps the smallest passive area among the candidates that hold every binding row with its guard band (the 100 MHz margin with its 2 dB) and catch both faults. If none catches both, it keeps the one that misses the fewest faults, and that fault stays listed. If none holds every guard band, it keeps the best standing by the rule of step 9.
 
-The run of `hodemir immunity --kit sky130 --jobs 6` that wrote the committed SKY130 file took 22.2 minutes on a machine of 8 cores for 36 splits, 24 candidates and 6 fault copies. Commit `designs/immunity_KIT.json`. It holds every candidate's figures, the chosen split and the sizing that the split was measured on. `hodemir size` then holds the file's split, prints its candidates' table in the report and takes its 100 MHz figures, and it fails and names `hodemir immunity` when its own sizing differs from the stored one. Run `hodemir immunity` again after a change that moves the sizing.
+The run of `hodemir immunity --kit sky130 --jobs 5` that wrote the committed SKY130 file took 35.0 minutes on a machine of 8 cores for 36 splits, 24 candidates and 6 fault copies. Commit `designs/immunity_KIT.json`. It holds every candidate's figures, the chosen split and the sizing that the split was measured on. `hodemir size` then holds the file's split, prints its candidates' table in the report and takes its 100 MHz figures, and it fails and names `hodemir immunity` when its own sizing differs from the stored one. Run `hodemir immunity` again after a change that moves the sizing.
 
 The tail estimate (`hodemir/tail.py`) draws `input_pair` in memory, traces the tail and vss nets, and charges the pair's n-well at the area capacitance of the kit's Magic extraction rules (120 aF/um2, and no perimeter term, which Magic does not have), the edge of the n-tap ring at the li and met1 perimeter capacitances, and the tail's wiring over the substrate and over vss metal. The include `tail_estimate.spice` holds it as one capacitor.
 
@@ -114,7 +114,7 @@ The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp`
 
 The EMI benches (`emi_100mhz`, `emi_300mhz`, `emi_1000mhz`) are commands, `hodemir emi --kit sky130 --frequency F`, because their search needs the answer of one run to choose the next. The follower's input is driven by vcm plus a CW sine whose amplitude rises over the first 20 cycles. The output shift is the average of `out` over the last window of whole RF cycles (at least 200 ns) less that of a run without RF, and the two last windows must agree within 2 mV, or the run is repeated at twice its stop, at most twice. The threshold is the smallest amplitude whose shift reaches 100 mV. The search starts from one weak-region run and the amplitude-squared law, scans upward in 2 dB steps, searches every hump above 50 mV for its peak by golden section, and bisects the first crossing to 0.5 dB. The reference is searched first, up to 4 V, and the amplifier up to four times the reference's threshold. Each design runs in its own ngspice process through the shared library, with at most 40 transients, counting the run without RF and every repeat, and the bench prints margin_db, threshold_mv, reference_mv, runs and stop_us. Outside sign-off, give `--corner` and the bench writes its own model header. For a study outside sign-off, `--limit N` lets each design use N transients; the bench then says so in its first lines, and sign-off refuses the option, so its benches always keep 40.
 
-Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml` (vcm is 0.45 V on SKY130 and 0.40 V on SG13G2). On SKY130 every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level. On SG13G2 every row is measured on the schematic until its top cell is drawn.
+Sign-off holds the window edges to vcm - 70 mV and vcm + 170 mV, the load's damping to 0.7 to 1.4 and the step's ringing to 1 mV, as rows of the project's own in `signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml` (vcm is 0.45 V on SKY130 and 0.40 V on SG13G2). On SKY130 a row of the project's own also holds the unity-gain frequency to at least 5 MHz at -40 C and 1.62 V at every corner (`ugf_cold_low_supply`), because no sign-off corner pairs the coldest temperature with the lowest supply, where the pair's source-gate voltage leaves the tail source the least headroom. On SKY130 every row is measured on the extracted top cell, which sign-off extracts from the layout with Magic, while the EMI benches' reference stays at schematic level. On SG13G2 every row is measured on the schematic until its top cell is drawn.
 
 ## Sign-off
 
