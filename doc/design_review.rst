@@ -435,3 +435,9 @@ Findings of the second review
      - The pair runs at gm/ID 17 and L = 1 um, for a lower source-gate
        voltage.
      - The row ugf_cold_low_supply at every sign-off corner.
+   * -
+     - A source resistance at ``inp`` adds to RF1 inside the follower's loop
+       through CT1 and lowers the unity-gain frequency.
+     - moderate
+     - The README states that the rows hold for a low-impedance source.
+     - No bench runs from a source resistance.

@@ -98,7 +98,7 @@ The reference has no filter, no tail-node capacitors and a plain two-transistor 
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp` as a unity-gain follower with the load `{cload}` at `{vcm}`, draws the 5 uA reference out of `ibias`, and prints its figures as `name = value`. The sign-off command and step 9 put the models, the corner and the cells in front of them.
+The benches are plain ngspice decks in `benches/`. Each instantiates `emi_opamp` as a unity-gain follower with the load `{cload}` at `{vcm}`, draws the 5 uA reference out of `ibias`, and prints its figures as `name = value`. `inp` is driven from an ideal voltage source, and the specification's rows hold for a low-impedance source. A source resistance adds to RF1 inside the follower's loop through CT1 and lowers the unity-gain frequency. The sign-off command and step 9 put the models, the corner and the cells in front of them.
 
 | bench | figures | method |
 | --- | --- | --- |
